@@ -1,0 +1,103 @@
+conhat whole circuit from enable
+.include $ROOT/circuits/conhat_vco.spice
+.include $ROOT/benches/seq_cosim.inc
+.param istart=1u ten=20n tedge=100p
+
+* supplies, code 011 and vtune 0.8 V
+vdd vdd 0 {vdd}
+vref vref 0 {vdd}
+iref vref iref 20u
+vtune_source vtune_src 0 0.8
+rtune vtune_src vtune 1k
+rcode2 code2 0 1k
+rcode1 code1 vdd 1k
+rcode0 code0 vdd 1k
+
+* clk50 and en through their source resistance
+vdrive vdrive 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 3n {tedge} {tedge} 9.9n 20n)
+rclk clk_src clk_in 50
+xclk clk_in 0 0 vdrive vdrive clk sky130_fd_sc_hd__inv_2
+ven en_src 0 pwl(0 0 {ten} 0 {ten+tedge} {vdd})
+ren en_src en_in 50
+xen en_in 0 0 vdrive vdrive en sky130_fd_sc_hd__buf_1
+
+* sequencer in Icarus, macro and loads
+xseq clk en pd buf_en ready vdd 0 conhat_seq_cosim
+xvco vdd 0 iref vtune code2 code1 code0 pd buf_en ckout ckdiv conhat_vco
+xlo ckout 0 0 vdd vdd ckout_load sky130_fd_sc_hd__clkbuf_8
+clo ckout 0 20f
+xld ckdiv 0 0 vdd vdd ckdiv_load sky130_fd_sc_hd__clkbuf_8
+cld ckdiv 0 20f
+cready ready 0 20f
+
+* tank noise
+* A gaussian current with the tank's own noise density over 10 GHz runs
+* for the whole record, so the tank starts from noise when the tail opens.
+iport xvco.n xvco.p dc 0 ac 1
+vrandom random 0 dc 0 trrandom(2 50p 0 1)
+bstart xvco.n xvco.p i={istart}*v(random)
+
+.control
+set num_threads=1
+setplot const
+let istart_value = 0
+let t_settled = 0
+let rises = 0
+
+* tank noise density in power-down
+noise v(xvco.p, xvco.n) iport lin 1 1.25g 1.25g
+setplot noise1
+let const.istart_value = inoise_spectrum * 1e5
+setplot const
+alterparam istart = $&istart_value
+reset
+
+tran 10p 720n 0 10p
+let half = v(vdd)[0] / 2
+let t_end = 720n
+meas tran t_en when v(en)=$&half rise=1
+meas tran t_ready when v(ready)=$&half rise=1
+
+* final amplitude and frequency over the last 100 ns
+meas tran swing pp v(xvco.p, xvco.n) from=620n to=720n
+let amp_final = swing / 2
+let amp_90 = 0.9 * amp_final
+meas tran t_amp when v(xvco.p, xvco.n)=$&amp_90 rise=1
+meas tran t_div_first when v(ckdiv)=$&half rise=1 td=620n
+meas tran t_div_last when v(ckdiv)=$&half rise=61 td=620n
+let f_mhz = 2 * 60 / (t_div_last - t_div_first) / 1e6
+meas tran t_out_first when v(ckout)=$&half rise=1 td=600n
+meas tran t_out_last when v(ckout)=$&half rise=121 td=600n
+let f_final = 120 / (t_out_last - t_out_first)
+
+* ckout frequency over four cycles, from its first edge on
+meas tran t_out_start when v(ckout)=$&half rise=1
+let rises = floor((t_out_first - t_out_start) * f_final) + 1
+let k = 1
+let t_settled = t_out_start
+while k < rises
+  let k_next = k + 4
+  meas tran t_a when v(ckout)=$&half rise=$&k
+  meas tran t_b when v(ckout)=$&half rise=$&k_next
+  let f_window = 4 / (t_b - t_a)
+  if abs(f_window / f_final - 1) > 1e-3
+    let t_settled = t_b
+  end
+  let k = k + 1
+end
+
+meas tran idd avg i(vdd) from=620n to=720n
+let power_mw = -idd * v(vdd)[0] * 1e3
+let wake_amp_ns = (t_amp - t_en) * 1e9
+let wake_freq_ns = (t_settled - t_en) * 1e9
+let ready_ns = (t_ready - t_en) * 1e9
+let later = wake_amp_ns
+if wake_freq_ns > later
+  let later = wake_freq_ns
+end
+let ready_margin_ns = ready_ns - later
+let amp_v = amp_final
+print wake_amp_ns wake_freq_ns ready_ns ready_margin_ns f_mhz power_mw amp_v
+.endc
+.end
