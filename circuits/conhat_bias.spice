@@ -3,17 +3,19 @@
 .subckt conhat_bias iref vbpr vvar pd vdd vss
 
 * reference diode
-xmr iref iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=12.58 ps=25.16
+* L = 4 um on both mirror halves, because the copy's channel-length
+* modulation moves the tail current, and so the frequency, with vdd.
+xmr iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ten times up into the pfet diode
 * 200 uA keeps the diode's noise, mirrored 10.6 times into the tail, small
-xmm vbpr iref vss vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=20 ad=14.5 as=15.95 pd=122.9 ps=135.19
+xmm vbpr iref vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xmd vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 
 * vvar from a copied current into a resistor, not from vdd or the tank
-* about 100 uA into 11.7 kohm gives 1.17 V, centring the varactor's swing at mid-tune
-xmv vvar vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xrv vvar vss vss sky130_fd_pr__res_high_po w=0.35 l=11.7
+* about 85 uA into 14 kohm gives 1.17 V, centring the varactor's swing at mid-tune
+xmv vvar vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+xrv vvar vss vss sky130_fd_pr__res_high_po w=0.35 l=14.1
 xcv vvar vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * power-down
