@@ -9,7 +9,8 @@ xmr iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 p
 
 * ten times up into the pfet diode
 * 200 uA keeps the diode's noise, mirrored 10.6 times into the tail, small
-xmm vbpr iref vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xmm mir iref vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xmon vbpr pdb mir vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmd vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 
 * vvar from a copied current into a resistor, not from vdd or the tank
@@ -19,14 +20,16 @@ xrv vvar vss vss sky130_fd_pr__res_high_po w=0.35 l=14.1
 xcv vvar vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * power-down
-* the reference is shunted to vss and the pfet gates are lifted to vdd
+* The copy is cut at its drain and the pfet gates are lifted to vdd. The
+* reference diode stays biased by IREF, so the copy restarts at full
+* current on wake-up instead of waiting for IREF to charge its gate.
 xmpi pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmni pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsh iref pd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmup vbpr pdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
 cwr iref vss 10f
+cwm mir vss 5f
 cwp vbpr vss 30f
 cwv vvar vss 30f
 

@@ -11,12 +11,11 @@ xmt1 tail gt vdd vdd sky130_fd_pr__pfet_01v8 w=850 l=1 nf=170 ad=123.2 as=124.7 
 xmt2 tail gt vdd vdd sky130_fd_pr__pfet_01v8 w=850 l=1 nf=170 ad=123.2 as=124.7 pd=899.3 ps=909.88
 
 * gate filter
-* about 2.5 kohm and 2.5 pF plus the tail's own 14 pF of gate, a 41 ns time constant
-* Note that the resistor is kept small because its noise reaches the tail
-* current through the full gm above the filter corner.
-xrf vbpr gt vss sky130_fd_pr__res_high_po w=0.69 l=4.5
-xcf1 gt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcf2 gt vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* about 1 kohm against the tail's own 14 pF of gate, a 14 ns time constant
+* The tank's frequency moves about 100 MHz/mA with the tail current, so
+* the gate must settle to within about 1 mV before buf_en rises. The small
+* resistor also keeps its own noise in the tail current low.
+xrf vbpr gt vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * power-down pull-up
 * long channels keep the inverter's leakage small with pd high

@@ -3,20 +3,17 @@
 .subckt conhat_varactor a b vvar vtune vss
 
 * coupling capacitors
-* about 4 times the varactor's largest capacitance, so most of its swing reaches the tank
+* about twice the varactor's largest capacitance
+* Larger ones add tuning range but must be charged from vvar on every wake-up.
 xcca1 a ga sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcca2 a ga sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcca3 a ga sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcca4 a ga sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xccb1 b gb sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xccb2 b gb sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xccb3 b gb sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xccb4 b gb sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * gate bias from vvar
-* about 15 kohm, so the gate settles within about 50 ns after the tank's common mode steps at wake-up
-xrga vvar ga vss sky130_fd_pr__res_high_po w=0.35 l=14.5
-xrgb vvar gb vss sky130_fd_pr__res_high_po w=0.35 l=14.5
+* about 6 kohm, so the gate settles within about 20 ns after the tank's common mode steps at wake-up
+xrga vvar ga vss sky130_fd_pr__res_high_po w=0.35 l=5.5
+xrgb vvar gb vss sky130_fd_pr__res_high_po w=0.35 l=5.5
 
 * varactors, wells on vtune
 * w=5 l=0.5 units keep the well's series resistance low, for a Q near 10.
