@@ -1,7 +1,8 @@
 conhat whole circuit from enable
 .include $ROOT/circuits/conhat_vco.spice
 .include $ROOT/benches/seq_cosim.inc
-.param istart=0 ten=20n tedge=100p
+* en rises once the power-down state has settled
+.param istart=0 ten=150n tedge=100p
 
 * supplies, code 011 and vtune 0.8 V
 vdd vdd 0 {vdd}
@@ -41,23 +42,22 @@ bstart xvco.n xvco.p i={istart}*v(random)
 
 .control
 set num_threads=1
-tran 10p 720n 0 10p
+tran 10p 850n 0 10p
 let half = v(vdd)[0] / 2
-let t_end = 720n
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_ready when v(ready)=$&half rise=1
 
 * final amplitude and frequency over the last 100 ns
 let port = v(xvco.p) - v(xvco.n)
-meas tran swing pp port from=620n to=720n
+meas tran swing pp port from=750n to=850n
 let amp_final = swing / 2
 let amp_90 = 0.9 * amp_final
 meas tran t_amp when port=$&amp_90 rise=1
-meas tran t_div_first when v(ckdiv)=$&half rise=1 td=620n
-meas tran t_div_last when v(ckdiv)=$&half rise=61 td=620n
+meas tran t_div_first when v(ckdiv)=$&half rise=1 td=750n
+meas tran t_div_last when v(ckdiv)=$&half rise=61 td=750n
 let f_mhz = 2 * 60 / (t_div_last - t_div_first) / 1e6
-meas tran t_out_first when v(ckout)=$&half rise=1 td=600n
-meas tran t_out_last when v(ckout)=$&half rise=121 td=600n
+meas tran t_out_first when v(ckout)=$&half rise=1 td=730n
+meas tran t_out_last when v(ckout)=$&half rise=121 td=730n
 let f_final = 120 / (t_out_last - t_out_first)
 
 * ckout frequency over four cycles, from its first edge on
@@ -76,7 +76,7 @@ while k < rises
   let k = k + 1
 end
 
-meas tran idd avg i(vdd) from=620n to=720n
+meas tran idd avg i(vdd) from=750n to=850n
 let power_mw = -idd * v(vdd)[0] * 1e3
 let wake_amp_ns = (t_amp - t_en) * 1e9
 let wake_freq_ns = (t_settled - t_en) * 1e9

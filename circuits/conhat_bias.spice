@@ -14,9 +14,11 @@ xmon vbpr pdb mir vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd
 xmd vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 
 * vvar from a copied current into a resistor, not from vdd or the tank
-* about 85 uA into 14 kohm gives 1.17 V, centring the varactor's swing at mid-tune
-xmv vvar vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
-xrv vvar vss vss sky130_fd_pr__res_high_po w=0.35 l=14.1
+* about 400 uA into 2.9 kohm gives 1.17 V, centring the varactor's swing at mid-tune
+* The low source resistance recharges the varactor gates and the bank's
+* off-state nodes, about 8 pF in all, within the wake-up.
+xmv vvar vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
+xrv vvar vss vss sky130_fd_pr__res_high_po w=0.69 l=5.17
 xcv vvar vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * power-down

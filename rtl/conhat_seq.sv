@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 module conhat_seq #(
-    // gated clock edges from en rising to buf_en, synchroniser included
-    parameter int unsigned WAKE_EDGES = 12
+    // gated clock edges from en rising to buf_en, synchroniser included;
+    // 14 puts buf_en near 266 ns, after the tank frequency has settled
+    parameter int unsigned WAKE_EDGES = 14
 ) (
     input  logic clk,
     input  logic en,
