@@ -21,8 +21,30 @@ A single 1.7 mm pfet failed with "could not find a valid modelname". The kit's p
 
 Supply pushing of 42 MHz/V
 --------------------------
-The push bench read 42.6 MHz/V against a limit of 25. Runs with parts of the bias replaced in turn by fixed sources showed the shares: the tail current's dependence on vdd about 20 MHz/V, most of it from the channel-length modulation of the 1 um nfet mirror under the pfet diode, and vvar moving 0.15 V/V, about 13 MHz/V. The tail is now L = 1 um, the nfet mirror L = 4 um and the vvar copy L = 2 um. The tail's own share with an ideal reference is about 5 MHz/V, and the tank with an ideal tail and a fixed vvar about 2.4 MHz/V.
+The push bench read 42.6 MHz/V against a limit of 25. Runs with parts of the bias replaced in turn by fixed sources showed the shares: the tail current's dependence on vdd about 20 MHz/V, most of it from the channel-length modulation of the 1 um nfet mirror under the pfet diode, and vvar moving 0.15 V/V, about 13 MHz/V. The tail is now L = 1 um and the nfet mirror L = 4 um, and the push bench reads 15.5 MHz/V at tt. The tail's own share with an ideal reference is about 5 MHz/V, and the tank with an ideal tail and a fixed vvar about 2.4 MHz/V.
 
-Transient aborted in the varactor model
----------------------------------------
-With the default trapezoidal integration the first transients stopped with "out of range for cosh" in the varactor's charge expression, about 55 ns into the run. The configuration now sets ``method=gear``, under which the same runs complete.
+At ss_cold the bench then read 34.7 MHz/V. There the pair needs 1.58 V at its balanced point, so the tail sits in triode with 40 mV across it and vdd sets the current. The frequency moves about 60 to 130 MHz/mA with the tail current (5% steps of IREF or of an ideal tail current at tt), far more than the 1 to 3.5 MHz/mA that the budget assumed. Runs with the varactor, bank and 3f0 capacitors replaced in turn by fixed capacitors left about 60 MHz/mA, so most of it is the pair's own large-signal capacitance. A dc sweep of vdd showed vvar moving 0.2 to 0.27 V per volt at ss_cold, while the frequency moves about 150 MHz/V with vvar. Three attempts in the push experiment deck did not help: pfet_01v8_lvt bias and tail devices (53 MHz/V), vvar lowered to 1.09 V (37 MHz/V), and both together (50 MHz/V). The wake-up fixes below (vvar from 400 uA into 2.9 kohm, the mirror cut at its drain) brought the push bench to 21.9 MHz/V at ss_cold, 10.1 at ff_hot and within that at tt (run conhat, schematic), so the row is met. Its margin is small, and the tail-current sensitivity remains the main weakness of the core.
+
+Wake-up frequency settled at 555 ns
+-----------------------------------
+The first macro run settled CKOUT to 0.1% only 555 ns after EN. Waveforms of the bias nodes showed three slow paths. IREF recharged the 2 pF gate of the L = 4 um mirror from zero after each power-down, which took about 75 ns. The tail gate filter (2.5 kohm against 16.5 pF) followed. vvar, a 14 kohm source, recharged about 8 pF of varactor gates and bank nodes with a time constant near 130 ns, and the frequency moves about 150 MHz/V with vvar. The fixes: the reference diode stays biased in power-down and the mirror is cut at its drain instead, the filter resistor is 1 kohm against the tail's own gate, vvar is 400 uA into 2.9 kohm, the coupling capacitors are 2.5 pF, the gate bias resistors 6 kohm, and the bank's off-state bias resistors 5 kohm from a stronger inverter. The frequency then settled 256 ns after EN, 13 ns after READY, so the wake-up count was raised by one CLK50 cycle, which puts buf_en near 266 ns and READY near 284 ns.
+
+Sequencer model not reset at the start of a run
+-----------------------------------------------
+In the macro bench pd stayed low before EN rose, so the VCO ran before it was enabled. The RTL resets on the falling edge of EN, and an input that starts low gives Icarus no edge. The kit flops reset on the level, so the netlist of kit cells is not affected. The co-simulation wrapper now holds the RTL's EN input high for the first 0.5 ns, which gives the falling edge that stands in for the level.
+
+Transient stopped at a clock edge with XSPICE
+---------------------------------------------
+With the seeded random start current on a 50 ps grid, the macro transient stopped with "Timestep too small" at the first CLK50 edge (3 ns) and, after moving that edge, at the EN edge (20 ns). Both were multiples of the random source's step. The random source now steps every 49.7 ps.
+
+Co-simulation image not found
+-----------------------------
+The first macro command runs read "$root/build/seq/conhat_seq.vvp: Unable to open input file". ngspice folds the case of a model line, so the $ROOT of an included file was never substituted. The command now inlines such included files and links the image into its run folder.
+
+Buffer and divider at the corners
+---------------------------------
+At ss, 1.62 V, -40 C the buffer stopped toggling on a 0.3 V input, because its regular-vt self-biased inverters had a gain of about 1.7 at the trip point and the duty-cycle latch held the outputs. The input, second and latch stages are now lvt devices at three times the width. The buffer's duty cycle was 54% at tt from unequal edges in the enable gate, fixed by narrowing that gate's nfets. The supply switch dropped 66 mV once the current rose and was widened from 120 to 200 um. The divider's duty cycle was 42.8% at ss, -40 C, 1.45 GHz because qb rose one stage later than it fell; its first output inverter was resized.
+
+Third harmonic peak swamped by the pair's capacitance
+-----------------------------------------------------
+An AC sweep of the p-n impedance with the pair biased shows no impedance peak at 3f0, only a bump of about 40 ohm near 3.5 GHz. About 1 pF of pair capacitance across p-n is 42 ohm at 3.75 GHz, while each 3f0 half (0.36 nH, Q of 24) is near 200 ohm at its own resonance, so the pair's capacitance shunts the 3f0 resonators. Changing C3 only moves the bump. The 3f0 network has to be retuned together with the port capacitance (larger L3/2 with smaller C3). This is open, and the measured third harmonic is printed by bench pnoise.
