@@ -12,11 +12,7 @@ rcode2 code2 0 1k
 rcode1 code1 vdd 1k
 rcode0 code0 vdd 1k
 rpd pd 0 1k
-
-* buf_en rises once the tank has started, as the sequencer raises it, so
-* the bias filters are bypassed while the oscillation builds up
-vbuf buf_src 0 pwl(0 0 30n 0 30.1n {vdd})
-rbuf buf_src buf_en 1k
+rbuf buf_en vdd 1k
 
 * macro and loads
 xvco vdd 0 iref vtune code2 code1 code0 pd buf_en ckout ckdiv conhat_vco
@@ -55,16 +51,16 @@ if vdd_nominal > 1.85
 end
 
 * tank frequency over 100 cycles at each supply
-tran 10p 170n 0 10p
-meas tran t_first when v(xvco.p)=v(xvco.n) rise=80
-meas tran t_last when v(xvco.p)=v(xvco.n) rise=180
+tran 10p 160n 0 10p
+meas tran t_first when v(xvco.p)=v(xvco.n) rise=50
+meas tran t_last when v(xvco.p)=v(xvco.n) rise=150
 let const.f_nominal = 100 / (t_last - t_first)
 setplot const
 let vdd_moved = vdd_nominal + vdd_step
 alter vdd dc = $&vdd_moved
-tran 10p 170n 0 10p
-meas tran t_first when v(xvco.p)=v(xvco.n) rise=80
-meas tran t_last when v(xvco.p)=v(xvco.n) rise=180
+tran 10p 160n 0 10p
+meas tran t_first when v(xvco.p)=v(xvco.n) rise=50
+meas tran t_last when v(xvco.p)=v(xvco.n) rise=150
 let f_moved = 100 / (t_last - t_first)
 let f_mid_mhz = const.f_nominal / 1e6
 let push_mhz_per_v = abs(f_moved - const.f_nominal) / abs(const.vdd_step) / 1e6

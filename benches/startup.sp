@@ -27,11 +27,11 @@ iport xvco.n xvco.p dc 0 ac 1
 * is left unbiased and only the tank's loss remains at p-n.
 iref2 vref iref2 20u
 rpd2 pd2 vdd 1k
-xcore2 p2 n2 a2 b2 tail2 vbpr2 vvar2 vbank2 vtune code2 code1 code0 pd2 buf_en vdd 0 conhat_core
+xcore2 p2 n2 a2 b2 tail2 vbpr2 vvar2 vtune code2 code1 code0 pd2 vdd 0 conhat_core
 xl3p2 p2 a2 conhat_coil l=0.36n q=8
 xl12 a2 b2 conhat_coil l=6.8n q=8
 xl3n2 b2 n2 conhat_coil l=0.36n q=8
-xbias2 iref2 vbpr2 vvar2 vbank2 0 buf_en vdd 0 conhat_bias
+xbias2 iref2 vbpr2 vvar2 0 vdd 0 conhat_bias
 xbuf2 p2 n2 ckout2 buf_en vdd 0 conhat_buffer
 xdiv2 ckout2 ckdiv2 buf_en vdd 0 conhat_div2
 xlo2 ckout2 0 0 vdd vdd ckout2_load sky130_fd_sc_hd__clkbuf_8

@@ -9,11 +9,7 @@ iref vref iref 20u
 vtune_source vtune_src 0 0.2
 rtune vtune_src vtune 1k
 rpd pd 0 1k
-
-* buf_en rises once the tank has started, as the sequencer raises it, so
-* the bias filters are bypassed while the oscillation builds up
-vbuf buf_src 0 pwl(0 0 50n 0 50.1n {vdd})
-rbuf buf_src buf_en 1k
+rbuf buf_en vdd 1k
 
 * code steps, one code every 70 ns from 40 ns
 vcode2 code2_src 0 pwl(0 0 320n 0 320.1n {vdd})

@@ -1,6 +1,6 @@
 * conhat_bias
 
-.subckt conhat_bias iref vbpr vvar vbank pd buf_en vdd vss
+.subckt conhat_bias iref vbpr vvar pd vdd vss
 
 * reference diode
 * L = 4 um on both mirror halves, because the copy's channel-length
@@ -31,22 +31,12 @@ xmd vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=32 ad=23.2 as=24.65 p
 * vvar from a copied current into a resistor, not from vdd or the tank
 * about 400 uA into 2.9 kohm gives 1.17 V, centring the varactor's swing at mid-tune
 * The low source resistance recharges the varactor gates and the bank's
-* off-state nodes, about 8 pF in all, within the wake-up. The bank takes
-* this node unfiltered, so a code change while running settles at once.
-xmv vbank vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
-xrv vbank vss vss sky130_fd_pr__res_high_po w=0.69 l=5.17
-xcv vbank vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* off-state nodes, about 8 pF in all, within the wake-up.
+xmv vvar vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
+xrv vvar vss vss sky130_fd_pr__res_high_po w=0.69 l=5.17
+xcv vvar vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* vvar filter
-* The frequency moves about 150 MHz/V with vvar. A transmission gate joins
-* vvar to its source until buf_en rises, then 1 Mohm against the varactor
-* gates and the bank nodes filters the source's noise.
-xrvf vbank vvar vss sky130_fd_pr__res_high_po w=0.35 l=1028
-xmfn vbank buf_enb vvar vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.58 ps=25.16
-xmfp vbank buf_en vvar vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.58 ps=25.16
-xmei buf_enb buf_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmen buf_enb buf_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcvf vvar vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 
 * power-down
 * The copy is cut at its drain and the pfet gates are lifted to vdd. The
@@ -62,6 +52,5 @@ cwm mir vss 5f
 cwp vbpr vss 30f
 cwv vvar vss 30f
 cwg gref vss 10f
-cwn vbank vss 20f
 
 .ends conhat_bias

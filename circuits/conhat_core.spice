@@ -5,10 +5,10 @@
 .include conhat_bank.spice
 .include conhat_cap3.spice
 
-.subckt conhat_core p n a b tail vbpr vvar vbank vtune code2 code1 code0 pd buf_en vdd vss
+.subckt conhat_core p n a b tail vbpr vvar vtune code2 code1 code0 pd vdd vss
 xpair p n tail vss conhat_pair
-xtail tail vbpr pd buf_en vdd vss conhat_tail
+xtail tail vbpr pd vdd vss conhat_tail
 xvar a b vvar vtune vss conhat_varactor
-xbank a b code2 code1 code0 vbank vss conhat_bank
+xbank a b code2 code1 code0 vvar vss conhat_bank
 xcap3 p a b n conhat_cap3
 .ends conhat_core

@@ -1,6 +1,6 @@
 * conhat_tail
 
-.subckt conhat_tail tail vbpr pd buf_en vdd vss
+.subckt conhat_tail tail vbpr pd vdd vss
 
 * tail source
 * ten and a half times the bias diode, for 2.1 mA from 200 uA
@@ -11,16 +11,11 @@ xmt1 tail gt vdd vdd sky130_fd_pr__pfet_01v8 w=850 l=1 nf=170 ad=123.2 as=124.7 
 xmt2 tail gt vdd vdd sky130_fd_pr__pfet_01v8 w=850 l=1 nf=170 ad=123.2 as=124.7 pd=899.3 ps=909.88
 
 * gate filter
+* about 1 kohm against the tail's own 14 pF of gate, a 14 ns time constant
 * The tank's frequency moves about 100 MHz/mA with the tail current, so
-* noise on the gate at 1 MHz must be filtered hard, and the gate must settle
-* to within about 1 mV during the wake-up. A transmission gate bypasses the
-* 1 Mohm filter resistor until buf_en rises, and the tail's own 14 pF of gate
-* then sets an 11 kHz corner.
-xrf vbpr gt vss sky130_fd_pr__res_high_po w=0.35 l=1028
-xmbn vbpr buf_enb gt vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.58 ps=25.16
-xmbp vbpr buf_en gt vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=12.58 ps=25.16
-xmei buf_enb buf_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmen buf_enb buf_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the gate must settle to within about 1 mV before buf_en rises. The small
+* resistor also keeps its own noise in the tail current low.
+xrf vbpr gt vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * power-down pull-up
 * long channels keep the inverter's leakage small with pd high
@@ -30,7 +25,6 @@ xmoff gt pdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 
 * estimated wire loads
 cwg gt vss 10f
-cwe buf_enb vss 2f
 cwt tail vss 20f
 
 .ends conhat_tail

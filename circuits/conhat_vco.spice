@@ -2,7 +2,7 @@
 
 .subckt conhat_vco vdd vss iref vtune code2 code1 code0 pd buf_en ckout ckdiv
 
-xcore p n a b tail vbpr vvar vbank vtune code2 code1 code0 pd buf_en vdd vss conhat_core
+xcore p n a b tail vbpr vvar vtune code2 code1 code0 pd vdd vss conhat_core
 
 * tank coils, outside the drawn core
 * each 3f0 half is 0.36 nH with 5 pF of conhat_cap3 across it
@@ -10,7 +10,7 @@ xl3p p a conhat_coil l=0.36n q=8
 xl1 a b conhat_coil l=6.8n q=8
 xl3n b n conhat_coil l=0.36n q=8
 
-xbias iref vbpr vvar vbank pd buf_en vdd vss conhat_bias
+xbias iref vbpr vvar pd vdd vss conhat_bias
 xbuf p n ckout buf_en vdd vss conhat_buffer
 xdiv ckout ckdiv buf_en vdd vss conhat_div2
 

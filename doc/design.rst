@@ -9,13 +9,13 @@ L1 is 6.8 nH (Q = 8 at 1.25 GHz, series resistance 6.7 ohm), and each 3f0 half i
 
 Tuning
 ------
-Each varactor side is six kit varactors of ``w=5 l=0.5``, ``vm=9``, with the wells on VTUNE and the gates coupled through 2.5 pF and biased from vvar through 6 kohm. vvar is 1.17 V, which centres the C-V transition at mid-tune. The bank has 1-2-4 pairs of cap_mim_m3_1 with centre nfet switches of 40, 80 and 160 um. An off bit's nodes are biased at vbank through 5 kohm from an inverter supplied from vbank, an on bit's nodes at vss.
+Each varactor side is six kit varactors of ``w=5 l=0.5``, ``vm=9``, with the wells on VTUNE and the gates coupled through 2.5 pF and biased from vvar through 6 kohm. vvar is 1.17 V, which centres the C-V transition at mid-tune. The bank has 1-2-4 pairs of cap_mim_m3_1 with centre nfet switches of 40, 80 and 160 um. An off bit's nodes are biased at vvar through 5 kohm from an inverter supplied from vvar, an on bit's nodes at vss.
 
 Bias and filters
 ----------------
-IREF feeds an nfet diode at L = 4 um, filtered by 500 kohm and 10 pF, which is copied ten times at L = 4 um into a 200 uA pfet diode (vbpr). The tail copies that diode 10.6 times. vbank is 400 uA into 2.9 kohm. Until buf_en rises, transmission gates join the tail gate to vbpr and vvar to vbank directly, so that the bias settles within the wake-up. Once buf_en is high, the gates open and 1 Mohm filter resistors remain, with corners near 11 kHz on the tail gate and 20 kHz on vvar.
+IREF feeds an nfet diode at L = 4 um, filtered by 500 kohm and 10 pF, which is copied ten times at L = 4 um into a 200 uA pfet diode (vbpr). IREF keeps the filter charged in power-down, so it costs no wake-up time, but IREF must be applied about 25 us before the first EN. The tail copies the pfet diode 10.6 times through a 1 kohm gate resistor. vvar is 400 uA into 2.9 kohm, a low source resistance that recharges the varactor gates and bank nodes within the wake-up.
 
-The frequency moves about 60 to 130 MHz/mA with the tail current and about 150 MHz/V with vvar, much more than the plan assumed. Most of the current sensitivity is the pair's own large-signal capacitance. It sets the accuracy to which the bias must settle in the wake-up, the supply pushing and the bias noise at 1 MHz, which is why the filters above are needed.
+The frequency moves about 60 to 130 MHz/mA with the tail current and about 150 MHz/V with vvar, much more than the plan assumed. Most of the current sensitivity is the pair's own large-signal capacitance. It sets the accuracy to which the bias must settle in the wake-up, the supply pushing and the bias noise at 1 MHz. Filtering the tail gate and vvar with switched 1 Mohm resistors once buf_en rises was tried and removed, because gate leakage and unsettled charge then drifted the frequency by more than 0.1% after READY at ff_hot (see the failure log).
 
 Wake-up
 -------
@@ -29,18 +29,12 @@ Changes to the plan's ports
    * - Block
      - Ports
      - Reason
-   * - conhat_core
-     - p n a b tail vbpr vvar vbank vtune code2 code1 code0 pd buf_en vdd vss
-     - vbank feeds the bank unfiltered, buf_en switches the filters
    * - conhat_tail
-     - tail vbpr pd buf_en vdd vss
-     - the pd pull-up and the filter's transmission gate need inverted controls
+     - tail vbpr pd vdd vss
+     - the pd pull-up needs pd inverted
    * - conhat_varactor
      - a b vvar vtune vss
      - the varactors' and resistors' substrate terminal
-   * - conhat_bias
-     - iref vbpr vvar vbank pd buf_en vdd vss
-     - vbank, and the vvar filter's control
 
 The bench macro is a Tcl command (measure/macro.tcl) and not a plain deck, because d_cosim can run its Icarus image only once in an ngspice process, so the .noise pass that sizes the start current runs in a process of its own.
 

@@ -21,12 +21,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With the tail in triode at ss_cold, vdd moves the tank's common mode, and varactor gates on a and b turn that into 12 to 20 MHz/V of pushing.
      - fatal
      - Varactors AC-coupled through MIM, gates and bank off-state biased from vvar. Found in design: the tail current and vvar also followed vdd through the mirror's channel-length modulation (see the failure log), so the mirror is L = 4 um.
-     - Bench push at every corner. Still missed at ss_cold (see the pending list). The tt, 1.62 V, -40 C crossing has not been run.
+     - Bench push at every corner. The tt, 1.62 V, -40 C crossing has not been run.
    * - R3
      - The tail's gate capacitance sets the filter's time constant, and a 20 uA diode slews it too slowly for the wake-up with slow passives.
      - serious
-     - A 200 uA pfet diode, a filter time constant of about 41 ns that counts the tail's 14 pF of gate, settling judged on the frequency at CKOUT.
-     - Bench macro at every corner. The crossing with tt or ff transistors, res and cap high at 100 C has not been run.
+     - A 200 uA pfet diode, a reference kept biased in power-down, a 1 kohm tail gate filter, a low-impedance vvar, settling judged on the frequency at CKOUT. The count was raised to 14 CLK50 edges, because the frequency settles about 256 ns after EN at tt.
+     - Bench macro at every corner and 5 mismatch samples (ready_margin_ns). The crossing with tt or ff transistors, res and cap high at 100 C has not been run.
    * - R4
      - No row reads READY, and a divided ratio of 2 holds for any toggling divider, so a short count or a stuck READY would pass.
      - serious
@@ -40,7 +40,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R6
      - A 20 uA diode mirrored about 210 times puts the diode's noise into the tail at 1 MHz.
      - serious
-     - A 200 uA pfet diode with a tail ratio of 10.6, and a 2.5 kohm filter resistor.
+     - A 200 uA pfet diode with a tail ratio of 10.6, and the reference filtered at 32 kHz. Found in design: the frequency moves about 100 MHz/mA with the tail current, so the pfet diode, the nfet mirror and the 1 kohm tail filter still reach the frequency unfiltered at 1 MHz (see the failure log).
      - Bench pnoise, per-source breakdown at every corner.
    * - R7
      - With an unknown start phase and a period error, all 16 injections can land at one phase and give a Gamma near 0.

@@ -48,3 +48,11 @@ At ss, 1.62 V, -40 C the buffer stopped toggling on a 0.3 V input, because its r
 Third harmonic peak swamped by the pair's capacitance
 -----------------------------------------------------
 An AC sweep of the p-n impedance with the pair biased shows no impedance peak at 3f0, only a bump of about 40 ohm near 3.5 GHz. About 1 pF of pair capacitance across p-n is 42 ohm at 3.75 GHz, while each 3f0 half (0.36 nH, Q of 24) is near 200 ohm at its own resonance, so the pair's capacitance shunts the 3f0 resonators. Changing C3 only moves the bump. The 3f0 network has to be retuned together with the port capacitance (larger L3/2 with smaller C3). This is open, and the measured third harmonic is printed by bench pnoise.
+
+Switched bias filters drifted after READY
+-----------------------------------------
+To cut the bias noise at 1 MHz, the tail gate and vvar were given 1 Mohm filter resistors that transmission gates bypassed until buf_en rose. The whole run (schematic, run conhat) then missed wakeup_frequency at ff_hot with 359.5 ns and main_corners with -76 ns. Waveforms showed vvar frozen 12 mV short of its source when buf_en rose, and the tail gate drifting by 1.6 mV in 400 ns from gate leakage through 1 Mohm, both with time constants of several microseconds. The filters were removed again. The reference filter, which IREF keeps charged in power-down, stays.
+
+Operating point with kit varactors
+----------------------------------
+With the 1 Mohm filters in place, the power-down operating point at ff_hot printed "out of range for cosh" from the varactor model during its first Newton iterations, which voids a run. The configuration now sets ``noopiter``, which starts the operating point with gmin stepping, and the message no longer appears.

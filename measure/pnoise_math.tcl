@@ -1,0 +1,474 @@
+namespace eval pnoise {
+    variable pi [expr {acos(-1.0)}]
+    variable boltzmann 1.380649e-23
+
+    # injection phases may leave no gap wider than this, in cycles
+    variable max_gap [expr {1.5 / 16.0}]
+
+    # uniform phase grid that the node ISFs are resampled onto
+    variable grid 64
+}
+
+# records
+
+proc pnoise::read_record {path} {
+    if {![file readable $path]} {
+        error "record $path is missing or unreadable"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set record [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^([a-z_][a-z0-9_]*)\s+(.+)$} $line -> key value]} {
+            error "record $path line $number is not a key and a value: $line"
+        }
+        if {[dict exists $record $key]} {
+            error "record $path line $number repeats $key"
+        }
+        if {$key ne "edge"} {
+            foreach word $value {
+                if {![string is double -strict $word]} {
+                    error "record $path line $number: $key holds a non-number ($word)"
+                }
+            }
+        }
+        dict set record $key $value
+    }
+    foreach key {charge qmax crossings injections} {
+        if {![dict exists $record $key]} {
+            error "record $path has no $key"
+        }
+    }
+    if {![dict exists $record edge]} {
+        dict set record edge rising
+    }
+    if {[dict get $record edge] ni {rising falling}} {
+        error "record $path: edge must be rising or falling"
+    }
+    return $record
+}
+
+# waveform crossings
+
+proc pnoise::crossings {times values {edge rising} {level 0.0}} {
+    set result {}
+    set previous_t [lindex $times 0]
+    set previous_v [expr {[lindex $values 0] - $level}]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        set v [expr {$v - $level}]
+        if {$edge eq "rising"} {
+            set hit [expr {$previous_v < 0.0 && $v >= 0.0}]
+        } else {
+            set hit [expr {$previous_v > 0.0 && $v <= 0.0}]
+        }
+        if {$hit} {
+            lappend result [expr {$previous_t - $previous_v * ($t - $previous_t) / ($v - $previous_v)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $result
+}
+
+# least-squares line y = a + b x
+proc pnoise::fit_line {xs ys} {
+    set count [llength $xs]
+    if {$count < 2} {
+        error "a line needs two points"
+    }
+    set mean_x 0.0
+    set mean_y 0.0
+    foreach x $xs y $ys {
+        set mean_x [expr {$mean_x + $x}]
+        set mean_y [expr {$mean_y + $y}]
+    }
+    set mean_x [expr {$mean_x / $count}]
+    set mean_y [expr {$mean_y / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list [expr {$mean_y - $slope * $mean_x}] $slope]
+}
+
+# phase steps of one injection record
+#
+# Each injection is judged from one fit over the crossings before it and those
+# after it has recovered: a quadratic trend, because the frequency still
+# creeps while the bias settles, plus a step in the crossing times that starts
+# at the first crossing after the injection. recover is counted in cycles.
+# Given the crossings of the same run without injections, the fit is made to
+# the difference, which also removes the slow wander of the bias loops.
+proc pnoise::phase_steps {crossings injections charge args} {
+    variable pi
+    array set option {-recover 10 -before 8 -after 10 -minimum 4 -reference {}}
+    array set option $args
+    set crossings [lsort -real $crossings]
+    set reference [lsort -real $option(-reference)]
+    set injections [lsort -real $injections]
+    if {[llength $crossings] < 2 * $option(-minimum)} {
+        error "too few crossings ([llength $crossings])"
+    }
+    if {$charge == 0.0} {
+        error "injected charge is zero"
+    }
+    set indices {}
+    foreach t $injections {
+        set index 0
+        foreach c $crossings {
+            if {$c >= $t} {
+                break
+            }
+            incr index
+        }
+        lappend indices $index
+    }
+    set result {}
+    set count [llength $injections]
+    set last [expr {[llength $crossings] - 1}]
+    for {set j 0} {$j < $count} {incr j} {
+        set t [lindex $injections $j]
+        set m [lindex $indices $j]
+        set low [expr {$m - $option(-before)}]
+        if {$j > 0} {
+            set low [expr {max($low, [lindex $indices $j-1] + $option(-recover))}]
+        }
+        set low [expr {max($low, 0)}]
+        set high_before [expr {$m - 1}]
+        set low_after [expr {$m + $option(-recover)}]
+        set high_after [expr {$low_after + $option(-after) - 1}]
+        if {$j < $count - 1} {
+            set high_after [expr {min($high_after, [lindex $indices $j+1] - 1)}]
+        }
+        set high_after [expr {min($high_after, $last)}]
+        if {$high_before - $low + 1 < $option(-minimum)} {
+            error "injection [expr {$j + 1}] at $t has too few crossings before it"
+        }
+        if {$high_after - $low_after + 1 < $option(-minimum)} {
+            error "injection [expr {$j + 1}] at $t has too few crossings after it"
+        }
+        if {[llength $reference] && [llength $reference] <= $high_after} {
+            error "the reference ends before injection [expr {$j + 1}] has recovered"
+        }
+        set rows {}
+        set targets {}
+        set origin [lindex $crossings $m]
+        foreach {first final after} [list $low $high_before 0.0 $low_after $high_after 1.0] {
+            for {set i $first} {$i <= $final} {incr i} {
+                set x [expr {double($i - $m)}]
+                lappend rows [list 1.0 $x [expr {$x * $x}] $after]
+                if {[llength $reference]} {
+                    lappend targets [expr {[lindex $crossings $i] - [lindex $reference $i]}]
+                } else {
+                    lappend targets [expr {[lindex $crossings $i] - $origin}]
+                }
+            }
+        }
+        set fit [least_squares $rows $targets]
+        lassign $fit offset slope curve shift
+        set squares 0.0
+        foreach row $rows target $targets {
+            set model 0.0
+            foreach a $row b $fit {
+                set model [expr {$model + $a * $b}]
+            }
+            set squares [expr {$squares + ($target - $model) ** 2}]
+        }
+        set before_trend [expr {$offset - $slope + $curve}]
+        if {[llength $reference]} {
+            set before_crossing [expr {[lindex $reference $m-1] + $before_trend}]
+            set period [expr {[lindex $reference $m] + $offset - $before_crossing}]
+        } else {
+            set before_crossing [expr {$origin + $before_trend}]
+            set period [expr {$slope - $curve}]
+        }
+        set step [expr {-2.0 * $pi * $shift / $period}]
+        set phase [expr {($t - $before_crossing) / $period}]
+        set phase [expr {$phase - floor($phase)}]
+        set residual [expr {2.0 * $pi * sqrt($squares / [llength $targets]) / $period}]
+        lappend result [dict create time $t phase $phase step $step \
+            sensitivity [expr {$step / $charge}] period $period residual $residual]
+    }
+    return $result
+}
+
+# linear least squares by normal equations
+proc pnoise::solve {matrix vector} {
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "singular fit"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $vector $pivot]
+            lset vector $pivot [lindex $vector $column]
+            lset vector $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+proc pnoise::least_squares {rows targets} {
+    set size [llength [lindex $rows 0]]
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
+    foreach row $rows target $targets {
+        for {set i 0} {$i < $size} {incr i} {
+            set ri [lindex $row $i]
+            lset vector $i [expr {[lindex $vector $i] + $ri * $target}]
+            for {set k 0} {$k < $size} {incr k} {
+                lset matrix $i $k [expr {[lindex $matrix $i $k] + $ri * [lindex $row $k]}]
+            }
+        }
+    }
+    return [solve $matrix $vector]
+}
+
+proc pnoise::check_gaps {phases} {
+    variable max_gap
+    set sorted [lsort -real $phases]
+    if {[llength $sorted] < 2} {
+        error "fewer than two injection phases"
+    }
+    set widest [expr {[lindex $sorted 0] + 1.0 - [lindex $sorted end]}]
+    foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
+        set widest [expr {max($widest, $b - $a)}]
+    }
+    if {$widest > $max_gap} {
+        error [format "injection phases leave a gap of %.4f cycle (limit %.4f)" $widest $max_gap]
+    }
+    return $widest
+}
+
+# periodic linear interpolation of sampled (phase, value) pairs onto a uniform grid
+proc pnoise::resample {phases values {size ""}} {
+    variable grid
+    if {$size eq ""} {
+        set size $grid
+    }
+    set pairs {}
+    foreach p $phases v $values {
+        lappend pairs [list [expr {$p - floor($p)}] $v]
+    }
+    set pairs [lsort -real -index 0 $pairs]
+    set first [lindex $pairs 0]
+    set final [lindex $pairs end]
+    set extended [concat [list [list [expr {[lindex $final 0] - 1.0}] [lindex $final 1]]] \
+        $pairs [list [list [expr {[lindex $first 0] + 1.0}] [lindex $first 1]]]]
+    set result {}
+    set k 0
+    for {set i 0} {$i < $size} {incr i} {
+        set x [expr {double($i) / $size}]
+        while {[lindex $extended $k+1 0] < $x} {
+            incr k
+        }
+        lassign [lindex $extended $k] x0 y0
+        lassign [lindex $extended $k+1] x1 y1
+        if {$x1 == $x0} {
+            lappend result $y0
+        } else {
+            lappend result [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return $result
+}
+
+# complex Fourier coefficients c_k of a uniformly sampled periodic function,
+# f(x) = sum over k of c_k exp(j 2 pi k x), for k = 0 .. harmonics
+proc pnoise::fourier {values harmonics} {
+    variable pi
+    set size [llength $values]
+    set result {}
+    for {set k 0} {$k <= $harmonics} {incr k} {
+        set re 0.0
+        set im 0.0
+        set i 0
+        foreach v $values {
+            set angle [expr {2.0 * $pi * $k * $i / $size}]
+            set re [expr {$re + $v * cos($angle)}]
+            set im [expr {$im - $v * sin($angle)}]
+            incr i
+        }
+        lappend result [list [expr {$re / $size}] [expr {$im / $size}]]
+    }
+    return $result
+}
+
+proc pnoise::mean {values} {
+    set sum 0.0
+    foreach v $values {
+        set sum [expr {$sum + $v}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+proc pnoise::rms {values} {
+    set sum 0.0
+    foreach v $values {
+        set sum [expr {$sum + $v * $v}]
+    }
+    return [expr {sqrt($sum / [llength $values])}]
+}
+
+# ISF of one node from its injection record
+#
+# Gamma(phi) = 2 pi dphi / (dq / qmax) with dphi in cycles, which is the
+# phase step in radians per charge step relative to qmax (A. Hajimiri and
+# T.H. Lee, "A general theory of phase noise in electrical oscillators", IEEE
+# Journal of Solid-State Circuits 33, 1998).
+proc pnoise::isf_from_record {record args} {
+    set edge [dict get $record edge]
+    if {[dict exists $record reference]} {
+        lappend args -reference [dict get $record reference]
+    }
+    set steps [phase_steps [dict get $record crossings] [dict get $record injections] \
+        [dict get $record charge] {*}$args]
+    set phases {}
+    set sensitivities {}
+    foreach step $steps {
+        lappend phases [dict get $step phase]
+        lappend sensitivities [dict get $step sensitivity]
+    }
+    if {$edge eq "falling"} {
+        set shifted {}
+        foreach p $phases {
+            set p [expr {$p + 0.5}]
+            lappend shifted [expr {$p - floor($p)}]
+        }
+        set phases $shifted
+    }
+    set widest [check_gaps $phases]
+    set grid [resample $phases $sensitivities]
+    set qmax [dict get $record qmax]
+    set gamma {}
+    foreach g $grid {
+        lappend gamma [expr {$g * $qmax}]
+    }
+    return [dict create phases $phases sensitivities $sensitivities grid $grid \
+        gamma_rms [rms $gamma] gamma_dc [mean $gamma] widest_gap $widest steps $steps]
+}
+
+# phase noise of one source
+#
+# effective is the source's ISF per coulomb times its noise modulating
+# function, on the uniform grid. harmonic_densities holds the white density
+# at f0, 2f0 and so on, low is the white density near dc and flicker the
+# flicker density at the offset. Power in harmonics above the list is charged
+# at the last density. Returns the single-sideband ratio at the offset
+# (not in dB): L = sum(Gamma^2 S) / (2 qmax^2 dw^2), with the white part
+# weighted by Gamma_eff,rms, the ISF times the noise modulating function
+# (Phase noise in distributed oscillators, section Noise sources).
+proc pnoise::source_ratio {effective flicker_effective low flicker harmonic_densities offset} {
+    variable pi
+    set harmonics [llength $harmonic_densities]
+    set coefficients [fourier $effective $harmonics]
+    lassign [lindex $coefficients 0] re im
+    set power [expr {($re * $re + $im * $im) * $low}]
+    set listed [expr {$re * $re + $im * $im}]
+    for {set k 1} {$k <= $harmonics} {incr k} {
+        lassign [lindex $coefficients $k] re im
+        set part [expr {2.0 * ($re * $re + $im * $im)}]
+        set listed [expr {$listed + $part}]
+        set power [expr {$power + $part * [lindex $harmonic_densities $k-1]}]
+    }
+    set total [expr {[rms $effective] ** 2}]
+    set rest [expr {max($total - $listed, 0.0)}]
+    set power [expr {$power + $rest * [lindex $harmonic_densities end]}]
+    set flicker_dc [mean $flicker_effective]
+    set power [expr {$power + $flicker_dc * $flicker_dc * $flicker}]
+    set dw [expr {2.0 * $pi * $offset}]
+    return [expr {$power / (2.0 * $dw * $dw)}]
+}
+
+# phase noise of a frequency-noise density (Hz^2/Hz) at the offset
+proc pnoise::fm_ratio {frequency_density offset} {
+    return [expr {$frequency_density / (2.0 * $offset * $offset)}]
+}
+
+proc pnoise::db {ratio} {
+    if {$ratio <= 0.0} {
+        return -400.0
+    }
+    return [expr {10.0 * log10($ratio)}]
+}
+
+# third harmonic against the fundamental over whole cycles
+#
+# The window from start to stop must hold exactly the given number of cycles.
+#
+# The phase is arg(V3) - 3 arg(V1) less 180 degrees, so that 0 means the third
+# harmonic is in sine phase with the fundamental at a rising crossing and
+# flattens the top of the wave, which steepens the crossings (Low-phase-noise
+# CMOS VCO with harmonically tuned LC tank, section Design of the harmonically
+# tuned oscillator).
+proc pnoise::third_harmonic {times values start stop cycles} {
+    variable pi
+    set window [expr {$stop - $start}]
+    set period [expr {$window / $cycles}]
+    set sums {0.0 0.0 0.0 0.0}
+    lassign $sums r1 i1 r3 i3
+    set previous_t ""
+    foreach t $times v $values {
+        if {$t < $start || $t > $stop} {
+            set previous_t ""
+            continue
+        }
+        if {$previous_t ne ""} {
+            set dt [expr {$t - $previous_t}]
+            foreach {k name_r name_i} {1 r1 i1 3 r3 i3} {
+                set w [expr {2.0 * $pi * $k / $period}]
+                set a0 [expr {$previous_v * cos($w * ($previous_t - $start))}]
+                set a1 [expr {$v * cos($w * ($t - $start))}]
+                set b0 [expr {$previous_v * sin($w * ($previous_t - $start))}]
+                set b1 [expr {$v * sin($w * ($t - $start))}]
+                set $name_r [expr {[set $name_r] + 0.5 * ($a0 + $a1) * $dt}]
+                set $name_i [expr {[set $name_i] - 0.5 * ($b0 + $b1) * $dt}]
+            }
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    set magnitude1 [expr {hypot($r1, $i1)}]
+    set magnitude3 [expr {hypot($r3, $i3)}]
+    if {$magnitude1 == 0.0} {
+        error "no fundamental in the window"
+    }
+    set phase [expr {atan2($i3, $r3) - 3.0 * atan2($i1, $r1) - $pi}]
+    set phase [expr {$phase - 2.0 * $pi * floor(($phase + $pi) / (2.0 * $pi))}]
+    return [list [expr {$magnitude3 / $magnitude1}] [expr {$phase * 180.0 / $pi}] \
+        [expr {2.0 * $magnitude1 / $window}]]
+}
