@@ -56,3 +56,13 @@ To cut the bias noise at 1 MHz, the tail gate and vvar were given 1 Mohm filter 
 Operating point with kit varactors
 ----------------------------------
 With the 1 Mohm filters in place, the power-down operating point at ff_hot printed "out of range for cosh" from the varactor model during its first Newton iterations, which voids a run. The configuration now sets ``noopiter``, which starts the operating point with gmin stepping, and the message no longer appears.
+
+Phase noise above -112 dBc/Hz
+-----------------------------
+Bench pnoise reads -102.9 dBc/Hz at tt and -109.7 at best over the corners (whole run conhat, schematic). The breakdown puts the 1 kohm tail gate resistor first (-109 dBc/Hz), then the nfet mirror and the pfet diode (each about -116 dBc/Hz) and the varactor bias (-118 dBc/Hz). A 0.1 mA step into the tail moves f0 by -73 MHz/mA, and the tail ISF's dc term gives -66 MHz/mA, so every source that reaches the tail current is converted to phase noise far more strongly than the plan's budget assumed. The tail transistors alone give about -119.7 dBc/Hz, so the row cannot be met while the pair's large-signal capacitance moves the frequency this much with amplitude. Three attempts were recorded, each in a whole run (schematic, run conhat):
+
+1. An 800 uA pfet diode (tail ratio 2.65), a 50 ohm tail gate resistor with 1.25 pF, and a 2 Mohm, 20 pF reference filter: -108.8 dBc/Hz at tt, -113.7 at ss_cold, -110.4 at ff_hot, but 45.5 MHz/V of pushing at ss_cold and 7.2 mW.
+2. The same with the 200 uA diode: -104.4 dBc/Hz at tt, 41.8 MHz/V of pushing at ss_cold and a READY margin of -10.2 ns at ss_cold. With the gate resistor that small the tail's 2f0 ripple reaches the bias diode through the tail's gate-drain capacitance, and vbpr and vvar then shift with the amplitude.
+3. Switched 1 Mohm filters on the tail gate and vvar (the entry above), which failed the wake-up at ff_hot.
+
+All three were undone. In the first, bench startup also read a negative ratio, because its tank-alone copy relied on the pd pull-up overpowering the bias through the gate resistor; the copy's tail gate is now fed from vdd. The next step is to reduce the tail-current sensitivity itself (pair size and swing) and then to filter the bias.

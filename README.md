@@ -33,7 +33,35 @@ The pair, tail, varactors, bank and 3f0 capacitors form conhat_core, the leaf th
 
 ## Results
 
-RESULTS_TABLE
+The table is the specification table that `signoff run signoff/conhat.toml` wrote (run conhat, build/signoff/conhat/spec/table.md) on 2026-12-25. Every figure comes from the schematic netlists at the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low), with five mismatch samples for the wake-up rows and three for phase noise. None comes from an extracted layout or from the model. Rows that say "extracted core" are only met on the schematic so far. Rows not met or not built are listed, with their reasons, in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Phase noise at 1 MHz offset from 1.25 GHz, ISF estimate, extracted core | at most -112 | -102.9 | dBc/Hz | tt | -109.73 | -102.9 | missed on the schematic |
+| Phase noise at 1 MHz offset under mismatch, typical | at most -112 | -102.79 | dBc/Hz | tt sample 2 | -102.86 | -102.79 | missed on the schematic |
+| Stretch: phase noise at 1 MHz offset at typical, extracted core | at most -118 | -102.9 | dBc/Hz | tt | -102.9 | -102.9 | missed on the schematic (stretch) |
+| Lowest frequency reached over codes and VTUNE, read at CKDIV | at most 1200 | 1136.2 | MHz | ss_cold | 1133.3 | 1136.2 | met on the schematic |
+| Highest frequency reached over codes and VTUNE, read at CKDIV | at least 1300 | 1340.3 | MHz | ff_hot | 1340.3 | 1438.4 | met on the schematic |
+| Least overlap of the fine-tuning ranges of adjacent bank codes | at least 0 | 16.544 | MHz | ss_cold | 16.544 | 21.428 | met on the schematic |
+| Supply pushing at mid-tune, magnitude | at most 25 | 20.573 | MHz/V | ss_cold | 8.7102 | 20.573 | met on the schematic |
+| Enable to 90% of final tank amplitude | at most 300 | 102.11 | ns | ss_cold | 93.513 | 102.11 | met on the schematic |
+| Enable to CKOUT frequency within 0.1% of final | at most 300 | 278.06 | ns | ss_cold | 275.89 | 278.06 | met on the schematic |
+| Enable to CKOUT frequency within 0.1% of final, under mismatch | at most 300 | 278.59 | ns | tt sample 4 | 277.23 | 278.59 | met on the schematic |
+| Total power from VDD while running, bench reference excluded | at most 13 | 6.0878 | mW | tt | 6.0878 | 6.0878 | met on the schematic |
+| Whole circuit runs in band at mid-tune and the middle code, read at CKDIV | at least 1200, at most 1300 | 1260.4 | MHz | tt | 1260.4 | 1260.4 | met on the schematic |
+| Whole circuit wakes and READY rises only once the output is settled | at least 0 | 5.5207 | ns | ss_cold | 5.5207 | 7.5746 | met on the schematic |
+| READY rises only once the output is settled, under mismatch | at least 0 | 4.912 | ns | tt sample 4 | 4.912 | 6.2649 | met on the schematic |
+| Supply current in power-down with CLK50 running, bench reference excluded | at most 2 | 0.016638 | uA | ff_hot | 0.016638 | 0.016638 | met on the schematic |
+| Pair negative conductance over tank loss at f0, extracted core | at least 2 | 2.3517 |  | ss_cold temp=-40 | 2.3517 | 3.9191 | met on the schematic |
+| Model against transistors, frequency at mid-tune, magnitude | at most 1 |  | % |  |  |  | not measured |
+| Self-checking sequencer bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
+| Reset test in Icarus, outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| Drawn core area, reported only | no limit |  | um2 |  |  |  | not measured (stretch) |
+
+The phase-noise estimate misses -112 dBc/Hz because the frequency moves about 70 MHz/mA with the tail current, so the noise of the tail and its bias chain dominates (see the design notes and the failure log in doc/).
 
 ## Use
 
@@ -43,4 +71,4 @@ The sign-off tool `signoff` is required. It runs the benches at the corners, hol
 
 Other tools used: ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, tclsh with tcllib, and the sky130A PDK under $PDK_ROOT.
 
-CI_TIME
+A whole `signoff run signoff/conhat.toml` took 1019 s (17 min) on an 8-core machine (run conhat, 2026-12-25). CI_RUN
