@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. A second reading of the plan and the specification added cases C1 to C4. Each row gives the failing case found, its severity, the fix and what covers it now. A case that no run covers yet says so.
+Findings R1 to R12 come from a design review of the plan, made before design work from the requirements and the plan alone, by hand calculation and without circuit simulation. Cases C1 to C4 come from a second reading of the plan and the specification. Each row gives the failing case found, its severity, the fix and what covers it now. A case that no run covers yet says so.
 
 .. list-table::
    :header-rows: 1

@@ -71,4 +71,4 @@ The sign-off tool `signoff` is required. It runs the benches at the corners, hol
 
 Other tools used: ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, tclsh with tcllib, and the sky130A PDK under $PDK_ROOT.
 
-A whole `signoff run signoff/conhat.toml` took 1019 s (17 min) on an 8-core machine (run conhat, 2026-12-25). CI_RUN
+A whole `signoff run signoff/conhat.toml` took 1019 s (17 min) on an 8-core machine (run conhat, 2026-12-25). One whole CI run (`.ci/run` on a clean clone with an empty HOME) took 1070 s (18 min) on the same machine and ended in SIGNOFF OPEN. A CI machine with 2 cores will take longer, since the phase-noise runs alone take about 7 minutes each and there are six.
