@@ -16,7 +16,7 @@ Findings R1 to R12 come from a design review of the plan, made before design wor
      - At ss, 1.62 V, -40 C the pair starts in moderate inversion; on a 226 ohm tank the start-up margin is 1.5, and widening the pair to reach 2 leaves too little capacitance for the top of the band.
      - fatal
      - L1 of 6.8 nH (port resistance near 320 ohm), pair of 500 um nfet and 1000 um pfet.
-     - Bench startup at ss_cold, -40 and 100 C, every code at VTUNE 0.2 and 1.4 V (lowest ratio 2.37 at -40 C, code 111, VTUNE 0.2 V). Bench tune at every corner.
+     - Bench startup at ss_cold, -40 and 100 C, every code at VTUNE 0.2 and 1.4 V (lowest ratio 2.35 at -40 C, code 111, VTUNE 0.2 V, run conhat, schematic). Bench tune at every corner.
    * - R2
      - With the tail in triode at ss_cold, vdd moves the tank's common mode, and varactor gates on a and b turn that into 12 to 20 MHz/V of pushing.
      - fatal

@@ -11,13 +11,18 @@ namespace eval pnoise {
 
 # records
 
-proc pnoise::read_record {path} {
+proc pnoise::read_file {path} {
     if {![file readable $path]} {
-        error "record $path is missing or unreadable"
+        error "$path is missing"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc pnoise::read_record {path} {
+    set text [read_file $path]
     set record [dict create]
     set number 0
     foreach line [split $text \n] {

@@ -11,16 +11,6 @@ proc pnoise::write_file {path text} {
     close $channel
 }
 
-proc pnoise::read_file {path} {
-    if {![file readable $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # A failed operating point that ngspice quietly replaces with a transient one
 # is an error here too, because it can leave the divider's latches metastable.
 proc pnoise::check_log {log} {

@@ -23,7 +23,7 @@ The pair, tail, varactors, bank and 3f0 capacitors form conhat_core, the leaf th
 | Port | Direction | Range, polarity or load |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IREF | in | 20 uA sunk into the macro |
+| IREF | in | 20 uA sunk into the macro; must be applied about 25 us before the first EN, because it charges the reference filter |
 | VTUNE | in | 0.2 to 1.4 V |
 | CODE[2:0] | in | static CMOS levels, 000 gives the highest frequency |
 | EN | in | asynchronous, high to run; must be held low for at least one CLK50 cycle after VDD is valid |
