@@ -13,7 +13,7 @@ Each varactor side is six kit varactors of ``w=5 l=0.5``, ``vm=9``, with the wel
 
 Bias and filters
 ----------------
-IREF feeds an nfet diode at L = 4 um, filtered by 500 kohm and 10 pF, which is copied ten times at L = 4 um into a 200 uA pfet diode (vbpr). IREF keeps the filter charged in power-down, so it costs no wake-up time, but IREF must be applied about 25 us before the first EN. The tail copies the pfet diode 10.6 times through a 1 kohm gate resistor. vvar is 400 uA into 2.9 kohm, a low source resistance that recharges the varactor gates and bank nodes within the wake-up.
+IREF feeds an nfet diode at L = 4 um, filtered by 500 kohm and 10 pF, which is copied ten times at L = 4 um into a 200 uA pfet diode (vbpr). IREF keeps the filter charged in power-down, so it costs no wake-up time, but IREF must be applied about 25 us before the first EN. The tail copies the pfet diode 10.6 times through a 1 kohm gate resistor, which with the tail's own 14 pF of gate forms the gate filter. The specification asks for a res_high_po and MIM filter; the MIM was left out because the 200 uA diode must slew it at every wake-up, and this stands on the pending list. vvar is 400 uA into 2.9 kohm, a low source resistance that recharges the varactor gates and bank nodes within the wake-up.
 
 The frequency moves about 60 to 130 MHz/mA with the tail current and about 150 MHz/V with vvar, much more than the plan assumed. Most of the current sensitivity is the pair's own large-signal capacitance. It sets the accuracy to which the bias must settle in the wake-up, the supply pushing and the bias noise at 1 MHz. Filtering the tail gate and vvar with switched 1 Mohm resistors once buf_en rises was tried and removed, because gate leakage and unsettled charge then drifted the frequency by more than 0.1% after READY at ff_hot (see the failure log).
 
