@@ -1,0 +1,660 @@
+# conhat_core from the kit's device generators
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/conhat_core.tcl
+
+set out build/layout
+if {[info exists env(CONHAT_LAYOUT_OUT)]} {set out $env(CONHAT_LAYOUT_OUT)}
+file mkdir $out
+
+# device sizes, as in circuits/ (w is the finger width)
+set pair_nfet   {w 5 l 0.15 nf 100}
+set pair_pfet   {w 5 l 0.15 nf 200}
+set tail_pfet   {w 5 l 1 nf 170}
+set varactor    {w 5 l 0.5 nf 9}
+set cap3_mim    {25 25}
+set couple_mim  {25 25}
+set bank_mim    {{12.2 12.2} {17.3 17.3} {24.5 24.5}}
+set bank_switch {8 16 32}
+
+# small devices of the tail, drawn in a row under the tail
+# mos: name type w l nf d g s b, res: name w l end1 end2 body
+set tail_small {
+    {res rf 1.41 3.2 vbpr gt vss}
+    {mos mpi p 1 0.5 1 pdb pd vdd vdd}
+    {mos mni n 1 0.5 1 pdb pd vss vss}
+    {mos moff p 4 0.15 1 gt pdb vdd vdd}
+}
+
+# bank switches, bank bias and varactor gate resistors
+set bank_small {
+    {res rga 0.35 5.5 vvar ga vss}
+    {res r0a 0.35 4.2 xa0 bias0 vss}
+    {mos i0p p 4 0.5 1 bias0 code0 vvar vvar}
+    {mos i0n n 1 0.5 1 bias0 code0 vss vss}
+    {res r0b 0.35 4.2 xb0 bias0 vss}
+    {res r1a 0.35 4.2 xa1 bias1 vss}
+    {mos i1p p 4 0.5 1 bias1 code1 vvar vvar}
+    {mos i1n n 1 0.5 1 bias1 code1 vss vss}
+    {res r1b 0.35 4.2 xb1 bias1 vss}
+    {mos sw0 n 5 0.15 8 xa0 code0 xb0 vss}
+    {mos sw1 n 5 0.15 16 xa1 code1 xb1 vss}
+    {mos sw2 n 5 0.15 32 xa2 code2 xb2 vss}
+    {res r2a 0.35 4.2 xa2 bias2 vss}
+    {mos i2p p 4 0.5 1 bias2 code2 vvar vvar}
+    {mos i2n n 1 0.5 1 bias2 code2 vss vss}
+    {res r2b 0.35 4.2 xb2 bias2 vss}
+    {res rgb 0.35 5.5 vvar gb vss}
+}
+
+# drawing primitives, in um
+proc grid {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
+
+proc setbox {x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {level x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    sky130::via${level}_draw
+}
+
+proc place {inst device x y args} {
+    setbox $x $y $x $y
+    magic::gencell sky130::$device $inst {*}$args
+}
+
+proc tag {name layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# mosfet geometry
+# The generator puts the guard ring's centre line on the placement point.
+# Fingers under 0.26 um are contacted at alternate ends, so bars of poly,
+# li and metal 1 join every finger at both ends.
+proc mos {inst type x y w l nf} {
+    place $inst sky130_fd_pr__${type}fet_01v8 $x $y w $w l $l nf $nf viagl 100 viagr 100
+    if {$nf == 1} {
+        set pitch [expr {ceil(($l + 0.29) * 100 - 1e-6) / 100.0}]
+    } else {
+        set pitch [expr {ceil((max($l, 0.185) + 0.29) * 100 - 1e-6) / 100.0}]
+    }
+    if {$type eq "n"} {
+        set bottom 0.785
+        set reach 0.275
+        set height [expr {$w + 1.57}]
+    } else {
+        set bottom 0.83
+        set reach 0.32
+        set height [expr {$w + 1.66}]
+    }
+    set d [dict create x $x y $y w $w l $l nf $nf pitch $pitch \
+        span [expr {1.14 + $nf * $pitch}] height $height \
+        db [expr {$y + $bottom}] dt [expr {$y + $bottom + $w}] \
+        yb [expr {$y + $bottom - $reach}] yt [expr {$y + $bottom + $w + $reach}]]
+    if {$w < 2} {
+        dict set d low [list [expr {$y + $bottom + 0.1}] [expr {$y + $bottom + 0.36}]]
+        dict set d high [list [expr {$y + $bottom + $w - 0.36}] [expr {$y + $bottom + $w - 0.1}]]
+    } else {
+        dict set d low [list [expr {$y + $bottom + 0.25}] [expr {$y + $bottom + $w / 2.0 - 0.18}]]
+        dict set d high [list [expr {$y + $bottom + $w / 2.0 + 0.18}] [expr {$y + $bottom + $w - 0.25}]]
+    }
+    gate_bars $d
+    return $d
+}
+
+proc stripe {d k} {expr {[dict get $d x] + 0.57 + $k * [dict get $d pitch]}}
+proc finger {d k} {expr {[dict get $d x] + 0.57 + ($k - 0.5) * [dict get $d pitch]}}
+
+proc gate_bars {d} {
+    set nf [dict get $d nf]
+    set half [expr {max([dict get $d l], 0.33) / 2.0}]
+    set x1 [expr {[finger $d 1] - $half}]
+    set x2 [expr {[finger $d $nf] + $half}]
+    foreach yc [list [dict get $d yb] [dict get $d yt]] {
+        if {$nf > 1} {
+            rect li $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
+        }
+    }
+    if {$nf > 1} {
+        rect poly $x1 [expr {[dict get $d yb] - 0.165}] $x2 [expr {[dict get $d db] - 0.09}]
+        rect poly $x1 [expr {[dict get $d dt] + 0.09}] $x2 [expr {[dict get $d yt] + 0.165}]
+    }
+    rect m1 $x1 [expr {[dict get $d yb] - 0.38}] $x2 [expr {[dict get $d yb] + 0.115}]
+    rect m1 $x1 [expr {[dict get $d yt] - 0.115}] $x2 [expr {[dict get $d yt] + 0.38}]
+}
+
+# gate via onto the bottom or top bar; returns the metal 2 span
+proc gate_via {d end} {
+    set nf [dict get $d nf]
+    set x1 [expr {[finger $d 1] - 0.13}]
+    set x2 [expr {[finger $d $nf] + 0.13}]
+    if {$end eq "bottom"} {
+        set y1 [expr {[dict get $d yb] - 0.32}]
+    } else {
+        set y1 [expr {[dict get $d yt] + 0.06}]
+    }
+    via 1 $x1 $y1 $x2 [expr {$y1 + 0.26}]
+    return [list $x1 [expr {$y1 - 0.05}] $x2 [expr {$y1 + 0.31}]]
+}
+
+# vias from every stripe of one kind (0 drains, 1 sources, all) to a band
+proc stripe_vias {d kind band} {
+    lassign $band y1 y2
+    for {set k 0} {$k <= [dict get $d nf]} {incr k} {
+        if {$kind eq "all" || $k % 2 == $kind} {
+            set xs [stripe $d $k]
+            via 1 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.13}] $y2
+        }
+    }
+}
+
+proc ring_via {d side band} {
+    lassign $band y1 y2
+    set x [dict get $d x]
+    if {$side eq "right"} {set x [expr {$x + [dict get $d span]}]}
+    via 1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# rows of wide devices
+# Each row is centred on the tank's centre line. Drains are strapped on
+# metal 2 in the lower half of the fingers, sources in the upper half, and
+# metal 3 buses run over the row. In the pair rows the p bus covers the
+# bottom gate bars and the lower drain straps, the n bus the upper drain
+# straps and the top gate bars, so the cross coupling needs no crossing.
+proc pair_row {prefix type y size} {
+    set w [dict get $size w]
+    set l [dict get $size l]
+    set nf [expr {[dict get $size nf] / 2}]
+    set pitch [expr {ceil((max($l, 0.185) + 0.29) * 100 - 1e-6) / 100.0}]
+    set width [expr {2 * (1.14 + 2 * $pitch) + 4 * (1.14 + $nf * $pitch)}]
+    set x [expr {-$width / 2.0}]
+    set groups {}
+    foreach {role count} [list dummy 2 a $nf b $nf b $nf a $nf dummy 2] {
+        set inst ${prefix}_${role}[llength $groups]
+        set d [mos $inst $type $x $y $w $l $count]
+        dict set d role $role
+        lappend groups $d
+        set x [expr {$x + [dict get $d span]}]
+    }
+    set first [lindex $groups 0]
+    lassign [dict get $first low] d1 d2
+    lassign [dict get $first high] s1 s2
+    set mid [expr {($d1 + $d2) / 2.0}]
+    set yb [dict get $first yb]
+    set yt [dict get $first yt]
+    set left [expr {-$width / 2.0}]
+    set right [expr {$width / 2.0}]
+
+    foreach d $groups {
+        set nf [dict get $d nf]
+        set x0 [expr {[stripe $d 0] - 0.13}]
+        set x1 [expr {[stripe $d $nf] + 0.13}]
+        ring_via $d left [dict get $d high]
+        ring_via $d right [dict get $d high]
+        if {[dict get $d role] eq "dummy"} {
+            stripe_vias $d all [dict get $d low]
+            stripe_vias $d 1 [dict get $d high]
+            gate_via $d bottom
+            rect m2 $x0 [expr {$yb - 0.37}] $x1 [expr {$s2 + 0.05}]
+            continue
+        }
+        stripe_vias $d 0 [dict get $d low]
+        stripe_vias $d 1 [dict get $d high]
+        rect m2 $x0 [expr {$d1 - 0.05}] $x1 [expr {$d2 + 0.05}]
+        set g1 [expr {[finger $d 1] - 0.1}]
+        set g2 [expr {[finger $d $nf] + 0.1}]
+        if {[dict get $d role] eq "a"} {
+            via 2 $x0 [expr {$d1 + 0.05}] $x1 [expr {$mid - 0.2}]
+            gate_via $d top
+            via 2 $g1 [expr {$yt + 0.05}] $g2 [expr {$yt + 0.33}]
+        } else {
+            via 2 $x0 [expr {$mid + 0.2}] $x1 [expr {$d2 - 0.05}]
+            gate_via $d bottom
+            via 2 $g1 [expr {$yb - 0.33}] $g2 [expr {$yb - 0.05}]
+        }
+    }
+    rect m2 $left [expr {$s1 - 0.05}] $right [expr {$s2 + 0.05}]
+    rect m3 $left [expr {$yb - 0.4}] $right [expr {$mid - 0.15}]
+    rect m3 $left [expr {$mid + 0.15}] $right [expr {$yt + 0.4}]
+    return [dict create left $left right $right p [list [expr {$yb - 0.4}] [expr {$mid - 0.15}]] \
+        n [list [expr {$mid + 0.15}] [expr {$yt + 0.4}]] source [list [expr {$s1 - 0.05}] [expr {$s2 + 0.05}]]]
+}
+
+proc tail_row {inst y size} {
+    set w [dict get $size w]
+    set l [dict get $size l]
+    set nf [dict get $size nf]
+    set pitch [expr {ceil((max($l, 0.185) + 0.29) * 100 - 1e-6) / 100.0}]
+    set width [expr {1.14 + $nf * $pitch}]
+    set d [mos $inst p [expr {-$width / 2.0}] $y $w $l $nf]
+    lassign [dict get $d low] d1 d2
+    lassign [dict get $d high] s1 s2
+    set yb [dict get $d yb]
+    stripe_vias $d 0 [dict get $d low]
+    stripe_vias $d 1 [dict get $d high]
+    ring_via $d left [dict get $d high]
+    ring_via $d right [dict get $d high]
+    set x0 [expr {[stripe $d 0] - 0.13}]
+    set x1 [expr {[stripe $d $nf] + 0.13}]
+    rect m2 $x0 [expr {$d1 - 0.05}] $x1 [expr {$d2 + 0.05}]
+    rect m2 [expr {-$width / 2.0}] [expr {$s1 - 0.05}] [expr {$width / 2.0}] [expr {$s2 + 0.05}]
+    via 2 $x0 [expr {$d1 + 0.05}] $x1 [expr {$d2 - 0.05}]
+    gate_via $d bottom
+    via 2 [expr {[finger $d 1] - 0.1}] [expr {$yb - 0.33}] [expr {[finger $d $nf] + 0.1}] [expr {$yb - 0.05}]
+    rect m3 [expr {-$width / 2.0}] [expr {$yb - 0.4}] [expr {$width / 2.0}] [expr {$yb + 0.05}]
+    rect m3 [expr {-$width / 2.0}] [expr {$d1 - 0.05}] [expr {$width / 2.0}] [expr {$d2 + 0.05}]
+    return [dict create left [expr {-$width / 2.0}] right [expr {$width / 2.0}] \
+        gate [list [expr {$yb - 0.4}] [expr {$yb + 0.05}]] drain [list [expr {$d1 - 0.05}] [expr {$d2 + 0.05}]] \
+        source [list [expr {$s1 - 0.05}] [expr {$s2 + 0.05}]]]
+}
+
+# rows of small devices
+# Every terminal ends in a pin, a vertical metal 2 jumper into a channel of
+# metal 3 tracks above the row (dir 1) or below it (dir -1). Drains leave on
+# the left, sources on the right, gates from the middle and bodies from the
+# ring's left side, so no two jumpers cross.
+proc small_row {x y dir devices} {
+    set pins {}
+    foreach device $devices {
+        set kind [lindex $device 0]
+        switch $kind {
+            mos {
+                lassign $device kind inst type w l nf dnet gnet snet bnet
+                set d [mos $inst $type $x $y $w $l $nf]
+                set span [dict get $d span]
+                lassign [dict get $d low] l1 l2
+                lassign [dict get $d high] h1 h2
+                stripe_vias $d 1 [dict get $d low]
+                stripe_vias $d 0 [dict get $d high]
+                rect m2 [expr {[stripe $d 1] - 0.13}] [expr {$l1 - 0.05}] [expr {$x + $span + 1.15}] [expr {$l2 + 0.05}]
+                rect m2 [expr {$x - 1.15}] [expr {$h1 - 0.05}] [expr {[stripe $d [expr {$nf - $nf % 2}]] + 0.13}] [expr {$h2 + 0.05}]
+                if {$dir > 0} {
+                    gate_via $d top
+                    set band [list [expr {[dict get $d yt] + 0.06}] [expr {[dict get $d yt] + 0.32}]]
+                } else {
+                    gate_via $d bottom
+                    set band [list [expr {[dict get $d yb] - 0.32}] [expr {[dict get $d yb] - 0.06}]]
+                }
+                lappend pins [list $dnet [expr {$x - 1.0}] $h1]
+                lappend pins [list $snet [expr {$x + $span + 1.0}] $l2]
+                ring_via $d left $band
+                lappend pins [list $gnet [expr {$x + $span / 2.0}] [lindex $band 0]]
+                lappend pins [list $bnet $x [lindex $band 0]]
+                set x [expr {$x + $span + 2.6}]
+            }
+            res {
+                lassign $device kind inst w l end1 end2 bnet
+                set device sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+                place $inst $device $x $y w $w l $l viagr 100
+                set span [expr {$w + 1.13}]
+                set top [expr {$y + $l + 2.59}]
+                set x1 [expr {$x + 0.615}]
+                set x2 [expr {$x + $w + 0.515}]
+                set xc [expr {($x1 + $x2) / 2.0}]
+                if {$dir > 0} {
+                    set near [list [expr {$top + 1.2}] [expr {$top + 1.46}]]
+                    set far [list [expr {$y + 1.2}] [expr {$y + 1.46}]]
+                    set band [list [expr {$y + $l + 4.1}] [expr {$y + $l + 4.36}]]
+                } else {
+                    set near [list [expr {$y + 0.9}] [expr {$y + 1.16}]]
+                    set far [list [expr {$top + 1.2}] [expr {$top + 1.46}]]
+                    set band [list [expr {$y + 0.9}] [expr {$y + 1.16}]]
+                }
+                via 1 [expr {$xc - 0.13}] [lindex $near 0] [expr {$xc + 0.13}] [lindex $near 1]
+                rect m1 [expr {$x - 1.2}] [lindex $far 0] $x2 [lindex $far 1]
+                via 1 [expr {$x - 1.2}] [lindex $far 0] [expr {$x - 0.8}] [lindex $far 1]
+                ring_via [dict create x $x span $span] right $band
+                if {$dir > 0} {
+                    lappend pins [list $end2 $xc [lindex $near 0]]
+                    lappend pins [list $end1 [expr {$x - 1.0}] [lindex $far 0]]
+                } else {
+                    lappend pins [list $end1 $xc [lindex $near 0]]
+                    lappend pins [list $end2 [expr {$x - 1.0}] [lindex $far 0]]
+                }
+                lappend pins [list $bnet [expr {$x + $span}] [lindex $band 0]]
+                set x [expr {$x + $span + 2.6}]
+            }
+            var {
+                lassign $device kind inst w l nf gnet wnet bnet
+                place $inst sky130_fd_pr__cap_var_lvt $x $y w $w l $l nf $nf viagl 100 viagr 100
+                set span [expr {3.1 * $nf - 0.7}]
+                set c1 [expr {$x + 1.2}]
+                set cn [expr {$x + 1.2 + 3.1 * ($nf - 1)}]
+                set mid [expr {$y + 0.8 + $w / 2.0}]
+                for {set k 0} {$k < $nf} {incr k} {
+                    set c [expr {$c1 + 3.1 * $k}]
+                    via 1 [expr {$c - 0.5}] [expr {$mid - 0.4}] [expr {$c + 0.5}] [expr {$mid + 0.4}]
+                }
+                rect m2 [expr {$x - 1.15}] [expr {$mid - 0.45}] [expr {$cn + 0.55}] [expr {$mid + 0.45}]
+                if {$dir > 0} {
+                    set yc [expr {$y + $w + 1.015}]
+                    rect m1 [expr {$c1 - 0.23}] [expr {$yc - 0.115}] [expr {$cn + 0.23}] [expr {$yc + 0.38}]
+                    set band [list [expr {$yc + 0.06}] [expr {$yc + 0.32}]]
+                } else {
+                    set yc [expr {$y + 0.465}]
+                    rect m1 [expr {$c1 - 0.23}] [expr {$yc - 0.38}] [expr {$cn + 0.23}] [expr {$yc + 0.115}]
+                    set band [list [expr {$yc - 0.32}] [expr {$yc - 0.06}]]
+                }
+                via 1 [expr {$c1 - 0.13}] [lindex $band 0] [expr {$cn + 0.13}] [lindex $band 1]
+                ring_via [dict create x $x span $span] left $band
+                lappend pins [list $wnet [expr {$x - 1.0}] $mid]
+                lappend pins [list $gnet [expr {$x + $span / 2.0}] [lindex $band 0]]
+                lappend pins [list $bnet $x [lindex $band 0]]
+                set x [expr {$x + $span + 2.6}]
+            }
+        }
+    }
+    return [list $x $pins]
+}
+
+# channel of metal 3 tracks, one per net, from the first track at y0
+# outward in dir; pins come up on metal 2, or down on metal 4 when they
+# carry a fourth field
+proc channel {name y0 dir order widths pins} {
+    global tracks
+    set y $y0
+    foreach net $order {
+        set width 0.4
+        if {[dict exists $widths $net]} {set width [dict get $widths $net]}
+        dict set tracks $name:$net [expr {$y + $dir * $width / 2.0}]
+        dict set tracks $name:$net,w $width
+        set y [expr {$y + $dir * ($width + 0.4)}]
+    }
+    foreach pin $pins {
+        lassign $pin net x ystart level
+        set yc [dict get $tracks $name:$net]
+        if {$level eq ""} {
+            rect m2 [expr {$x - 0.15}] [expr {min($ystart, $yc)}] [expr {$x + 0.15}] [expr {max($ystart, $yc)}]
+            via 2 [expr {$x - 0.14}] [expr {$yc - 0.14}] [expr {$x + 0.14}] [expr {$yc + 0.14}]
+        } else {
+            rect m4 [expr {$x - 0.3}] [expr {min($ystart, $yc)}] [expr {$x + 0.3}] [expr {max($ystart, $yc)}]
+            via 3 [expr {$x - 0.16}] [expr {$yc - 0.16}] [expr {$x + 0.16}] [expr {$yc + 0.16}]
+        }
+        extend $name:$net $x
+    }
+    return $y
+}
+
+# tracks grow to cover every point that lands on them
+proc extend {track x} {
+    global spans
+    if {[dict exists $spans $track]} {
+        lassign [dict get $spans $track] x1 x2
+        dict set spans $track [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        dict set spans $track [list $x $x]
+    }
+}
+
+proc draw_tracks {name nets} {
+    global tracks spans
+    foreach net $nets {
+        lassign [dict get $spans $name:$net] x1 x2
+        set yc [dict get $tracks $name:$net]
+        set half [expr {[dict get $tracks $name:$net,w] / 2.0}]
+        rect m3 [expr {$x1 - 0.4}] [expr {$yc - $half}] [expr {$x2 + 0.4}] [expr {$yc + $half}]
+    }
+}
+
+# metal 4 from a track to a point, or between two tracks of one net
+proc link {track x y} {
+    global tracks
+    set yc [dict get $tracks $track]
+    if {[dict exists $tracks $y]} {
+        set other $y
+        set y [dict get $tracks $other]
+        via 3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        extend $other $x
+    }
+    rect m4 [expr {$x - 0.3}] [expr {min($y, $yc)}] [expr {$x + 0.3}] [expr {max($y, $yc)}]
+    via 3 [expr {$x - 0.16}] [expr {$yc - 0.16}] [expr {$x + 0.16}] [expr {$yc + 0.16}]
+    extend $track $x
+}
+
+proc mim {inst x y w l} {
+    place $inst sky130_fd_pr__cap_mim_m3_1 $x $y w $w l $l
+    return [dict create x $x y $y w $w l $l \
+        top [list [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $w + 0.005}] [expr {$y + $l + 0.005}]] \
+        bottom [list [expr {$x + $w + 1.36}] [expr {$y + 0.06}] [expr {$x + $w + 1.84}] [expr {$y + $l + 0.34}]]]
+}
+
+# metal 5 spine with a via stack onto a metal 3 bus
+proc spine_via {x y1 y2} {
+    via 3 [expr {$x - 0.9}] [expr {$y1 + 0.1}] [expr {$x + 0.9}] [expr {$y2 - 0.1}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    rect m4 [expr {$x - 1.0}] [expr {$yc - 0.8}] [expr {$x + 1.0}] [expr {$yc + 0.8}]
+    via 4 [expr {$x - 0.6}] [expr {$yc - 0.6}] [expr {$x + 0.6}] [expr {$yc + 0.6}]
+}
+
+# track order: the given nets first, then the pins' nets as they come
+proc net_order {first pins} {
+    set nets $first
+    foreach pin $pins {
+        if {[lsearch $nets [lindex $pin 0]] < 0} {lappend nets [lindex $pin 0]}
+    }
+    return $nets
+}
+
+# top cell
+cellname create conhat_core
+load conhat_core
+set tracks [dict create]
+set spans [dict create]
+
+# tail rows, with their small devices and channel underneath
+set tail1 [tail_row mt1 0 $tail_pfet]
+set tail2 [tail_row mt2 9 $tail_pfet]
+lassign [small_row -30 -17 1 $tail_small] x tail_pins
+set tail_nets [net_order {vss vdd} $tail_pins]
+channel t -6.4 1 $tail_nets {} $tail_pins
+
+# pair rows
+set prow [pair_row mp p 18 $pair_pfet]
+set nrow [pair_row mn n 27.5 $pair_nfet]
+
+# tail node and vdd spines at both ends of the rows
+foreach side {-1 1} {
+    set xt [expr {$side * 113.5}]
+    set xv [expr {$side * 117.5}]
+    set edge [expr {[dict get $tail1 right] - 0.2}]
+    rect m3 [expr {$xt - 1}] 0 [expr {$xt + 1}] [expr {[lindex [dict get $prow source] 1] + 0.3}]
+    foreach row [list $tail1 $tail2] {
+        lassign [dict get $row drain] y1 y2
+        rect m3 [expr {min($xt, $side * $edge)}] $y1 [expr {max($xt, $side * $edge)}] $y2
+        lassign [dict get $row source] y1 y2
+        rect m2 [expr {min($xv - 1, $side * $edge)}] $y1 [expr {max($xv + 1, $side * $edge)}] $y2
+        via 2 [expr {$xv - 0.9}] [expr {$y1 + 0.1}] [expr {$xv + 0.9}] [expr {$y2 - 0.1}]
+    }
+    lassign [dict get $prow source] y1 y2
+    set edge [expr {[dict get $prow right] - 0.2}]
+    rect m2 [expr {min($xt - 1, $side * $edge)}] $y1 [expr {max($xt + 1, $side * $edge)}] $y2
+    via 2 [expr {$xt - 0.9}] [expr {$y1 + 0.1}] [expr {$xt + 0.9}] [expr {$y2 - 0.1}]
+    rect m3 [expr {$xv - 1}] [expr {[dict get $tracks t:vdd] - 0.2}] [expr {$xv + 1}] [expr {[lindex [dict get $tail2 source] 1] + 0.1}]
+    extend t:vdd $xv
+}
+
+# tail gate from its channel to both gate buses
+foreach x {-60 60} {
+    link t:gt $x [lindex [dict get $tail2 gate] 1]
+    foreach row [list $tail1 $tail2] {
+        set yc [expr {[tcl::mathop::+ {*}[dict get $row gate]] / 2.0}]
+        via 3 [expr {$x - 0.16}] [expr {$yc - 0.16}] [expr {$x + 0.16}] [expr {$yc + 0.16}]
+    }
+}
+
+# nfet sources and rings to vss spines on metal 4
+lassign [dict get $nrow source] y1 y2
+rect m2 -65 $y1 65 $y2
+set vss_x {-64 64}
+foreach x $vss_x {
+    via 2 [expr {$x - 0.7}] [expr {$y1 + 0.1}] [expr {$x + 0.7}] [expr {$y2 - 0.1}]
+    via 3 [expr {$x - 0.6}] [expr {$y1 + 0.15}] [expr {$x + 0.6}] [expr {$y2 - 0.15}]
+    link t:vss $x $y2
+}
+
+# 3f0 capacitors above the pair
+# Left of the centre line p is on the top plates and a on the bottom ones,
+# right of it b is on top and n at the bottom, as in the schematic. The
+# bottom plates' strips get wider metal 4 where a metal 5 spine lands.
+set cap3_y 38
+lassign $cap3_mim w3 l3
+set cap3 {}
+set risers {}
+foreach {inst x row} [list cpa1 -60 0 cpa2 -31 0 cpa3 -60 1 cpa4 -31 1 \
+        cbn1 2 0 cbn2 31 0 cbn3 2 1 cbn4 31 1] {
+    set unit [mim $inst $x [expr {$cap3_y + $row * ($l3 + 2.6)}] $w3 $l3]
+    dict set unit side [expr {$x < 0 ? "left" : "right"}]
+    lappend cap3 $unit
+    lassign [dict get $unit bottom] x1 y1 x2 y2
+    lassign [dict get $unit top] t1 u1 t2 u2
+    if {$x > 0} {rect m4 $x1 $y1 [expr {$x2 + 1.6}] $y2}
+    if {$row == 1} {
+        rect m4 $x1 [expr {$cap3_y + $l3}] $x2 $y1
+        rect m4 [expr {$t1 + 3}] [expr {$cap3_y + $l3 - 0.2}] [expr {$t1 + 6}] $u1
+        if {$x < 0} {
+            lappend risers [list a [expr {($x1 + $x2) / 2.0}] $y2]
+        } else {
+            lappend risers [list b [expr {$t1 + 4.5}] $u2]
+        }
+    }
+}
+set cap3_top [expr {$cap3_y + 2 * $l3 + 3.0}]
+
+# p and n on metal 5 from the pair rows to the capacitors
+foreach {net xs} {p {-45 -16} n {29.4 58.4}} {
+    foreach x $xs {
+        set y1 [expr {[lindex [dict get $prow $net] 0] - 0.5}]
+        rect m5 [expr {$x - 1.5}] $y1 [expr {$x + 1.5}] [expr {$cap3_top - 1}]
+        spine_via $x {*}[dict get $prow $net]
+        if {abs($x) < [dict get $nrow right] - 2} {spine_via $x {*}[dict get $nrow $net]}
+        foreach unit $cap3 {
+            if {$net eq "p"} {
+                lassign [dict get $unit top] x1 y1 x2 y2
+            } else {
+                lassign [dict get $unit bottom] x1 y1 x2 y2
+                set x2 [expr {$x2 + 1.6}]
+            }
+            if {$x - 0.8 > $x1 && $x + 0.8 < $x2} {
+                via 4 [expr {$x - 0.6}] [expr {$y1 + 0.5}] [expr {$x + 0.6}] [expr {$y2 - 0.5}]
+            }
+        }
+    }
+}
+
+# bank switches, bank bias and varactor gate resistors
+set bank_y [expr {$cap3_top + 4}]
+lassign [small_row -52 $bank_y 1 $bank_small] x bank_pins
+set c2_nets [net_order {vss vvar} [concat $bank_pins {{vtune}}]]
+set v2_y [channel c2 [expr {$bank_y + 13.5}] 1 $c2_nets {} $bank_pins]
+
+# varactors in two rows, the lower facing down
+set vsize [expr {3.1 * [dict get $varactor nf] - 0.7}]
+set vspan [expr {6 * ($vsize + 2.6) - 2.6}]
+set vrow2 {}
+set vrow1 {}
+foreach side {a b} net {ga gb} {
+    foreach k {1 2 3} {
+        set args [list [dict get $varactor w] [dict get $varactor l] [dict get $varactor nf] $net vtune vss]
+        lappend vrow2 [list var xv$side[expr {$k + 3}] {*}$args]
+        lappend vrow1 [list var xv$side$k {*}$args]
+    }
+}
+set y [expr {$v2_y + 1.5}]
+lassign [small_row [expr {-$vspan / 2.0}] $y -1 $vrow2] x vpins2
+foreach pin $vpins2 {
+    lassign $pin net x ystart
+    set yc [dict get $tracks c2:$net]
+    rect m2 [expr {$x - 0.15}] $yc [expr {$x + 0.15}] $ystart
+    via 2 [expr {$x - 0.14}] [expr {$yc - 0.14}] [expr {$x + 0.14}] [expr {$yc + 0.14}]
+    extend c2:$net $x
+}
+set y [expr {$y + [dict get $varactor w] + 3.5}]
+lassign [small_row [expr {-$vspan / 2.0}] $y 1 $vrow1] x vpins1
+
+# coupling and bank capacitors over the upper channel, pins down
+set left_units [list cca1 $couple_mim a ga cca2 $couple_mim a ga \
+    c2a [lindex $bank_mim 2] a xa2 c1a [lindex $bank_mim 1] a xa1 c0a [lindex $bank_mim 0] a xa0]
+set right_units [list c0b [lindex $bank_mim 0] b xb0 c1b [lindex $bank_mim 1] b xb1 \
+    c2b [lindex $bank_mim 2] b xb2 ccb1 $couple_mim b gb ccb2 $couple_mim b gb]
+set half 0
+foreach {inst size top bottom} $left_units {
+    set half [expr {$half + [lindex $size 0] + 3.86}]
+}
+set mim_x [expr {-$half - 2}]
+set mim_y [expr {$y + [dict get $varactor w] + 17}]
+set mim_pins {}
+set free_x {}
+foreach {inst size top bottom} [concat $left_units $right_units] {
+    lassign $size w l
+    if {$inst eq "c0b"} {set mim_x [expr {$mim_x + 6}]}
+    set unit [mim $inst $mim_x $mim_y $w $l]
+    lassign [dict get $unit top] x1 y1
+    lappend mim_pins [list $top [expr {$x1 + 1.5}] [expr {$y1 + 0.5}] 3]
+    lassign [dict get $unit bottom] x1 y1 x2
+    lappend mim_pins [list $bottom [expr {($x1 + $x2) / 2.0}] [expr {$y1 + 0.5}] 3]
+    lappend free_x [expr {$mim_x + $w / 2.0}]
+    set mim_x [expr {$mim_x + $w + 3.86}]
+}
+set c1_nets {a b ga gb xa0 xa1 xa2 xb0 xb1 xb2 vtune vss}
+channel c1 [expr {$mim_y - 1}] -1 $c1_nets {a 1.2 b 1.2} [concat $mim_pins $vpins1]
+
+# a and b from the 3f0 capacitors up to the upper channel
+foreach riser $risers {
+    lassign $riser net x y
+    link c1:$net $x $y
+}
+
+# links between the channels, each under its own capacitor
+set reserved [concat $vss_x [lmap s $risers {lindex $s 1}]]
+set links {ga vtune xa2 xa1 xa0 xb0 xb1 xb2 vss gb}
+foreach net $links x $free_x {
+    foreach r $reserved {
+        if {abs($x - $r) < 1.5} {error "link $net at $x meets a spine at $r"}
+    }
+    link c1:$net $x c2:$net
+}
+foreach x $vss_x {
+    link c2:vss $x [lindex [dict get $nrow source] 1]
+}
+
+draw_tracks t $tail_nets
+draw_tracks c2 $c2_nets
+draw_tracks c1 $c1_nets
+
+# ports
+foreach net {a b} {
+    set yc [dict get $tracks c1:$net]
+    lassign [dict get $spans c1:$net] x1
+    tag $net m3 $x1 [expr {$yc - 0.2}] [expr {$x1 + 0.4}] [expr {$yc + 0.2}]
+}
+foreach net {vtune} {
+    set yc [dict get $tracks c1:$net]
+    lassign [dict get $spans c1:$net] x1
+    tag $net m3 $x1 [expr {$yc - 0.15}] [expr {$x1 + 0.3}] [expr {$yc + 0.15}]
+}
+foreach net {vvar code0 code1 code2} {
+    set yc [dict get $tracks c2:$net]
+    lassign [dict get $spans c2:$net] x1
+    tag $net m3 $x1 [expr {$yc - 0.15}] [expr {$x1 + 0.3}] [expr {$yc + 0.15}]
+}
+foreach net {vss vbpr pd} {
+    set yc [dict get $tracks t:$net]
+    lassign [dict get $spans t:$net] x1
+    tag $net m3 $x1 [expr {$yc - 0.15}] [expr {$x1 + 0.3}] [expr {$yc + 0.15}]
+}
+set y [expr {[dict get $tracks t:vdd] + 1}]
+tag vdd m3 -118.5 $y -116.5 [expr {$y + 1}]
+tag tail m3 -114.5 1 -112.5 2
+set y [expr {[lindex [dict get $prow p] 0]}]
+tag p m5 -46.5 $y -43.5 [expr {$y + 3}]
+tag n m5 43.5 $y 46.5 [expr {$y + 3}]
+
+select top cell
+gds write $out/conhat_core.gds
+quit -noprompt
