@@ -369,6 +369,7 @@ proc channel {name y0 dir order widths pins} {
     foreach pin $pins {
         lassign $pin net x ystart level
         set yc [dict get $tracks $name:$net]
+        jumper $net [expr {$level eq "" ? 2 : 4}] $x $ystart $yc
         if {$level eq ""} {
             rect m2 [expr {$x - 0.15}] [expr {min($ystart, $yc)}] [expr {$x + 0.15}] [expr {max($ystart, $yc)}]
             via 2 [expr {$x - 0.14}] [expr {$yc - 0.14}] [expr {$x + 0.14}] [expr {$yc + 0.14}]
@@ -379,6 +380,33 @@ proc channel {name y0 dir order widths pins} {
         extend $name:$net $x
     }
     return $y
+}
+
+# jumpers of two nets must not meet on one layer
+proc jumper {net layer x y1 y2} {
+    global jumpers
+    set clear [expr {$layer == 2 ? 0.45 : 0.9}]
+    foreach other $jumpers {
+        lassign $other net2 layer2 x2 a2 b2
+        if {$net2 ne $net && $layer2 == $layer && abs($x2 - $x) < $clear
+                && min($y1, $y2) < max($a2, $b2) + 0.3 && max($y1, $y2) > min($a2, $b2) - 0.3} {
+            error "jumpers of $net and $net2 meet at x = $x"
+        }
+    }
+    lappend jumpers [list $net $layer $x $y1 $y2]
+}
+
+# nearest x to a wanted one that keeps clear of metal 4 already there
+proc free {x reserved} {
+    for {set step 0} {$step < 200} {incr step} {
+        set try [expr {$x + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.5}]
+        set clear 1
+        foreach r $reserved {
+            if {abs($try - $r) < 2.0} {set clear 0}
+        }
+        if {$clear} {return $try}
+    }
+    error "no room for a link near $x"
 }
 
 # tracks grow to cover every point that lands on them
@@ -412,6 +440,7 @@ proc link {track x y} {
         via 3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
         extend $other $x
     }
+    jumper [lindex [split $track :] 1] 4 $x $y $yc
     rect m4 [expr {$x - 0.3}] [expr {min($y, $yc)}] [expr {$x + 0.3}] [expr {max($y, $yc)}]
     via 3 [expr {$x - 0.16}] [expr {$yc - 0.16}] [expr {$x + 0.16}] [expr {$yc + 0.16}]
     extend $track $x
@@ -446,6 +475,7 @@ cellname create conhat_core
 load conhat_core
 set tracks [dict create]
 set spans [dict create]
+set jumpers {}
 
 # tail rows, with their small devices and channel underneath
 set tail1 [tail_row mt1 0 $tail_pfet]
@@ -553,29 +583,26 @@ lassign [small_row -52 $bank_y 1 $bank_small] x bank_pins
 set c2_nets [net_order {vss vvar} [concat $bank_pins {{vtune}}]]
 set v2_y [channel c2 [expr {$bank_y + 13.5}] 1 $c2_nets {} $bank_pins]
 
-# varactors in two rows, the lower facing down
+# varactors in two rows facing a channel between them
 set vsize [expr {3.1 * [dict get $varactor nf] - 0.7}]
 set vspan [expr {6 * ($vsize + 2.6) - 2.6}]
-set vrow2 {}
-set vrow1 {}
-foreach side {a b} net {ga gb} {
-    foreach k {1 2 3} {
-        set args [list [dict get $varactor w] [dict get $varactor l] [dict get $varactor nf] $net vtune vss]
-        lappend vrow2 [list var xv$side[expr {$k + 3}] {*}$args]
-        lappend vrow1 [list var xv$side$k {*}$args]
+set vrows {}
+foreach row {1 2} {
+    set devices {}
+    foreach side {a b} net {ga gb} {
+        foreach k {1 2 3} {
+            lappend devices [list var xv$side[expr {$k + 3 * ($row - 1)}] [dict get $varactor w] \
+                [dict get $varactor l] [dict get $varactor nf] $net vtune vss]
+        }
     }
+    lappend vrows $devices
 }
 set y [expr {$v2_y + 1.5}]
-lassign [small_row [expr {-$vspan / 2.0}] $y -1 $vrow2] x vpins2
-foreach pin $vpins2 {
-    lassign $pin net x ystart
-    set yc [dict get $tracks c2:$net]
-    rect m2 [expr {$x - 0.15}] $yc [expr {$x + 0.15}] $ystart
-    via 2 [expr {$x - 0.14}] [expr {$yc - 0.14}] [expr {$x + 0.14}] [expr {$yc + 0.14}]
-    extend c2:$net $x
-}
-set y [expr {$y + [dict get $varactor w] + 3.5}]
-lassign [small_row [expr {-$vspan / 2.0}] $y 1 $vrow1] x vpins1
+lassign [small_row [expr {-$vspan / 2.0}] $y 1 [lindex $vrows 1]] x vpins
+set c3_top [channel c3 [expr {$y + [dict get $varactor w] + 3.0}] 1 {vss vtune ga gb} {} $vpins]
+set y [expr {$c3_top + 1.6}]
+lassign [small_row [expr {-$vspan / 2.0}] $y -1 [lindex $vrows 0]] x vpins
+channel c3 [expr {$c3_top + 0.4}] 0 {} {} $vpins
 
 # coupling and bank capacitors over the upper channel, pins down
 set left_units [list cca1 $couple_mim a ga cca2 $couple_mim a ga \
@@ -586,8 +613,9 @@ set half 0
 foreach {inst size top bottom} $left_units {
     set half [expr {$half + [lindex $size 0] + 3.86}]
 }
+set c1_nets {xa0 xa1 xa2 xb0 xb1 xb2 ga gb b a}
 set mim_x [expr {-$half - 2}]
-set mim_y [expr {$y + [dict get $varactor w] + 17}]
+set mim_y [expr {$y + [dict get $varactor w] + 2 * [llength $c1_nets] + 7}]
 set mim_pins {}
 set free_x {}
 foreach {inst size top bottom} [concat $left_units $right_units] {
@@ -601,8 +629,7 @@ foreach {inst size top bottom} [concat $left_units $right_units] {
     lappend free_x [expr {$mim_x + $w / 2.0}]
     set mim_x [expr {$mim_x + $w + 3.86}]
 }
-set c1_nets {a b ga gb xa0 xa1 xa2 xb0 xb1 xb2 vtune vss}
-channel c1 [expr {$mim_y - 1}] -1 $c1_nets {a 1.2 b 1.2} [concat $mim_pins $vpins1]
+channel c1 [expr {$mim_y - 1}] -1 $c1_nets {a 1.2 b 1.2} $mim_pins
 
 # a and b from the 3f0 capacitors up to the upper channel
 foreach riser $risers {
@@ -610,14 +637,16 @@ foreach riser $risers {
     link c1:$net $x $y
 }
 
-# links between the channels, each under its own capacitor
+# links between the channels on metal 4
 set reserved [concat $vss_x [lmap s $risers {lindex $s 1}]]
-set links {ga vtune xa2 xa1 xa0 xb0 xb1 xb2 vss gb}
-foreach net $links x $free_x {
-    foreach r $reserved {
-        if {abs($x - $r) < 1.5} {error "link $net at $x meets a spine at $r"}
-    }
-    link c1:$net $x c2:$net
+foreach net {ga xa2 xa1 xa0 xb0 xb1 xb2 gb} x [lrange $free_x 1 end-1] {
+    link c1:$net [free $x $reserved] c2:$net
+    lappend reserved $x
+}
+foreach net {vss ga vtune gb} x {-70 -20 20 70} {
+    set x [free $x $reserved]
+    link c3:$net $x c2:$net
+    lappend reserved $x
 }
 foreach x $vss_x {
     link c2:vss $x [lindex [dict get $nrow source] 1]
@@ -625,6 +654,7 @@ foreach x $vss_x {
 
 draw_tracks t $tail_nets
 draw_tracks c2 $c2_nets
+draw_tracks c3 {vss vtune ga gb}
 draw_tracks c1 $c1_nets
 
 # ports
@@ -634,8 +664,8 @@ foreach net {a b} {
     tag $net m3 $x1 [expr {$yc - 0.2}] [expr {$x1 + 0.4}] [expr {$yc + 0.2}]
 }
 foreach net {vtune} {
-    set yc [dict get $tracks c1:$net]
-    lassign [dict get $spans c1:$net] x1
+    set yc [dict get $tracks c3:$net]
+    lassign [dict get $spans c3:$net] x1
     tag $net m3 $x1 [expr {$yc - 0.15}] [expr {$x1 + 0.3}] [expr {$yc + 0.15}]
 }
 foreach net {vvar code0 code1 code2} {
@@ -653,7 +683,7 @@ tag vdd m3 -118.5 $y -116.5 [expr {$y + 1}]
 tag tail m3 -114.5 1 -112.5 2
 set y [expr {[lindex [dict get $prow p] 0]}]
 tag p m5 -46.5 $y -43.5 [expr {$y + 3}]
-tag n m5 43.5 $y 46.5 [expr {$y + 3}]
+tag n m5 27.9 $y 30.9 [expr {$y + 3}]
 
 select top cell
 gds write $out/conhat_core.gds
