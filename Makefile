@@ -6,13 +6,13 @@ BENCHES := startup tune push pdown macro pnoise
 
 include synth/seq.mk
 
-.PHONY: all typical test unit signoff pending $(BENCHES)
+.PHONY: all typical test unit signoff pending layout $(BENCHES)
 
 all: typical
 
 typical: $(BENCHES)
 
-$(BENCHES): seq-cosim
+$(BENCHES): seq-cosim layout
 	signoff sim signoff/conhat.toml $@ --corner tt
 
 test: unit signoff pending
@@ -20,7 +20,7 @@ test: unit signoff pending
 unit: seq-check
 	tclsh tests/pnoise/run.tcl
 
-signoff: seq-cosim
+signoff: seq-cosim layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -29,3 +29,20 @@ signoff: seq-cosim
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# Magic exits 0 on a script error, so its log is checked too
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/conhat_core.gds build/layout/conhat_core_merged.spice
+
+build/layout/conhat_core.gds: layout/conhat_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/conhat_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@if grep -q "^Error" build/layout/magic.log || [ ! -s $@ ]; then \
+		grep -A3 "^Error" build/layout/magic.log; rm -f $@; exit 1; fi
+
+# one kit device per transistor, from the extraction that signoff matches
+build/layout/conhat_core_merged.spice: build/layout/conhat_core.gds layout/merge_fingers.tcl circuits/*.spice
+	signoff extract signoff/conhat_core.toml conhat_core
+	tclsh layout/merge_fingers.tcl build/extracted/conhat_core.spice $@

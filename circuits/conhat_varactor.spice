@@ -31,8 +31,4 @@ xvb4 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
 xvb5 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
 xvb6 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
 
-* estimated wire loads
-cwa ga vss 5f
-cwb gb vss 5f
-
 .ends conhat_varactor

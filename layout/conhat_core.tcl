@@ -198,7 +198,7 @@ proc pair_row {prefix type y size} {
         ring_via $d left [dict get $d high]
         ring_via $d right [dict get $d high]
         if {[dict get $d role] eq "dummy"} {
-            stripe_vias $d all [dict get $d low]
+            stripe_vias $d 0 [dict get $d low]
             stripe_vias $d 1 [dict get $d high]
             gate_via $d bottom
             rect m2 $x0 [expr {$yb - 0.37}] $x1 [expr {$s2 + 0.05}]
@@ -210,20 +210,20 @@ proc pair_row {prefix type y size} {
         set g1 [expr {[finger $d 1] - 0.1}]
         set g2 [expr {[finger $d $nf] + 0.1}]
         if {[dict get $d role] eq "a"} {
-            via 2 $x0 [expr {$d1 + 0.05}] $x1 [expr {$mid - 0.2}]
+            via 2 $x0 [expr {$d1 + 0.05}] $x1 [expr {$mid - 0.25}]
             gate_via $d top
             via 2 $g1 [expr {$yt + 0.05}] $g2 [expr {$yt + 0.33}]
         } else {
-            via 2 $x0 [expr {$mid + 0.2}] $x1 [expr {$d2 - 0.05}]
+            via 2 $x0 [expr {$mid + 0.25}] $x1 [expr {$d2 - 0.05}]
             gate_via $d bottom
             via 2 $g1 [expr {$yb - 0.33}] $g2 [expr {$yb - 0.05}]
         }
     }
     rect m2 $left [expr {$s1 - 0.05}] $right [expr {$s2 + 0.05}]
-    rect m3 $left [expr {$yb - 0.4}] $right [expr {$mid - 0.15}]
-    rect m3 $left [expr {$mid + 0.15}] $right [expr {$yt + 0.4}]
-    return [dict create left $left right $right p [list [expr {$yb - 0.4}] [expr {$mid - 0.15}]] \
-        n [list [expr {$mid + 0.15}] [expr {$yt + 0.4}]] source [list [expr {$s1 - 0.05}] [expr {$s2 + 0.05}]]]
+    rect m3 $left [expr {$yb - 0.4}] $right [expr {$mid - 0.2}]
+    rect m3 $left [expr {$mid + 0.2}] $right [expr {$yt + 0.4}]
+    return [dict create left $left right $right p [list [expr {$yb - 0.4}] [expr {$mid - 0.2}]] \
+        n [list [expr {$mid + 0.2}] [expr {$yt + 0.4}]] source [list [expr {$s1 - 0.05}] [expr {$s2 + 0.05}]]]
 }
 
 proc tail_row {inst y size} {
@@ -321,32 +321,41 @@ proc small_row {x y dir devices} {
                 set x [expr {$x + $span + 2.6}]
             }
             var {
+                # Each varactor is drawn without the generator's ring, with a
+                # substrate tap strip on its left, and its wells are grown to
+                # cover the poly heads by 0.15 um (varac.5).
                 lassign $device kind inst w l nf gnet wnet bnet
-                place $inst sky130_fd_pr__cap_var_lvt $x $y w $w l $l nf $nf viagl 100 viagr 100
-                set span [expr {3.1 * $nf - 0.7}]
-                set c1 [expr {$x + 1.2}]
-                set cn [expr {$x + 1.2 + 3.1 * ($nf - 1)}]
-                set mid [expr {$y + 0.8 + $w / 2.0}]
+                place $inst sky130_fd_pr__cap_var_lvt $x $y w $w l $l nf $nf guard 0
+                set span [expr {3.1 * ($nf - 1) + 1.83}]
+                set c1 [expr {$x + 0.915}]
+                set cn [expr {$c1 + 3.1 * ($nf - 1)}]
+                set mid [expr {$y + 0.455 + $w / 2.0}]
                 for {set k 0} {$k < $nf} {incr k} {
                     set c [expr {$c1 + 3.1 * $k}]
                     via 1 [expr {$c - 0.5}] [expr {$mid - 0.4}] [expr {$c + 0.5}] [expr {$mid + 0.4}]
+                    rect nwell [expr {$c - 0.915}] [expr {$y - 0.14}] [expr {$c + 0.915}] [expr {$y + $w + 1.05}]
                 }
-                rect m2 [expr {$x - 1.15}] [expr {$mid - 0.45}] [expr {$cn + 0.55}] [expr {$mid + 0.45}]
+                rect m2 [expr {$x - 2.15}] [expr {$mid - 0.45}] [expr {$cn + 0.55}] [expr {$mid + 0.45}]
+                setbox [expr {$x - 0.9}] [expr {$y + 0.5}] [expr {$x - 0.73}] [expr {$y + $w + 0.4}]
+                sky130::subconn_draw
+                setbox [expr {$x - 0.9}] [expr {$y + 0.5}] [expr {$x - 0.73}] [expr {$y + $w + 0.4}]
+                sky130::mcon_draw vert
                 if {$dir > 0} {
-                    set yc [expr {$y + $w + 1.015}]
+                    set yc [expr {$y + $w + 0.73}]
                     rect m1 [expr {$c1 - 0.23}] [expr {$yc - 0.115}] [expr {$cn + 0.23}] [expr {$yc + 0.38}]
                     set band [list [expr {$yc + 0.06}] [expr {$yc + 0.32}]]
                 } else {
-                    set yc [expr {$y + 0.465}]
+                    set yc [expr {$y + 0.18}]
                     rect m1 [expr {$c1 - 0.23}] [expr {$yc - 0.38}] [expr {$cn + 0.23}] [expr {$yc + 0.115}]
                     set band [list [expr {$yc - 0.32}] [expr {$yc - 0.06}]]
                 }
+                rect m1 [expr {$x - 0.93}] [expr {min($y + 0.44, [lindex $band 0])}] [expr {$x - 0.7}] [expr {max($y + $w + 0.46, [lindex $band 1])}]
                 via 1 [expr {$c1 - 0.13}] [lindex $band 0] [expr {$cn + 0.13}] [lindex $band 1]
-                ring_via [dict create x $x span $span] left $band
-                lappend pins [list $wnet [expr {$x - 1.0}] $mid]
+                via 1 [expr {$x - 0.945}] [lindex $band 0] [expr {$x - 0.685}] [lindex $band 1]
+                lappend pins [list $wnet [expr {$x - 2.0}] $mid]
                 lappend pins [list $gnet [expr {$x + $span / 2.0}] [lindex $band 0]]
-                lappend pins [list $bnet $x [lindex $band 0]]
-                set x [expr {$x + $span + 2.6}]
+                lappend pins [list $bnet [expr {$x - 0.815}] [lindex $band 0]]
+                set x [expr {$x + $span + 3.5}]
             }
         }
     }
@@ -560,7 +569,7 @@ set cap3_top [expr {$cap3_y + 2 * $l3 + 3.0}]
 foreach {net xs} {p {-45 -16} n {29.4 58.4}} {
     foreach x $xs {
         set y1 [expr {[lindex [dict get $prow $net] 0] - 0.5}]
-        rect m5 [expr {$x - 1.5}] $y1 [expr {$x + 1.5}] [expr {$cap3_top - 1}]
+        rect m5 [expr {$x - 1.5}] $y1 [expr {$x + 1.5}] [expr {$cap3_top + 0.5}]
         spine_via $x {*}[dict get $prow $net]
         if {abs($x) < [dict get $nrow right] - 2} {spine_via $x {*}[dict get $nrow $net]}
         foreach unit $cap3 {
@@ -584,8 +593,8 @@ set c2_nets [net_order {vss vvar} [concat $bank_pins {{vtune}}]]
 set v2_y [channel c2 [expr {$bank_y + 13.5}] 1 $c2_nets {} $bank_pins]
 
 # varactors in two rows facing a channel between them
-set vsize [expr {3.1 * [dict get $varactor nf] - 0.7}]
-set vspan [expr {6 * ($vsize + 2.6) - 2.6}]
+set vsize [expr {3.1 * ([dict get $varactor nf] - 1) + 1.83}]
+set vspan [expr {6 * ($vsize + 3.5) - 3.5}]
 set vrows {}
 foreach row {1 2} {
     set devices {}
@@ -629,7 +638,7 @@ foreach {inst size top bottom} [concat $left_units $right_units] {
     lappend free_x [expr {$mim_x + $w / 2.0}]
     set mim_x [expr {$mim_x + $w + 3.86}]
 }
-channel c1 [expr {$mim_y - 1}] -1 $c1_nets {a 1.2 b 1.2} $mim_pins
+channel c1 [expr {$mim_y - 1.6}] -1 $c1_nets {a 1.2 b 1.2} $mim_pins
 
 # a and b from the 3f0 capacitors up to the upper channel
 foreach riser $risers {

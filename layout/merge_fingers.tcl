@@ -1,0 +1,94 @@
+# finger-merged netlist from Magic's flat extraction
+# tclsh layout/merge_fingers.tcl build/extracted/conhat_core.spice build/layout/conhat_core_merged.spice
+#
+# Parallel fingers of one MOSFET become one kit device with nf and the
+# summed width and junction areas. Every other line, with all of Magic's
+# capacitors, is copied unchanged.
+
+set largest_width 1000.0
+
+lassign $argv source target
+if {$source eq "" || $target eq ""} {
+    puts stderr "usage: tclsh merge_fingers.tcl EXTRACTED MERGED"
+    exit 2
+}
+set in [open $source]
+set lines [split [read $in] \n]
+close $in
+
+# Magic writes large values with SPICE suffixes (ps=4.01556k)
+proc param {words name} {
+    foreach word $words {
+        if {[regexp "^$name=(\[-+0-9.eE\]+)(\[a-zA-Z\]*)\$" $word -> value suffix]} {
+            set scale [dict create "" 1 k 1e3 meg 1e6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15]
+            set suffix [string tolower $suffix]
+            if {![dict exists $scale $suffix]} {error "unknown suffix in $word"}
+            return [expr {$value * [dict get $scale $suffix]}]
+        }
+    }
+    error "no $name in: $words"
+}
+
+set kept {}
+set groups [dict create]
+set order {}
+set header {}
+set footer {}
+set seen_ends 0
+foreach line $lines {
+    set words [regexp -all -inline {\S+} $line]
+    set model [lsearch -inline -regexp $words {^sky130_fd_pr__(nfet|pfet)_}]
+    if {[string match X* $line] && $model ne ""} {
+        lassign $words name drain gate source body
+        if {[lindex $words 5] ne $model} {error "unexpected MOSFET line: $line"}
+        set sides {ad as pd ps}
+        if {[string compare $drain $source] > 0} {
+            lassign [list $source $drain] drain source
+            set sides {as ad ps pd}
+        }
+        set key [list $model $drain $gate $source $body [param $words l]]
+        if {![dict exists $groups $key]} {
+            lappend order $key
+            dict set groups $key [dict create count 0 w 0 ad 0 as 0 pd 0 ps 0]
+        }
+        set sum [dict get $groups $key]
+        dict incr sum count
+        dict set sum w [expr {[dict get $sum w] + [param $words w]}]
+        foreach side {ad as pd ps} from $sides {
+            dict set sum $side [expr {[dict get $sum $side] + [param $words $from]}]
+        }
+        dict set groups $key $sum
+    } elseif {[string match .ends* $line]} {
+        lappend footer $line
+        set seen_ends 1
+    } elseif {$seen_ends} {
+        lappend footer $line
+    } elseif {[string match X* $line] || [string match C* $line]} {
+        lappend kept $line
+    } else {
+        lappend header $line
+    }
+}
+if {!$seen_ends} {error "no .ends in $source"}
+
+set out [open $target w]
+puts $out [join $header \n]
+set index 0
+foreach key $order {
+    set group [dict get $groups $key]
+    lassign $key model drain gate source body l
+    dict with group {
+        # split into equal parts of at most 1 mm, where the kit's model bins stop
+        set parts [expr {int(ceil($w / $largest_width - 1e-9))}]
+        if {$count % $parts} {error "$model $drain $gate $source: $count fingers in $parts parts"}
+        for {set k 0} {$k < $parts} {incr k} {
+            puts $out [format "Xm%d %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%s nf=%d" \
+                [incr index] $drain $gate $source $body $model [expr {$ad / $parts}] [expr {$pd / $parts}] \
+                [expr {$as / $parts}] [expr {$ps / $parts}] [expr {$w / $parts}] $l [expr {$count / $parts}]]
+        }
+    }
+}
+puts $out [join $kept \n]
+puts $out [join $footer \n]
+close $out
+puts "[llength $order] merged groups, [expr {$index + [llength $kept]}] elements"
