@@ -2,10 +2,12 @@
 # tclsh layout/merge_fingers.tcl build/extracted/conhat_core.spice build/layout/conhat_core_merged.spice
 #
 # Parallel fingers of one MOSFET become one kit device with nf and the
-# summed width and junction areas. Every other line, with all of Magic's
-# capacitors, is copied unchanged.
+# summed width and junction areas, and varactor fingers are grouped with
+# the kit's own multiplier vm, as the schematic writes them. Every other
+# line, with all of Magic's capacitors, is copied unchanged.
 
 set largest_width 1000.0
+set varactor_vm 9
 
 lassign $argv source target
 if {$source eq "" || $target eq ""} {
@@ -58,6 +60,13 @@ foreach line $lines {
             dict set sum $side [expr {[dict get $sum $side] + [param $words $from]}]
         }
         dict set groups $key $sum
+    } elseif {[string match X* $line] && [lsearch -regexp $words {^sky130_fd_pr__cap_var}] >= 0} {
+        set key [list varactor {*}[lrange $words 1 end]]
+        if {![dict exists $groups $key]} {
+            lappend order $key
+            dict set groups $key [dict create count 0]
+        }
+        dict set groups $key count [expr {[dict get $groups $key count] + 1}]
     } elseif {[string match .ends* $line]} {
         lappend footer $line
         set seen_ends 1
@@ -76,6 +85,16 @@ puts $out [join $header \n]
 set index 0
 foreach key $order {
     set group [dict get $groups $key]
+    if {[lindex $key 0] eq "varactor"} {
+        # Fingers drawn one by one need gmin stepping at every operating
+        # point of the startup bench, which then reads a lower margin.
+        set count [dict get $group count]
+        if {$count % $varactor_vm} {error "[lrange $key 1 end]: $count fingers, not groups of $varactor_vm"}
+        for {set k 0} {$k < $count / $varactor_vm} {incr k} {
+            puts $out "Xm[incr index] [lrange $key 1 end] vm=$varactor_vm"
+        }
+        continue
+    }
     lassign $key model drain gate source body l
     dict with group {
         # split into equal parts of at most 1 mm, where the kit's model bins stop
