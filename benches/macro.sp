@@ -1,8 +1,8 @@
 conhat whole circuit from enable
 .include $ROOT/circuits/conhat_vco.spice
 .include $ROOT/benches/seq_cosim.inc
-* en rises once the power-down state has settled
-.param istart=0 ten=150n tedge=100p
+* en rises once the power-down state has settled, just after a clk falling edge
+.param istart=0 ffinal=0 ampfinal=0 ten=163.3n tedge=100p
 
 * supplies, code 011 and vtune 0.8 V
 vdd vdd 0 {vdd}
@@ -32,6 +32,10 @@ xld ckdiv 0 0 vdd vdd ckdiv_load sky130_fd_sc_hd__clkbuf_8
 cld ckdiv 0 20f
 cready ready 0 20f
 
+* final frequency in GHz and amplitude, read from the final-state run
+vfinal_f final_f 0 {ffinal / 1e9}
+vfinal_a final_a 0 {ampfinal}
+
 * tank noise
 * A gaussian current with the tank's own noise density runs for the whole
 * record, so the tank starts from noise when the tail opens. Its 49.7 ps
@@ -42,27 +46,27 @@ bstart xvco.n xvco.p i={istart}*v(random)
 
 .control
 set num_threads=1
-tran 10p 850n 0 10p
+tran 10p 700n 0 10p
 let half = v(vdd)[0] / 2
+let f_final = v(final_f)[0] * 1e9
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_ready when v(ready)=$&half rise=1
+meas tran t_buf when v(buf_en)=$&half rise=1
 
-* final amplitude and frequency over the last 100 ns
+* final amplitude and frequency from the run in the final state
 let port = v(xvco.p) - v(xvco.n)
-meas tran swing pp port from=750n to=850n
-let amp_final = swing / 2
-let amp_90 = 0.9 * amp_final
+let amp_90 = 0.9 * v(final_a)[0]
 meas tran t_amp when port=$&amp_90 rise=1
-meas tran t_div_first when v(ckdiv)=$&half rise=1 td=750n
-meas tran t_div_last when v(ckdiv)=$&half rise=61 td=750n
+meas tran swing pp port from=600n to=700n
+let amp_v = swing / 2
+meas tran t_div_first when v(ckdiv)=$&half rise=1 td=600n
+meas tran t_div_last when v(ckdiv)=$&half rise=61 td=600n
 let f_mhz = 2 * 60 / (t_div_last - t_div_first) / 1e6
-meas tran t_out_first when v(ckout)=$&half rise=1 td=730n
-meas tran t_out_last when v(ckout)=$&half rise=121 td=730n
-let f_final = 120 / (t_out_last - t_out_first)
 
 * ckout frequency over four cycles, from its first edge on
 meas tran t_out_start when v(ckout)=$&half rise=1
-let rises = floor((t_out_first - t_out_start) * f_final) + 1
+meas tran t_out_end when v(ckout)=$&half fall=1 td=695n
+let rises = floor((t_out_end - t_out_start) * f_final) - 4
 let k = 1
 let t_settled = t_out_start
 while k < rises
@@ -76,17 +80,36 @@ while k < rises
   let k = k + 1
 end
 
-meas tran idd avg i(vdd) from=750n to=850n
+* the tank's own frequency, from pd falling on
+meas tran t_run when v(pd)=$&half fall=1
+meas tran t_port_start when port=0 rise=1 td=$&t_run
+meas tran t_port_end when port=0 fall=1 td=695n
+let rises = floor((t_port_end - t_port_start) * f_final) - 4
+let k = 1
+let t_tank = t_port_start
+while k < rises
+  let k_next = k + 4
+  meas tran t_a when port=0 rise=$&k td=$&t_run
+  meas tran t_b when port=0 rise=$&k_next td=$&t_run
+  let f_window = 4 / (t_b - t_a)
+  if abs(f_window / f_final - 1) > 1e-3
+    let t_tank = t_b
+  end
+  let k = k + 1
+end
+
+meas tran idd avg i(vdd) from=600n to=700n
 let power_mw = -idd * v(vdd)[0] * 1e3
 let wake_amp_ns = (t_amp - t_en) * 1e9
 let wake_freq_ns = (t_settled - t_en) * 1e9
+let tank_settle_ns = (t_tank - t_en) * 1e9
 let ready_ns = (t_ready - t_en) * 1e9
+let buf_en_ns = (t_buf - t_en) * 1e9
 let later = wake_amp_ns
 if wake_freq_ns > later
   let later = wake_freq_ns
 end
 let ready_margin_ns = ready_ns - later
-let amp_v = amp_final
-print wake_amp_ns wake_freq_ns ready_ns ready_margin_ns f_mhz power_mw amp_v
+print wake_amp_ns wake_freq_ns tank_settle_ns buf_en_ns ready_ns ready_margin_ns f_mhz power_mw amp_v
 .endc
 .end

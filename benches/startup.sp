@@ -23,13 +23,13 @@ cld ckdiv 0 20f
 iport xvco.n xvco.p dc 0 ac 1
 
 * tank alone
-* The same netlist with the tail held off by its own pd pin and its gate
-* fed from vdd instead of the bias, so the pair is left unbiased and only
+* The same netlist with the tail gate fed from vdd instead of the bias,
+* through the closed filter bypass, so the pair is left unbiased and only
 * the tank's loss remains at p-n. The bias copy still sets vvar.
 iref2 vref iref2 20u
-rpd2 pd2 vdd 1k
+rfilter2 filter2 0 1k
 roff2 vbpr_off vdd 1k
-xcore2 p2 n2 a2 b2 tail2 vbpr_off vvar2 vtune code2 code1 code0 pd2 vdd 0 conhat_core
+xcore2 p2 n2 a2 b2 tail2 vbpr_off vvar2 vtune code2 code1 code0 filter2 vdd 0 conhat_core
 xl3p2 p2 a2 conhat_coil l=0.36n q=8
 xl12 a2 b2 conhat_coil l=6.8n q=8
 xl3n2 b2 n2 conhat_coil l=0.36n q=8

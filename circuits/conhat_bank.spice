@@ -35,8 +35,4 @@ xr2b xb2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=4.2
 xi2p bias2 code2 vvar vvar sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xi2n bias2 code2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-cwa a vss 10f
-cwb b vss 10f
-
 .ends conhat_bank

@@ -22,11 +22,12 @@ xcr6 gref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcr7 gref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcr8 gref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* ten times up into the pfet diode
-* 200 uA keeps the diode's noise, mirrored 10.6 times into the tail, small
-xmm mir gref vss vss sky130_fd_pr__nfet_01v8 w=50 l=4 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-xmon vbpr pdb mir vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmd vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+* twenty-six times up into the pfet diode
+* 520 uA slews the tail's 50 pF gate filter through its bypass in about
+* 90 ns at wake-up; its noise is filtered at the tail gate.
+xmm mir gref vss vss sky130_fd_pr__nfet_01v8 w=130 l=4 nf=26 ad=18.85 as=20.3 pd=137.54 ps=148.12
+xmon vbpr pdb mir vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmd vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=1 nf=84 ad=60.9 as=62.35 pd=444.36 ps=454.94
 
 * vvar from a copied current into a resistor, not from vdd or the tank
 * about 400 uA into 2.9 kohm gives 1.17 V, centring the varactor's swing at mid-tune
@@ -39,7 +40,8 @@ xcv vvar vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 
 * power-down
-* The copy is cut at its drain and the pfet gates are lifted to vdd. The
+* The copy is cut at its drain and the pfet gates are lifted to vdd, the
+* tail gate with them through its filter bypass. The
 * reference diode stays biased by IREF, so the copy restarts at full
 * current on wake-up instead of waiting for IREF to charge its gate.
 xmpi pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -12,9 +12,4 @@ xmn2 n p vss vss sky130_fd_pr__nfet_01v8 w=500 l=0.15 nf=100 ad=72.5 as=73.95 pd
 xmp1 p n tail tail sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=146.45 pd=1058 ps=1068.6
 xmp2 n p tail tail sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200 ad=145 as=146.45 pd=1058 ps=1068.6
 
-* estimated wire loads
-cwp p vss 15f
-cwn n vss 15f
-cwt tail vss 20f
-
 .ends conhat_pair

@@ -1,9 +1,9 @@
 * conhat_tail
 
-.subckt conhat_tail tail vbpr pd vdd vss
+.subckt conhat_tail tail vbpr filter_on vdd vss
 
 * tail source
-* ten and a half times the bias diode, for 2.1 mA from 200 uA
+* four times the bias diode, for 2.1 mA from 525 uA
 * The tank is then current limited at typical, so its amplitude does not follow vdd.
 * L = 1 um halves the channel-length modulation that pushes the frequency,
 * and the device is split in two because the kit's model bins stop at 1 mm.
@@ -11,20 +11,43 @@ xmt1 tail gt vdd vdd sky130_fd_pr__pfet_01v8 w=850 l=1 nf=170 ad=123.2 as=124.7 
 xmt2 tail gt vdd vdd sky130_fd_pr__pfet_01v8 w=850 l=1 nf=170 ad=123.2 as=124.7 pd=899.3 ps=909.88
 
 * gate filter
-* about 1 kohm against the tail's own 14 pF of gate, a 14 ns time constant
-* The tank's frequency moves about 100 MHz/mA with the tail current, so
-* the gate must settle to within about 1 mV before buf_en rises. The small
-* resistor also keeps its own noise in the tail current low.
-xrf vbpr gt vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+* 1 Mohm against 36 pF of MIM and the tail's own 14 pF, a 3 kHz corner.
+* Above the corner the resistor's own noise on the gate falls as 1/(R C^2),
+* and R C^2 = 2.5e-15 ohm F^2 puts it 20 dB under a plain 1 kohm. Nothing
+* but switch junctions leaks into gt, since a drift of I_leak R moves the
+* frequency once the bypass is open.
+xrf1 vbpr gr vss sky130_fd_pr__res_high_po w=0.35 l=515
+xrf2 gr gt vss sky130_fd_pr__res_high_po w=0.35 l=515
 
-* power-down pull-up
-* long channels keep the inverter's leakage small with pd high
-xmpi pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmni pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff gt pdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* filter capacitor to vdd, so the gate follows the supply
+xcf1 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf2 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf3 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf4 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf5 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf6 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf7 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf8 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf9 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf10 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf11 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf12 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf13 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf14 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf15 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf16 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf17 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf18 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf19 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcf20 gt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* estimated wire loads
-cwg gt vss 10f
-cwt tail vss 20f
+* bypass
+* Closed while filter_on is low, in power-down and through the wake-up, so
+* the diode slews and settles the 50 pF directly. Wide enough that its
+* resistance stays under the diode's own 1/gm at ss, 1.62 V.
+xmbn vbpr filter_off gt vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmbp vbpr filter_on gt vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmip filter_off filter_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmin filter_off filter_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends conhat_tail

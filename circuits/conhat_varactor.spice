@@ -1,6 +1,6 @@
 * conhat_varactor
 
-.subckt conhat_varactor a b vvar vtune vss
+.subckt conhat_varactor a b vvar vtune filter_on vdd vss
 
 * coupling capacitors
 * about twice the varactor's largest capacitance
@@ -11,9 +11,20 @@ xccb1 b gb sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xccb2 b gb sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * gate bias from vvar
-* about 6 kohm, so the gate settles within about 20 ns after the tank's common mode steps at wake-up
-xrga vvar ga vss sky130_fd_pr__res_high_po w=0.35 l=5.5
-xrgb vvar gb vss sky130_fd_pr__res_high_po w=0.35 l=5.5
+* 400 kohm against about 4 pF of gate node, a 100 kHz corner, which cuts
+* the bias chain's noise on vvar by about 20 dB at 1 MHz
+xrga vvar ga vss sky130_fd_pr__res_high_po w=0.35 l=412
+xrgb vvar gb vss sky130_fd_pr__res_high_po w=0.35 l=412
+
+* bypass
+* Closed while filter_on is low, so the gates follow the tank's common-mode
+* step at wake-up within about 20 ns instead of 1.5 us.
+xmbna vvar filter_off ga vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbpa vvar filter_on ga vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbnb vvar filter_off gb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbpb vvar filter_on gb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmip filter_off filter_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmin filter_off filter_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * varactors, wells on vtune
 * w=5 l=0.5 units keep the well's series resistance low, for a Q near 10.
@@ -30,9 +41,5 @@ xvb3 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
 xvb4 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
 xvb5 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
 xvb6 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-
-* estimated wire loads
-cwa ga vss 5f
-cwb gb vss 5f
 
 .ends conhat_varactor
