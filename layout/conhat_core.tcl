@@ -15,18 +15,25 @@ set couple_mim  {25 25}
 set bank_mim    {{12.2 12.2} {17.3 17.3} {24.5 24.5}}
 set bank_switch {8 16 32}
 
-# small devices of the tail, drawn in a row under the tail
-# mos: name type w l nf d g s b, res: name w l end1 end2 body
+# small devices, each row facing its own channel
+# mos: name type finger_w l nf d g s b
+# res: name w l end1 end2 body
+# mims: prefix w l columns rows top bottom
 set tail_small {
-    {res rf 1.41 3.2 vbpr gt vss}
-    {mos mpi p 1 0.5 1 pdb pd vdd vdd}
-    {mos mni n 1 0.5 1 pdb pd vss vss}
-    {mos moff p 4 0.15 1 gt pdb vdd vdd}
+    {res rf1 0.35 515 vbpr gr vss}
+    {res rf2 0.35 515 gr gt vss}
+    {mos mbn n 5 0.15 4 vbpr tail_off gt vss}
+    {mos mbp p 5 0.15 8 vbpr filter_on gt vdd}
+    {mos tip p 2 0.5 1 tail_off filter_on vdd vdd}
+    {mos tin n 1 0.5 1 tail_off filter_on vss vss}
+    {mims cf 30 30 5 4 gt vdd}
 }
-
-# bank switches, bank bias and varactor gate resistors
 set bank_small {
-    {res rga 0.35 5.5 vvar ga vss}
+    {res rga 0.35 412 vvar ga vss}
+    {mos mbna n 2 0.15 1 vvar var_off ga vss}
+    {mos mbpa p 4 0.15 1 vvar filter_on ga vdd}
+    {mos vip p 2 0.5 1 var_off filter_on vdd vdd}
+    {mos vin n 1 0.5 1 var_off filter_on vss vss}
     {res r0a 0.35 4.2 xa0 bias0 vss}
     {mos i0p p 4 0.5 1 bias0 code0 vvar vvar}
     {mos i0n n 1 0.5 1 bias0 code0 vss vss}
@@ -42,7 +49,9 @@ set bank_small {
     {mos i2p p 4 0.5 1 bias2 code2 vvar vvar}
     {mos i2n n 1 0.5 1 bias2 code2 vss vss}
     {res r2b 0.35 4.2 xb2 bias2 vss}
-    {res rgb 0.35 5.5 vvar gb vss}
+    {mos mbnb n 2 0.15 1 vvar var_off gb vss}
+    {mos mbpb p 4 0.15 1 vvar filter_on gb vdd}
+    {res rgb 0.35 412 vvar gb vss}
 }
 
 # drawing primitives, in um
@@ -289,36 +298,77 @@ proc small_row {x y dir devices} {
                 set x [expr {$x + $span + 2.6}]
             }
             res {
+                # Long resistors are drawn as an even number of segments in
+                # series, joined at alternate ends, so both ends are at the
+                # bottom. The body leaves from the ring's right side.
                 lassign $device kind inst w l end1 end2 bnet
+                set count [expr {$l > 60 ? 2 * int(ceil($l / 120.0)) : 1}]
+                set part [expr {$l / $count}]
                 set device sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
-                place $inst $device $x $y w $w l $l viagr 100
-                set span [expr {$w + 1.13}]
-                set top [expr {$y + $l + 2.59}]
-                set x1 [expr {$x + 0.615}]
-                set x2 [expr {$x + $w + 0.515}]
-                set xc [expr {($x1 + $x2) / 2.0}]
-                if {$dir > 0} {
-                    set near [list [expr {$top + 1.2}] [expr {$top + 1.46}]]
-                    set far [list [expr {$y + 1.2}] [expr {$y + 1.46}]]
-                    set band [list [expr {$y + $l + 4.1}] [expr {$y + $l + 4.36}]]
-                } else {
-                    set near [list [expr {$y + 0.9}] [expr {$y + 1.16}]]
-                    set far [list [expr {$top + 1.2}] [expr {$top + 1.46}]]
-                    set band [list [expr {$y + 0.9}] [expr {$y + 1.16}]]
+                place $inst $device $x $y w $w l $part nx $count viagr 100
+                set pitch [expr {$w + 0.48}]
+                set span [expr {$w + 1.13 + $pitch * ($count - 1)}]
+                set bottom [list [expr {$y + 0.595}] [expr {$y + 2.7}]]
+                set top [list [expr {$y + $part + 2.59}] [expr {$y + $part + 4.695}]]
+                for {set k 1} {$k < $count} {incr k} {
+                    set x1 [expr {$x + 0.615 + $pitch * ($k - 1)}]
+                    lassign [expr {$k % 2 ? $top : $bottom}] y1 y2
+                    rect m1 $x1 $y1 [expr {$x1 + $pitch + $w - 0.1}] $y2
                 }
-                via 1 [expr {$xc - 0.13}] [lindex $near 0] [expr {$xc + 0.13}] [lindex $near 1]
-                rect m1 [expr {$x - 1.2}] [lindex $far 0] $x2 [lindex $far 1]
-                via 1 [expr {$x - 1.2}] [lindex $far 0] [expr {$x - 0.8}] [lindex $far 1]
+                set first [expr {$x + 0.515 + $w / 2.0}]
+                set last [expr {$first + $pitch * ($count - 1)}]
+                set low [list [expr {$y + 1.2}] [expr {$y + 1.46}]]
+                via 1 [expr {$first - 0.13}] [lindex $low 0] [expr {$first + 0.13}] [lindex $low 1]
+                rect m2 [expr {$x - 1.15}] [expr {[lindex $low 0] - 0.05}] [expr {$first + 0.13}] [expr {[lindex $low 1] + 0.05}]
+                lappend pins [list $end1 [expr {$x - 1.0}] [lindex $low 0]]
+                if {$count % 2} {
+                    set high [list [expr {[lindex $top 0] + 1.2}] [expr {[lindex $top 0] + 1.46}]]
+                    via 1 [expr {$last - 0.13}] [lindex $high 0] [expr {$last + 0.13}] [lindex $high 1]
+                    lappend pins [list $end2 $last [lindex $high 0]]
+                } else {
+                    via 1 [expr {$last - 0.13}] [lindex $low 0] [expr {$last + 0.13}] [lindex $low 1]
+                    rect m2 [expr {$last - 0.13}] [expr {[lindex $low 0] - 0.05}] [expr {$x + $span + 2.15}] [expr {[lindex $low 1] + 0.05}]
+                    lappend pins [list $end2 [expr {$x + $span + 2.0}] [lindex $low 0]]
+                }
+                set band [list [expr {$y + $part + 4.1}] [expr {$y + $part + 4.36}]]
                 ring_via [dict create x $x span $span] right $band
-                if {$dir > 0} {
-                    lappend pins [list $end2 $xc [lindex $near 0]]
-                    lappend pins [list $end1 [expr {$x - 1.0}] [lindex $far 0]]
-                } else {
-                    lappend pins [list $end1 $xc [lindex $near 0]]
-                    lappend pins [list $end2 [expr {$x - 1.0}] [lindex $far 0]]
-                }
                 lappend pins [list $bnet [expr {$x + $span}] [lindex $band 0]]
-                set x [expr {$x + $span + 2.6}]
+                set x [expr {$x + $span + 3.6}]
+            }
+            mims {
+                # parallel capacitors in a grid, tops joined above the grid
+                # and bottoms below it, with both pins rising on metal 4
+                lassign $device kind prefix w l columns rows top bottom
+                set dx [expr {$w + 3.86}]
+                set dy [expr {$l + 2.4}]
+                set units {}
+                for {set k 0} {$k < $columns * $rows} {incr k} {
+                    set unit [mim $prefix[expr {$k + 1}] [expr {$x + ($k % $columns) * $dx}] \
+                        [expr {$y + 2.5 + ($k / $columns) * $dy}] $w $l]
+                    lappend units $unit
+                }
+                set upper [expr {$y + 2.5 + ($rows - 1) * $dy + $l}]
+                foreach unit $units {
+                    lassign [dict get $unit top] t1 u1 t2 u2
+                    lassign [dict get $unit bottom] b1 v1 b2 v2
+                    rect m4 [expr {$t1 + 3}] $u1 [expr {$t1 + 6}] [expr {min($u2 + $dy - 0.4, $upper + 1.5)}]
+                    rect m4 $b1 [expr {max($v1 - $dy + 0.4, $y + 1.0)}] $b2 $v2
+                }
+                set right [expr {$x + ($columns - 1) * $dx + $w + 1.84}]
+                rect m4 $x [expr {$upper + 1.0}] [expr {$right - 1.2}] [expr {$upper + 2.0}]
+                rect m4 $x $y [expr {$right + 2.3}] [expr {$y + 1.0}]
+                lappend pins [list $top [expr {$x + 1.0}] [expr {$upper + 1.5}] 3]
+                lappend pins [list $bottom [expr {$right + 2.0}] [expr {$y + 0.5}] 3]
+                set x [expr {$right + 4.6}]
+            }
+            mim {
+                lassign $device kind inst w l top bottom
+                set unit [mim $inst $x $y $w $l]
+                lassign [dict get $unit top] t1 u1 t2 u2
+                lassign [dict get $unit bottom] b1 v1 b2 v2
+                lappend pins [list $top [expr {$t1 + 1.5}] [expr {$u2 - 0.5}] 3]
+                lappend pins [list $bottom [expr {($b1 + $b2) / 2.0}] [expr {$v2 - 0.5}] 3]
+                set x [expr {$x + $w + 1.86 + 3.6}]
             }
             var {
                 # Each varactor is drawn without the generator's ring, with a
@@ -470,6 +520,39 @@ proc spine_via {x y1 y2} {
     via 4 [expr {$x - 0.6}] [expr {$yc - 0.6}] [expr {$x + 0.6}] [expr {$yc + 0.6}]
 }
 
+# height of a row and the nets it needs, before it is drawn
+proc row_height {devices} {
+    set height 0
+    foreach device $devices {
+        switch [lindex $device 0] {
+            mos {set h [expr {[lindex $device 3] + 2.0}]}
+            res {
+                set l [lindex $device 3]
+                set h [expr {($l > 60 ? $l / (2 * ceil($l / 120.0)) : $l) + 5.3}]
+            }
+            mims {
+                lassign $device kind prefix w l columns rows
+                set h [expr {4.5 + ($rows - 1) * ($l + 2.4) + $l}]
+            }
+            mim {set h [expr {[lindex $device 3] + 0.4}]}
+            var {set h [expr {[lindex $device 2] + 1.2}]}
+        }
+        set height [expr {max($height, $h)}]
+    }
+    return $height
+}
+
+proc row_nets {first devices} {
+    set nets $first
+    foreach device $devices {
+        set fields [dict get {mos {6 7 8 9} res {4 5 6} mims {6 7} mim {4 5} var {6 7 8}} [lindex $device 0]]
+        foreach k $fields {
+            if {[lsearch $nets [lindex $device $k]] < 0} {lappend nets [lindex $device $k]}
+        }
+    }
+    return $nets
+}
+
 # track order: the given nets first, then the pins' nets as they come
 proc net_order {first pins} {
     set nets $first
@@ -489,9 +572,10 @@ set jumpers {}
 # tail rows, with their small devices and channel underneath
 set tail1 [tail_row mt1 0 $tail_pfet]
 set tail2 [tail_row mt2 9 $tail_pfet]
-lassign [small_row -30 -17 1 $tail_small] x tail_pins
-set tail_nets [net_order {vss vdd} $tail_pins]
-channel t -6.4 1 $tail_nets {} $tail_pins
+set tail_nets [row_nets {vdd vss gt filter_on} $tail_small]
+set y [expr {-1.5 - 0.8 * [llength $tail_nets] - 1.5 - [row_height $tail_small]}]
+lassign [small_row -130 $y 1 $tail_small] x tail_pins
+channel t -1.5 -1 $tail_nets {} $tail_pins
 
 # pair rows
 set prow [pair_row mp p 18 $pair_pfet]
@@ -588,9 +672,9 @@ foreach {net xs} {p {-45 -16} n {29.4 58.4}} {
 
 # bank switches, bank bias and varactor gate resistors
 set bank_y [expr {$cap3_top + 4}]
-lassign [small_row -52 $bank_y 1 $bank_small] x bank_pins
-set c2_nets [net_order {vss vvar} [concat $bank_pins {{vtune}}]]
-set v2_y [channel c2 [expr {$bank_y + 13.5}] 1 $c2_nets {} $bank_pins]
+lassign [small_row -100 $bank_y 1 $bank_small] x bank_pins
+set c2_nets [concat [row_nets {vss vvar vdd filter_on} $bank_small] vtune]
+set v2_y [channel c2 [expr {$bank_y + [row_height $bank_small] + 2.0}] 1 $c2_nets {} $bank_pins]
 
 # varactors in two rows facing a channel between them
 set vsize [expr {3.1 * ([dict get $varactor nf] - 1) + 1.83}]
@@ -661,6 +745,10 @@ foreach x $vss_x {
     link c2:vss $x [lindex [dict get $nrow source] 1]
 }
 
+# supply and filter control for the varactor bias, outside every row
+link t:vdd -122 c2:vdd
+link t:filter_on 122 c2:filter_on
+
 draw_tracks t $tail_nets
 draw_tracks c2 $c2_nets
 draw_tracks c3 {vss vtune ga gb}
@@ -682,7 +770,7 @@ foreach net {vvar code0 code1 code2} {
     lassign [dict get $spans c2:$net] x1
     tag $net m3 $x1 [expr {$yc - 0.15}] [expr {$x1 + 0.3}] [expr {$yc + 0.15}]
 }
-foreach net {vss vbpr pd} {
+foreach net {vss vbpr filter_on} {
     set yc [dict get $tracks t:$net]
     lassign [dict get $spans t:$net] x1
     tag $net m3 $x1 [expr {$yc - 0.15}] [expr {$x1 + 0.3}] [expr {$yc + 0.15}]
