@@ -46,3 +46,7 @@ build/layout/conhat_core.gds: layout/conhat_core.tcl
 build/layout/conhat_core_merged.spice: build/layout/conhat_core.gds layout/merge_fingers.tcl circuits/*.spice
 	signoff extract signoff/conhat_core.toml conhat_core
 	tclsh layout/merge_fingers.tcl build/extracted/conhat_core.spice $@
+
+# datasheet picture, committed beside its script
+doc/conhat_core_layout.png: build/layout/conhat_core.gds layout/conhat_core_png.py
+	$(PYTHON_EXE) layout/conhat_core_png.py build/layout/conhat_core.gds $@

@@ -230,7 +230,16 @@ proc pair_row {prefix type y size} {
     }
     rect m2 $left [expr {$s1 - 0.05}] $right [expr {$s2 + 0.05}]
     rect m3 $left [expr {$yb - 0.4}] $right [expr {$mid - 0.2}]
-    rect m3 $left [expr {$mid + 0.2}] $right [expr {$yt + 0.4}]
+    rect m3 $left [expr {$mid + 0.2}] $right [expr {$d2 + 0.05}]
+    rect m3 $left [expr {$yt - 0.1}] $right [expr {$yt + 0.4}]
+
+    # The n bus crosses the source straps only at the group boundaries,
+    # which keeps its capacitance to the sources close to the p bus's.
+    foreach d $groups {
+        set x [dict get $d x]
+        rect m3 [expr {max($x - 1.0, $left)}] $d2 [expr {$x + 1.0}] $yt
+    }
+    rect m3 [expr {$right - 1.0}] $d2 $right $yt
     return [dict create left $left right $right p [list [expr {$yb - 0.4}] [expr {$mid - 0.2}]] \
         n [list [expr {$mid + 0.2}] [expr {$yt + 0.4}]] source [list [expr {$s1 - 0.05}] [expr {$s2 + 0.05}]]]
 }
@@ -270,8 +279,13 @@ proc tail_row {inst y size} {
 # ring's left side, so no two jumpers cross.
 proc small_row {x y dir devices} {
     set pins {}
+    set height [row_height $devices]
+    set base $y
     foreach device $devices {
         set kind [lindex $device 0]
+        if {$dir > 0} {
+            set y [expr {$base + $height - [row_height [list $device]]}]
+        }
         switch $kind {
             mos {
                 lassign $device kind inst type w l nf dnet gnet snet bnet
