@@ -86,8 +86,8 @@ proc tag {name layer x1 y1 x2 y2} {
 # The generator puts the guard ring's centre line on the placement point.
 # Fingers under 0.26 um are contacted at alternate ends, so bars of poly,
 # li and metal 1 join every finger at both ends.
-proc mos {inst type x y w l nf} {
-    place $inst sky130_fd_pr__${type}fet_01v8 $x $y w $w l $l nf $nf viagl 100 viagr 100
+proc mos {inst type x y w l nf args} {
+    place $inst sky130_fd_pr__${type}fet_01v8 $x $y w $w l $l nf $nf viagl 100 viagr 100 {*}$args
     if {$nf == 1} {
         set pitch [expr {ceil(($l + 0.29) * 100 - 1e-6) / 100.0}]
     } else {
@@ -170,6 +170,12 @@ proc ring_via {d side band} {
     via 1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
+# Drains are strapped in the lower half of the fingers and sources in the
+# upper half, so each stripe gets metal 1 only over its own half. Drain and
+# source stripes then no longer face each other on metal 1, which takes
+# about half of the pair's stripe capacitance off p and n.
+set half_metal {viadrn +50 viasrc -50}
+
 # rows of wide devices
 # Each row is centred on the tank's centre line. Drains are strapped on
 # metal 2 in the lower half of the fingers, sources in the upper half, and
@@ -186,7 +192,7 @@ proc pair_row {prefix type y size} {
     set groups {}
     foreach {role count} [list dummy 2 a $nf b $nf b $nf a $nf dummy 2] {
         set inst ${prefix}_${role}[llength $groups]
-        set d [mos $inst $type $x $y $w $l $count]
+        set d [mos $inst $type $x $y $w $l $count {*}$::half_metal]
         dict set d role $role
         lappend groups $d
         set x [expr {$x + [dict get $d span]}]
@@ -237,9 +243,9 @@ proc pair_row {prefix type y size} {
     # which keeps its capacitance to the sources close to the p bus's.
     foreach d $groups {
         set x [dict get $d x]
-        rect m3 [expr {max($x - 1.0, $left)}] $d2 [expr {$x + 1.0}] $yt
+        rect m3 [expr {max($x - 1.0, $left)}] $d2 [expr {max($x + 1.0, $left + 2.0)}] $yt
     }
-    rect m3 [expr {$right - 1.0}] $d2 $right $yt
+    rect m3 [expr {$right - 2.0}] $d2 $right $yt
     return [dict create left $left right $right p [list [expr {$yb - 0.4}] [expr {$mid - 0.2}]] \
         n [list [expr {$mid + 0.2}] [expr {$yt + 0.4}]] source [list [expr {$s1 - 0.05}] [expr {$s2 + 0.05}]]]
 }
@@ -250,7 +256,7 @@ proc tail_row {inst y size} {
     set nf [dict get $size nf]
     set pitch [expr {ceil((max($l, 0.185) + 0.29) * 100 - 1e-6) / 100.0}]
     set width [expr {1.14 + $nf * $pitch}]
-    set d [mos $inst p [expr {-$width / 2.0}] $y $w $l $nf]
+    set d [mos $inst p [expr {-$width / 2.0}] $y $w $l $nf {*}$::half_metal]
     lassign [dict get $d low] d1 d2
     lassign [dict get $d high] s1 s2
     set yb [dict get $d yb]
