@@ -44,9 +44,12 @@ build/layout/conhat_core.gds: layout/conhat_core.tcl
 
 # one kit device per transistor, from the extraction that signoff matches
 build/layout/conhat_core_merged.spice: build/layout/conhat_core.gds layout/merge_fingers.tcl circuits/*.spice
+	rm -f build/extracted/conhat_core.spice
 	signoff extract signoff/conhat_core.toml conhat_core
 	tclsh layout/merge_fingers.tcl build/extracted/conhat_core.spice $@
 
 # datasheet picture, committed beside its script
+PYTHON_EXE ?= python3
+
 doc/conhat_core_layout.png: build/layout/conhat_core.gds layout/conhat_core_png.py
 	$(PYTHON_EXE) layout/conhat_core_png.py build/layout/conhat_core.gds $@

@@ -2,7 +2,6 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/conhat_core.tcl
 
 set out build/layout
-if {[info exists env(CONHAT_LAYOUT_OUT)]} {set out $env(CONHAT_LAYOUT_OUT)}
 file mkdir $out
 
 # device sizes, as in circuits/ (w is the finger width)
@@ -13,7 +12,6 @@ set varactor    {w 5 l 0.5 nf 9}
 set cap3_mim    {25 25}
 set couple_mim  {25 25}
 set bank_mim    {{12.2 12.2} {17.3 17.3} {24.5 24.5}}
-set bank_switch {8 16 32}
 
 # small devices, each row facing its own channel
 # mos: name type finger_w l nf d g s b
@@ -573,15 +571,6 @@ proc row_nets {first devices} {
     return $nets
 }
 
-# track order: the given nets first, then the pins' nets as they come
-proc net_order {first pins} {
-    set nets $first
-    foreach pin $pins {
-        if {[lsearch $nets [lindex $pin 0]] < 0} {lappend nets [lindex $pin 0]}
-    }
-    return $nets
-}
-
 # top cell
 cellname create conhat_core
 load conhat_core
@@ -652,7 +641,6 @@ set risers {}
 foreach {inst x row} [list cpa1 -60 0 cpa2 -31 0 cpa3 -60 1 cpa4 -31 1 \
         cbn1 2 0 cbn2 31 0 cbn3 2 1 cbn4 31 1] {
     set unit [mim $inst $x [expr {$cap3_y + $row * ($l3 + 2.6)}] $w3 $l3]
-    dict set unit side [expr {$x < 0 ? "left" : "right"}]
     lappend cap3 $unit
     lassign [dict get $unit bottom] x1 y1 x2 y2
     lassign [dict get $unit top] t1 u1 t2 u2
