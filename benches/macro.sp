@@ -24,8 +24,8 @@ ren en_src en_in 50
 xen en_in 0 0 vdrive vdrive en sky130_fd_sc_hd__buf_1
 
 * sequencer in Icarus, macro and loads
-xseq clk en pd buf_en ready vdd 0 conhat_seq_cosim
-xvco vdd 0 iref vtune code2 code1 code0 pd buf_en ckout ckdiv conhat_vco
+xseq clk en pd buf_en ready filter_on vdd 0 conhat_seq_cosim
+xvco vdd 0 iref vtune code2 code1 code0 pd buf_en filter_on ckout ckdiv conhat_vco
 xlo ckout 0 0 vdd vdd ckout_load sky130_fd_sc_hd__clkbuf_8
 clo ckout 0 20f
 xld ckdiv 0 0 vdd vdd ckdiv_load sky130_fd_sc_hd__clkbuf_8
@@ -46,26 +46,28 @@ bstart xvco.n xvco.p i={istart}*v(random)
 
 .control
 set num_threads=1
-tran 10p 700n 0 10p
+tran 10p 900n 0 10p
 let half = v(vdd)[0] / 2
 let f_final = v(final_f)[0] * 1e9
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_ready when v(ready)=$&half rise=1
 meas tran t_buf when v(buf_en)=$&half rise=1
+meas tran t_filter when v(filter_on)=$&half rise=1
 
 * final amplitude and frequency from the run in the final state
 let port = v(xvco.p) - v(xvco.n)
 let amp_90 = 0.9 * v(final_a)[0]
 meas tran t_amp when port=$&amp_90 rise=1
-meas tran swing pp port from=600n to=700n
+meas tran swing pp port from=800n to=900n
 let amp_v = swing / 2
-meas tran t_div_first when v(ckdiv)=$&half rise=1 td=600n
-meas tran t_div_last when v(ckdiv)=$&half rise=61 td=600n
+meas tran t_div_first when v(ckdiv)=$&half rise=1 td=800n
+meas tran t_div_last when v(ckdiv)=$&half rise=61 td=800n
 let f_mhz = 2 * 60 / (t_div_last - t_div_first) / 1e6
 
-* ckout frequency over four cycles, from its first edge on
+* ckout frequency over four cycles, from its first edge to the end, so a
+* step when the filter bypasses open counts too
 meas tran t_out_start when v(ckout)=$&half rise=1
-meas tran t_out_end when v(ckout)=$&half fall=1 td=695n
+meas tran t_out_end when v(ckout)=$&half fall=1 td=895n
 let rises = floor((t_out_end - t_out_start) * f_final) - 4
 let k = 1
 let t_settled = t_out_start
@@ -83,7 +85,7 @@ end
 * the tank's own frequency, from pd falling on
 meas tran t_run when v(pd)=$&half fall=1
 meas tran t_port_start when port=0 rise=1 td=$&t_run
-meas tran t_port_end when port=0 fall=1 td=695n
+meas tran t_port_end when port=0 fall=1 td=895n
 let rises = floor((t_port_end - t_port_start) * f_final) - 4
 let k = 1
 let t_tank = t_port_start
@@ -98,18 +100,19 @@ while k < rises
   let k = k + 1
 end
 
-meas tran idd avg i(vdd) from=600n to=700n
+meas tran idd avg i(vdd) from=800n to=900n
 let power_mw = -idd * v(vdd)[0] * 1e3
 let wake_amp_ns = (t_amp - t_en) * 1e9
 let wake_freq_ns = (t_settled - t_en) * 1e9
 let tank_settle_ns = (t_tank - t_en) * 1e9
 let ready_ns = (t_ready - t_en) * 1e9
 let buf_en_ns = (t_buf - t_en) * 1e9
+let filter_on_ns = (t_filter - t_en) * 1e9
 let later = wake_amp_ns
 if wake_freq_ns > later
   let later = wake_freq_ns
 end
 let ready_margin_ns = ready_ns - later
-print wake_amp_ns wake_freq_ns tank_settle_ns buf_en_ns ready_ns ready_margin_ns f_mhz power_mw amp_v
+print wake_amp_ns wake_freq_ns tank_settle_ns buf_en_ns filter_on_ns ready_ns ready_margin_ns f_mhz power_mw amp_v
 .endc
 .end

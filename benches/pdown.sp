@@ -24,13 +24,14 @@ ren en_src en_in 50
 xen en_in 0 0 vdrive vdrive en sky130_fd_sc_hd__buf_1
 
 * sequencer as its kit cells, macro and loads
-xseq clk en pd buf_en ready vdd 0 conhat_seq_cells
-xvco vdd 0 iref vtune code2 code1 code0 pd buf_en ckout ckdiv conhat_vco
+xseq clk en pd buf_en ready filter_on vdd 0 conhat_seq_cells
+xvco vdd 0 iref vtune code2 code1 code0 pd buf_en filter_on ckout ckdiv conhat_vco
 xlo ckout 0 0 vdrive vdrive ckout_load sky130_fd_sc_hd__clkbuf_8
 clo ckout 0 20f
 xld ckdiv 0 0 vdrive vdrive ckdiv_load sky130_fd_sc_hd__clkbuf_8
 cld ckdiv 0 20f
 cready ready 0 20f
+cfilter_on filter_on 0 20f
 
 .control
 set num_threads=1

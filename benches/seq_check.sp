@@ -15,10 +15,11 @@ ven en_src 0 pwl(0 0 {ton1} 0 {ton1+tedge} {vdd} {toff} {vdd} {toff+tedge} 0 {to
 ren en_src en_in 50
 xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 
-xseq clk en pd buf_en ready vdd 0 conhat_seq_cosim
+xseq clk en pd buf_en ready filter_on vdd 0 conhat_seq_cosim
 cpd pd 0 20f
 cbuf_en buf_en 0 20f
 cready ready 0 20f
+cfilter_on filter_on 0 20f
 
 .control
 set num_threads=1

@@ -14,10 +14,11 @@ xclk clk_in 0 0 vdd_clk vdd_clk clk sky130_fd_sc_hd__inv_2
 ven en_src 0 0
 ren en_src en 50
 
-xseq clk en pd buf_en ready vdd 0 conhat_seq_cells
+xseq clk en pd buf_en ready filter_on vdd 0 conhat_seq_cells
 cpd pd 0 20f
 cbuf_en buf_en 0 20f
 cready ready 0 20f
+cfilter_on filter_on 0 20f
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ rcode1 code1 vdd 1k
 rcode0 code0 vdd 1k
 rpd pd 0 1k
 rbuf buf_en vdd 1k
-xvco vdd 0 iref vtune code2 code1 code0 pd buf_en ckout ckdiv conhat_vco
+xvco vdd 0 iref vtune code2 code1 code0 pd buf_en buf_en ckout ckdiv conhat_vco
 xlo ckout 0 0 vdd vdd ckout_load sky130_fd_sc_hd__clkbuf_8
 clo ckout 0 20f
 xld ckdiv 0 0 vdd vdd ckdiv_load sky130_fd_sc_hd__clkbuf_8

@@ -10,6 +10,7 @@ vtune_source vtune_src 0 0.2
 rtune vtune_src vtune 1k
 rpd pd 0 1k
 rbuf buf_en vdd 1k
+rfilter filter_on 0 1k
 
 * code steps, one code every 70 ns from 40 ns
 vcode2 code2_src 0 pwl(0 0 320n 0 320.1n {vdd})
@@ -20,7 +21,7 @@ rcode1 code1_src code1 1k
 rcode0 code0_src code0 1k
 
 * macro and loads
-xvco vdd 0 iref vtune code2 code1 code0 pd buf_en ckout ckdiv conhat_vco
+xvco vdd 0 iref vtune code2 code1 code0 pd buf_en filter_on ckout ckdiv conhat_vco
 xlo ckout 0 0 vdd vdd ckout_load sky130_fd_sc_hd__clkbuf_8
 clo ckout 0 20f
 xld ckdiv 0 0 vdd vdd ckdiv_load sky130_fd_sc_hd__clkbuf_8

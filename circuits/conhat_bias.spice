@@ -4,28 +4,17 @@
 
 * reference diode
 * L = 4 um on both mirror halves, because the copy's channel-length
-* modulation moves the tail current, and so the frequency, with vdd.
+* modulation moves the tail current, and so the frequency, with vdd. The
+* mirror takes its gate from the diode directly. A filter there would keep
+* for microseconds the charge that the copy's channel returns to its gate
+* when its drain is released at wake-up, and the tail gate and the varactor
+* gates filter the reference's noise at 1 MHz anyway.
 xmr iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* reference filter
-* 500 kohm and 10 pF, a 32 kHz corner, since the reference's noise reaches
-* the tail 106 times larger. IREF keeps the filter charged in power-down,
-* so it costs no wake-up time, but IREF must be applied about 25 us before
-* the first EN.
-xrr iref gref vss sky130_fd_pr__res_high_po w=0.35 l=514
-xcr1 gref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcr2 gref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcr3 gref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcr4 gref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcr5 gref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcr6 gref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcr7 gref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcr8 gref vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * twenty-six times up into the pfet diode
 * 520 uA slews the tail's 50 pF gate filter through its bypass in about
 * 90 ns at wake-up; its noise is filtered at the tail gate.
-xmm mir gref vss vss sky130_fd_pr__nfet_01v8 w=130 l=4 nf=26 ad=18.85 as=20.3 pd=137.54 ps=148.12
+xmm mir iref vss vss sky130_fd_pr__nfet_01v8 w=130 l=4 nf=26 ad=18.85 as=20.3 pd=137.54 ps=148.12
 xmon vbpr pdb mir vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmd vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=1 nf=84 ad=60.9 as=62.35 pd=444.36 ps=454.94
 
@@ -37,13 +26,10 @@ xmv vvar vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=64 ad=46.4 as=47.85 p
 xrv vvar vss vss sky130_fd_pr__res_high_po w=0.69 l=5.17
 xcv vvar vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-
-
 * power-down
 * The copy is cut at its drain and the pfet gates are lifted to vdd, the
-* tail gate with them through its filter bypass. The
-* reference diode stays biased by IREF, so the copy restarts at full
-* current on wake-up instead of waiting for IREF to charge its gate.
+* tail gate with them through its filter bypass. The reference diode stays
+* biased by IREF, so the copy restarts at full current on wake-up.
 xmpi pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmni pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmup vbpr pdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -53,6 +39,5 @@ cwr iref vss 10f
 cwm mir vss 5f
 cwp vbpr vss 30f
 cwv vvar vss 30f
-cwg gref vss 10f
 
 .ends conhat_bias

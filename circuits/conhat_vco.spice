@@ -1,9 +1,8 @@
 * conhat_vco
 
-.subckt conhat_vco vdd vss iref vtune code2 code1 code0 pd buf_en ckout ckdiv
+.subckt conhat_vco vdd vss iref vtune code2 code1 code0 pd buf_en filter_on ckout ckdiv
 
-* the bias filters' bypasses open with buf_en
-xcore p n a b tail vbpr vvar vtune code2 code1 code0 buf_en vdd vss conhat_core
+xcore p n a b tail vbpr vvar vtune code2 code1 code0 filter_on vdd vss conhat_core
 
 * tank coils, outside the drawn core
 * each 3f0 half is 0.36 nH with 5 pF of conhat_cap3 across it

@@ -5,7 +5,7 @@
 # the final-state run each take a process of their own before the wake-up.
 
 set root [pwd]
-set figures {wake_amp_ns wake_freq_ns tank_settle_ns buf_en_ns ready_ns ready_margin_ns f_mhz power_mw amp_v}
+set figures {wake_amp_ns wake_freq_ns tank_settle_ns buf_en_ns filter_on_ns ready_ns ready_margin_ns f_mhz power_mw amp_v}
 
 proc fail {message} {
     puts stderr "macro: $message"

@@ -53,7 +53,7 @@ rc1 code1 vdd 1k
 rc0 code0 vdd 1k
 rpd pd vss 1k
 rbe buf_en vdd 1k
-xvco vdd vss iref vtune code2 code1 code0 pd buf_en ckout ckdiv conhat_vco
+xvco vdd vss iref vtune code2 code1 code0 pd buf_en buf_en ckout ckdiv conhat_vco
 xl1 ckout vss vss vdd vdd ckout_load sky130_fd_sc_hd__clkbuf_8
 cl1 ckout vss 20f
 xl2 ckdiv vss vss vdd vdd ckdiv_load sky130_fd_sc_hd__clkbuf_8

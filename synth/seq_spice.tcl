@@ -6,7 +6,7 @@ if {$spice_path eq ""} {
     exit 2
 }
 
-set ports {clk en pd buf_en ready}
+set ports {clk en pd buf_en ready filter_on}
 set supplies {VGND vss VNB vss VPB vdd VPWR vdd}
 set constants {1'h0 vss 1'h1 vdd 1'b0 vss 1'b1 vdd}
 
