@@ -12,8 +12,8 @@
 xmr iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * twenty-six times up into the pfet diode
-* 520 uA slews the tail's 50 pF gate filter through its bypass in about
-* 90 ns at wake-up; its noise is filtered at the tail gate.
+* 520 uA slews the tail's 30 pF gate filter through its bypass in about
+* 70 ns at wake-up, and its noise is filtered at the tail gate.
 xmm mir iref vss vss sky130_fd_pr__nfet_01v8 w=130 l=4 nf=26 ad=18.85 as=20.3 pd=137.54 ps=148.12
 xmon vbpr pdb mir vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmd vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=1 nf=84 ad=60.9 as=62.35 pd=444.36 ps=454.94
