@@ -5,8 +5,16 @@ namespace eval pnoise {
     # injection phases may leave no gap wider than this, in cycles
     variable max_gap [expr {1.5 / 16.0}]
 
-    # uniform phase grid that the node ISFs are resampled onto
+    # uniform phase grid that the node ISFs are evaluated on
     variable grid 64
+
+    # two halves of a symmetric pair, and a path against its parts
+    variable pair_tolerance 0.05
+    variable path_tolerance 0.10
+
+    # a stepped node is alone when no other node moves by more than this
+    # part of its step
+    variable alone_limit 0.05
 }
 
 # records
@@ -279,7 +287,8 @@ proc pnoise::check_gaps {phases} {
     return $widest
 }
 
-# periodic linear interpolation of sampled (phase, value) pairs onto a uniform grid
+# periodic linear interpolation of sampled (phase, value) pairs onto a
+# uniform grid, kept for comparison with the Fourier series
 proc pnoise::resample {phases values {size ""}} {
     variable grid
     if {$size eq ""} {
@@ -310,6 +319,67 @@ proc pnoise::resample {phases values {size ""}} {
         }
     }
     return $result
+}
+
+# Fourier series through samples at arbitrary phases
+#
+# Returns {c0 a1 b1 a2 b2 ...} of f(x) = c0 + sum a_k cos(2 pi k x) +
+# b_k sin(2 pi k x), fitted by least squares. The default order is the
+# highest that the samples determine.
+proc pnoise::fourier_fit {phases values {harmonics ""}} {
+    variable pi
+    set count [llength $values]
+    if {$count != [llength $phases]} {
+        error "[llength $phases] phases for $count values"
+    }
+    if {$harmonics eq ""} {
+        set harmonics [expr {($count - 1) / 2}]
+    }
+    if {$harmonics < 0 || 2 * $harmonics + 1 > $count} {
+        error "$count samples cannot fix $harmonics harmonics"
+    }
+    set rows {}
+    foreach phase $phases {
+        set row {1.0}
+        for {set k 1} {$k <= $harmonics} {incr k} {
+            set angle [expr {2.0 * $pi * $k * $phase}]
+            lappend row [expr {cos($angle)}] [expr {sin($angle)}]
+        }
+        lappend rows $row
+    }
+    return [least_squares $rows $values]
+}
+
+proc pnoise::fourier_value {coefficients phase} {
+    variable pi
+    set value [lindex $coefficients 0]
+    set k 1
+    foreach {a b} [lrange $coefficients 1 end] {
+        set angle [expr {2.0 * $pi * $k * $phase}]
+        set value [expr {$value + $a * cos($angle) + $b * sin($angle)}]
+        incr k
+    }
+    return $value
+}
+
+proc pnoise::fourier_grid {coefficients {size ""}} {
+    variable grid
+    if {$size eq ""} {
+        set size $grid
+    }
+    set result {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend result [fourier_value $coefficients [expr {double($i) / $size}]]
+    }
+    return $result
+}
+
+proc pnoise::fourier_rms {coefficients} {
+    set sum [expr {[lindex $coefficients 0] ** 2}]
+    foreach {a b} [lrange $coefficients 1 end] {
+        set sum [expr {$sum + 0.5 * ($a * $a + $b * $b)}]
+    }
+    return [expr {sqrt($sum)}]
 }
 
 # complex Fourier coefficients c_k of a uniformly sampled periodic function,
@@ -362,11 +432,18 @@ proc pnoise::isf_from_record {record args} {
     }
     set steps [phase_steps [dict get $record crossings] [dict get $record injections] \
         [dict get $record charge] {*}$args]
+    set nulls [lrepeat [llength $steps] 0.0]
+    if {[dict exists $record null]} {
+        set nulls [dict get $record null]
+        if {[llength $nulls] != [llength $steps]} {
+            error "[llength $nulls] null steps for [llength $steps] injections"
+        }
+    }
     set phases {}
     set sensitivities {}
-    foreach step $steps {
+    foreach step $steps null $nulls {
         lappend phases [dict get $step phase]
-        lappend sensitivities [dict get $step sensitivity]
+        lappend sensitivities [expr {([dict get $step step] - $null) / [dict get $record charge]}]
     }
     if {$edge eq "falling"} {
         set shifted {}
@@ -377,14 +454,17 @@ proc pnoise::isf_from_record {record args} {
         set phases $shifted
     }
     set widest [check_gaps $phases]
-    set grid [resample $phases $sensitivities]
     set qmax [dict get $record qmax]
-    set gamma {}
-    foreach g $grid {
-        lappend gamma [expr {$g * $qmax}]
+    set series [fourier_fit $phases $sensitivities]
+    set linear {}
+    foreach g [resample $phases $sensitivities] {
+        lappend linear [expr {$g * $qmax}]
     }
-    return [dict create phases $phases sensitivities $sensitivities grid $grid \
-        gamma_rms [rms $gamma] gamma_dc [mean $gamma] widest_gap $widest steps $steps]
+    return [dict create phases $phases sensitivities $sensitivities \
+        grid [fourier_grid $series] series $series \
+        gamma_rms [expr {[fourier_rms $series] * $qmax}] \
+        gamma_dc [expr {[lindex $series 0] * $qmax}] \
+        linear_gamma_rms [rms $linear] widest_gap $widest steps $steps]
 }
 
 # phase noise of one source
@@ -476,4 +556,260 @@ proc pnoise::third_harmonic {times values start stop cycles} {
     set phase [expr {$phase - 2.0 * $pi * floor(($phase + $pi) / (2.0 * $pi))}]
     return [list [expr {$magnitude3 / $magnitude1}] [expr {$phase * 180.0 / $pi}] \
         [expr {2.0 * $magnitude1 / $window}]]
+}
+
+# node impedance
+
+# |Z| of a net from a .noise run driven by a unit current into it
+proc pnoise::noise_impedance {data net} {
+    foreach vector {onoise_spectrum inoise_spectrum} {
+        if {![dict exists $data $vector]} {
+            error "net $net: the noise probe holds no $vector"
+        }
+    }
+    set output [lindex [dict get $data onoise_spectrum] 0]
+    set input [lindex [dict get $data inoise_spectrum] 0]
+    if {![string is double -strict $output] || ![string is double -strict $input] ||
+        $output <= 0.0 || $input <= 0.0 || $output > 1e300 || $input > 1e300} {
+        error "net $net has no noise impedance (output $output, input $input), so it reaches no ground"
+    }
+    return [expr {sqrt($output / $input)}]
+}
+
+# Parallel R and C of a net from |Z| at a low and a high frequency. A net
+# whose impedance has not fallen by the high frequency settles far faster
+# than a dwell, and gets no capacitance.
+proc pnoise::parallel_rc {net low_impedance high_impedance high_frequency} {
+    variable pi
+    if {$low_impedance <= 0.0 || $high_impedance <= 0.0} {
+        error "net $net has no impedance to read a capacitance from"
+    }
+    set conductance [expr {1.0 / $low_impedance}]
+    set admittance [expr {1.0 / $high_impedance}]
+    set susceptance [expr {max($admittance ** 2 - $conductance ** 2, 0.0)}]
+    return [list $low_impedance [expr {sqrt($susceptance) / (2.0 * $pi * $high_frequency)}]]
+}
+
+# tuning steps
+
+# A node steps by a dc current that holds it at the new level and a short
+# charge that brings it there at once, so that a node behind a filter
+# settles within its dwell and alone. Returns pwl points for one source.
+proc pnoise::step_points {start dc charge} {
+    set width 1e-9
+    set edge 0.1e-9
+    set peak [expr {($charge - 0.5 * $edge * $dc) / ($width - $edge)}]
+    return [list 0 0 $start 0 [expr {$start + $edge}] $peak \
+        [expr {$start + $width - $edge}] $peak [expr {$start + $width}] $dc]
+}
+
+# Readings of a stepped run against its reference, one for each dwell. Each
+# holds the frequency shift and node shifts averaged over the last part of
+# the dwell, less those of the dwell before. crossings and reference are rising
+# crossing times, means and reference_means dicts of cycle means by net.
+proc pnoise::dwell_readings {crossings reference means reference_means starts dwell {read 0.5}} {
+    set last [expr {min([llength $crossings], [llength $reference]) - 2}]
+    set windows {}
+    set first_start [lindex $starts 0]
+    lappend windows [list [expr {$first_start - $read * $dwell}] $first_start]
+    foreach start $starts {
+        lappend windows [list [expr {$start + (1.0 - $read) * $dwell}] [expr {$start + $dwell}]]
+    }
+    set levels {}
+    set drifts {}
+    foreach window $windows {
+        lassign $window from to
+        set cycles {}
+        for {set m 0} {$m <= $last} {incr m} {
+            if {[lindex $crossings $m] >= $from && [lindex $crossings $m+1] <= $to} {
+                lappend cycles $m
+            }
+        }
+        if {[llength $cycles] < 4} {
+            error "a dwell from [format %.4g $from] s to [format %.4g $to] s holds [llength $cycles] whole cycles"
+        }
+        set shifts {}
+        foreach m $cycles {
+            lappend shifts [expr {1.0 / ([lindex $crossings $m+1] - [lindex $crossings $m]) -
+                1.0 / ([lindex $reference $m+1] - [lindex $reference $m])}]
+        }
+        set level [dict create shift [mean $shifts]]
+        set drift [dict create]
+        set half [expr {[llength $cycles] / 2}]
+        dict for {net values} $means {
+            set moves {}
+            foreach m $cycles {
+                set value [lindex $values $m]
+                set plain [lindex [dict get $reference_means $net] $m]
+                if {$value eq "" || $plain eq ""} {
+                    error "net $net has no cycle mean in cycle $m"
+                }
+                lappend moves [expr {$value - $plain}]
+            }
+            dict set level $net [mean $moves]
+            dict set drift $net [expr {[mean [lrange $moves $half end]] - [mean [lrange $moves 0 $half-1]]}]
+        }
+        lappend levels $level
+        lappend drifts $drift
+    }
+    set readings {}
+    for {set k 1} {$k < [llength $levels]} {incr k} {
+        set now [lindex $levels $k]
+        set before [lindex $levels $k-1]
+        set reading [dict create drift [lindex $drifts $k] moves [dict create]]
+        dict set reading shift [expr {[dict get $now shift] - [dict get $before shift]}]
+        foreach net [dict keys $means] {
+            dict set reading moves $net [expr {[dict get $now $net] - [dict get $before $net]}]
+        }
+        lappend readings $reading
+    }
+    return $readings
+}
+
+# Gains from one dwell per node. Nodes that move together in each other's
+# steps, such as the two sides of a closed bank switch, share one gain on
+# their mean. The fit is square, so it is exact. A node whose step moved
+# another node by more than alone_limit of its own step is reported.
+proc pnoise::solve_gains {nodes readings} {
+    variable alone_limit
+    if {[llength $nodes] != [llength $readings]} {
+        error "[llength $readings] dwells for [llength $nodes] nodes"
+    }
+    set own [dict create]
+    foreach net $nodes reading $readings {
+        set step [dict get $reading moves $net]
+        if {$step == 0.0} {
+            error "the step at $net did not move it"
+        }
+        dict set own $net $step
+    }
+    set owner [dict create]
+    foreach net $nodes {
+        dict set owner $net $net
+    }
+    foreach i $nodes reading_i $readings {
+        foreach j $nodes reading_j $readings {
+            if {$i eq $j} {
+                continue
+            }
+            set ji [expr {[dict get $reading_i moves $j] / [dict get $own $i]}]
+            set ij [expr {[dict get $reading_j moves $i] / [dict get $own $j]}]
+            if {$ji > 0.9 && $ij > 0.9} {
+                set from [dict get $owner $j]
+                set to [dict get $owner $i]
+                dict for {net cluster} $owner {
+                    if {$cluster eq $from} {
+                        dict set owner $net $to
+                    }
+                }
+            }
+        }
+    }
+    set clusters [dict create]
+    foreach net $nodes {
+        dict lappend clusters [dict get $owner $net] $net
+    }
+    set clusters [dict values $clusters]
+    set rows {}
+    set targets {}
+    foreach reading $readings {
+        set row {}
+        foreach cluster $clusters {
+            set sum 0.0
+            foreach net $cluster {
+                set sum [expr {$sum + [dict get $reading moves $net]}]
+            }
+            lappend row [expr {$sum / [llength $cluster]}]
+        }
+        lappend rows $row
+        lappend targets [dict get $reading shift]
+    }
+    if {[catch {least_squares $rows $targets} fit]} {
+        error "tuning gains cannot be told apart ($fit)"
+    }
+    set gains [dict create]
+    set shared [dict create]
+    set alone [dict create]
+    foreach cluster $clusters value $fit {
+        foreach net $cluster {
+            dict set gains $net [expr {$value / [llength $cluster]}]
+            dict set shared $net $cluster
+        }
+    }
+    foreach net $nodes reading $readings {
+        set worst 0.0
+        foreach other $nodes {
+            if {$other ni [dict get $shared $net]} {
+                set worst [expr {max($worst, abs([dict get $reading moves $other] / [dict get $own $net]))}]
+            }
+        }
+        dict set alone $net $worst
+    }
+    return [dict create gains $gains shared $shared alone $alone clusters $clusters]
+}
+
+# two halves of a symmetric pair, nets in one instance whose names differ in
+# one place, a on one side and b on the other (ga and gb, xa0 and xb0)
+proc pnoise::mirror_pairs {nets} {
+    set pairs {}
+    foreach x $nets {
+        foreach y $nets {
+            if {[string length $x] != [string length $y] || $x eq $y} {
+                continue
+            }
+            set places {}
+            for {set i 0} {$i < [string length $x]} {incr i} {
+                if {[string index $x $i] ne [string index $y $i]} {
+                    lappend places $i
+                }
+            }
+            if {[llength $places] != 1} {
+                continue
+            }
+            set at [lindex $places 0]
+            if {[string first . $x $at] >= 0} {
+                continue
+            }
+            if {[string index $x $at] eq "a" && [string index $y $at] eq "b"} {
+                lappend pairs [list $x $y]
+            }
+        }
+    }
+    return $pairs
+}
+
+# Gains of the two halves must agree. A gain below a hundredth of the
+# largest is too small to judge.
+proc pnoise::check_pairs {gains pairs} {
+    variable pair_tolerance
+    set largest 0.0
+    dict for {net gain} $gains {
+        set largest [expr {max($largest, abs($gain))}]
+    }
+    set floor [expr {0.01 * $largest}]
+    set results {}
+    foreach pair $pairs {
+        lassign $pair x y
+        set kx [dict get $gains $x]
+        set ky [dict get $gains $y]
+        set scale [expr {max(abs($kx), abs($ky))}]
+        set difference [expr {$scale > 0.0 ? abs($kx - $ky) / $scale : 0.0}]
+        set judged [expr {$scale > $floor}]
+        set agree [expr {!$judged || abs($kx - $ky) <= $pair_tolerance * $scale}]
+        lappend results [dict create pair $pair gains [list $kx $ky] difference $difference \
+            agree $agree judged $judged]
+    }
+    return $results
+}
+
+# a step through a whole path against the sum of its parts
+proc pnoise::path_ratio {reading gains} {
+    set predicted 0.0
+    dict for {net gain} $gains {
+        set predicted [expr {$predicted + $gain * [dict get $reading moves $net]}]
+    }
+    if {$predicted == 0.0} {
+        error "the path step moved no tuning node"
+    }
+    return [expr {[dict get $reading shift] / $predicted}]
 }

@@ -1,6 +1,5 @@
 namespace eval pnoise {
-    # running ngspice processes at once, one thread each
-    variable parallel 2
+    variable simulator {ngspice -b}
 }
 
 # ngspice runs
@@ -35,30 +34,16 @@ proc pnoise::check_log {log} {
     }
 }
 
+# One deck at a time, because signoff already runs the corners and samples
+# side by side, and each deck sets num_threads=1.
 proc pnoise::run_decks {decks} {
-    variable parallel
-    set queue $decks
-    while {[llength $queue]} {
-        set batch [lrange $queue 0 $parallel-1]
-        set queue [lrange $queue $parallel end]
-        set running {}
-        foreach deck $batch {
-            set log [file rootname $deck].log
-            set channel [open |[list sh -c {exec ngspice -b "$0" > "$1" 2>&1} $deck $log] r]
-            lappend running $deck $log $channel
+    variable simulator
+    foreach deck $decks {
+        set log [file rootname $deck].log
+        if {[catch {exec {*}$simulator $deck >& $log} message]} {
+            error "[file tail $deck]: ngspice failed ($message)"
         }
-        set failures {}
-        foreach {deck log channel} $running {
-            if {[catch {close $channel} message]} {
-                lappend failures "[file tail $deck]: ngspice failed ($message)"
-            }
-        }
-        if {[llength $failures]} {
-            error [join $failures "; "]
-        }
-        foreach {deck log channel} $running {
-            check_log $log
-        }
+        check_log $log
     }
 }
 
