@@ -2,11 +2,16 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := startup tune push pdown macro pnoise
+BENCHES := startup tune push pdown macro pnoise peak admittance
+CROSSINGS := startup tune push macro
+
+# L1 that puts the plain tank's small-signal f0 at code 011 and 0.8 V on the
+# class-F3 tank's own (1255 MHz at tt)
+PLAIN_LC_L1 := 7.1n
 
 include synth/seq.mk
 
-.PHONY: all typical test unit signoff pending $(BENCHES)
+.PHONY: all typical test unit signoff pending crossings plain-lc $(BENCHES)
 
 all: typical
 
@@ -29,3 +34,16 @@ signoff: seq-cosim
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# outside signoff/, so CI does not run them; their results go in the design notes
+crossings: seq-cosim
+	signoff validate crossings/conhat_crossings.toml
+	@for bench in $(CROSSINGS); do \
+		echo "signoff sim crossings/conhat_crossings.toml $$bench"; \
+		signoff sim crossings/conhat_crossings.toml $$bench || exit 1; \
+	done
+
+plain-lc: seq-cosim
+	tclsh plain_lc/plain_lc.tcl circuits/conhat_vco.spice build/plain_lc/conhat_vco.spice $(PLAIN_LC_L1)
+	signoff validate plain_lc/conhat_plain_lc.toml
+	signoff sim plain_lc/conhat_plain_lc.toml pnoise --corner tt

@@ -32,7 +32,6 @@ setplot const
 let istart_value = 0
 let vdd_nominal = 0
 let vdd_step = 0
-let f_nominal = 0
 
 * start current from the tank noise
 op
@@ -50,20 +49,46 @@ if vdd_nominal > 1.85
   let vdd_step = -0.05
 end
 
-* tank frequency over 100 cycles at each supply
-tran 10p 160n 0 10p
-meas tran t_first when v(xvco.p)=v(xvco.n) rise=50
-meas tran t_last when v(xvco.p)=v(xvco.n) rise=150
-let const.f_nominal = 100 / (t_last - t_first)
+* tank frequency at each supply
+* Each run is read over 100 cycles that start once the amplitude, taken in
+* 5 ns windows, stays within 1% of its value over the last 40 ns. At
+* ss_cold the amplitude settles only after about 100 ns.
+let f_run = vector(2)
+let amp_run = vector(2)
+let settle_run = vector(2)
+let run = 0
+while run < 2
+  setplot const
+  let vdd_now = vdd_nominal + run * vdd_step
+  alter vdd dc = $&vdd_now
+  tran 10p 320n 0 10p
+  let port = v(xvco.p) - v(xvco.n)
+  meas tran swing_final pp port from=280n to=320n
+  let t_settled = 0
+  let t_window = 10n
+  while t_window < 280n
+    let t_end = t_window + 5n
+    meas tran swing_window pp port from=$&t_window to=$&t_end
+    if abs(swing_window - swing_final) > 0.01 * swing_final
+      let t_settled = t_end
+    end
+    let t_window = t_end
+  end
+  meas tran t_first when port=0 rise=1 td=$&t_settled
+  meas tran t_last when port=0 rise=101 td=$&t_settled
+  let const.f_run[const.run] = 100 / (t_last - t_first)
+  let const.amp_run[const.run] = swing_final / 2
+  let const.settle_run[const.run] = t_settled
+  setplot const
+  let run = run + 1
+end
+
 setplot const
-let vdd_moved = vdd_nominal + vdd_step
-alter vdd dc = $&vdd_moved
-tran 10p 160n 0 10p
-meas tran t_first when v(xvco.p)=v(xvco.n) rise=50
-meas tran t_last when v(xvco.p)=v(xvco.n) rise=150
-let f_moved = 100 / (t_last - t_first)
-let f_mid_mhz = const.f_nominal / 1e6
-let push_mhz_per_v = abs(f_moved - const.f_nominal) / abs(const.vdd_step) / 1e6
-print f_mid_mhz push_mhz_per_v
+let f_mid_mhz = f_run[0] / 1e6
+let amp_v = amp_run[0]
+let settled_ns = settle_run[0] * 1e9
+let settled_moved_ns = settle_run[1] * 1e9
+let push_mhz_per_v = abs(f_run[1] - f_run[0]) / abs(vdd_step) / 1e6
+print f_mid_mhz amp_v settled_ns settled_moved_ns push_mhz_per_v
 .endc
 .end
