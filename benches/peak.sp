@@ -35,9 +35,9 @@ iref2 vref iref2 20u
 rpd2 pd2 vdd 1k
 roff2 vbpr_off vdd 1k
 xcore2 p2 n2 a2 b2 tail2 vbpr_off vvar2 vtune code2 code1 code0 pd2 vdd 0 conhat_core
-xl3p2 p2 a2 conhat_coil l=0.36n q=8
-xl12 a2 b2 conhat_coil l=6.8n q=8
-xl3n2 b2 n2 conhat_coil l=0.36n q=8
+xl3p2 p2 a2 conhat_coil l=0.8n q=8
+xl12 a2 b2 conhat_coil l=5.4n q=8
+xl3n2 b2 n2 conhat_coil l=0.8n q=8
 xbias2 iref2 vbpr2 vvar2 0 vdd 0 conhat_bias
 xbuf2 p2 n2 ckout2 buf_en vdd 0 conhat_buffer
 xdiv2 ckout2 ckdiv2 buf_en vdd 0 conhat_div2
@@ -49,7 +49,7 @@ iport2 n2 p2 dc 0 ac 1
 set num_threads=1
 setplot const
 let istart_value = 0
-let f0_small = 0
+let f3_hz = 0
 
 * p-n impedance with the pair biased
 * f0 is the first parallel resonance and the class-F3 peak the second,
@@ -64,7 +64,7 @@ meas ac f0_ac when b_run=0 rise=1
 meas ac f3_ac when b_run=0 rise=2
 meas ac g1 find g_tank_f at=f0_ac
 meas ac g3 find g_tank_f at=f3_ac
-let const.f0_small = f0_ac
+let const.f3_hz = f3_ac
 let f3_mhz = f3_ac / 1e6
 let f3_ratio = f3_ac / (3 * f0_ac)
 let z1_ohm = 1 / g1
@@ -94,7 +94,7 @@ meas tran t_last_step when port=0 rise=61 td=300n
 let f_after = 60 / (t_last_step - t_first_step)
 meas tran swing pp port from=190n to=250n
 let f0_mhz = f_before / 1e6
-let f3_ratio_running = f3_ac / (3 * f_before)
+let f3_ratio_running = const.f3_hz / (3 * f_before)
 let amp_v = swing / 2
 let ki_mhz_per_ma = (f_after - f_before) / (-0.1) / 1e6
 print f0_mhz f3_ratio_running amp_v ki_mhz_per_ma

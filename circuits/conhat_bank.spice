@@ -2,11 +2,11 @@
 
 .subckt conhat_bank a b code2 code1 code0 vvar vss
 
-* bit 0, about 0.11 pF across a-b when on
+* bit 0, about 0.13 pF across a-b when on
 * The off-state nodes are biased through about 5 kohm from an inverter on
 * vvar, so that they recharge within the wake-up.
-xc0a a xa0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-xc0b b xb0 sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+xc0a a xa0 sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
+xc0b b xb0 sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
 xsw0 xa0 code0 xb0 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xr0a xa0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=4.2
 xr0b xb0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=4.2
@@ -14,8 +14,8 @@ xi0p bias0 code0 vvar vvar sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=
 xi0n bias0 code0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 1
-xc1a a xa1 sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
-xc1b b xb1 sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+xc1a a xa1 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1b b xb1 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xsw1a xa1 code1 xb1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xsw1b xa1 code1 xb1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xr1a xa1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=4.2
@@ -24,8 +24,8 @@ xi1p bias1 code1 vvar vvar sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=
 xi1n bias1 code1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 2
-xc2a a xa2 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
-xc2b b xb2 sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+xc2a a xa2 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xc2b b xb2 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xsw2a xa2 code2 xb2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xsw2b xa2 code2 xb2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xsw2c xa2 code2 xb2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
