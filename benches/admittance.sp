@@ -34,6 +34,10 @@ vcm cm 0 0.9
 * side and is held near 0.9 V common mode by 1 Mohm a side, which adds
 * 0.5 uS to every conductance read here.
 
+* The tail's and the varactor gates' filters are bypassed, which holds
+* their gates at the same dc as the running macro but settles them in
+* nanoseconds instead of microseconds.
+
 * pair with its tail, at p-n
 xpair x_pair y_pair tail_pair 0 conhat_pair
 xtail tail_pair vbpr 0 vdd 0 conhat_tail
@@ -46,7 +50,7 @@ rcn_pair y_pair cm 1meg
 * varactors at vtune 0.2, 0.8 and 1.4 V, at a-b
 vt_low vt_low_src 0 0.2
 rt_low vt_low_src vt_low 1k
-xvar_low x_var_low y_var_low vvar vt_low 0 conhat_varactor
+xvar_low x_var_low y_var_low vvar vt_low 0 vdd 0 conhat_varactor
 vd_var_low sp_var_low sn_var_low dc 0 sin(0 {scale*aab} {fdrive})
 rsp_var_low sp_var_low x_var_low 5
 rsn_var_low sn_var_low y_var_low 5
@@ -55,7 +59,7 @@ rcn_var_low y_var_low cm 1meg
 
 vt_mid vt_mid_src 0 0.8
 rt_mid vt_mid_src vt_mid 1k
-xvar_mid x_var_mid y_var_mid vvar vt_mid 0 conhat_varactor
+xvar_mid x_var_mid y_var_mid vvar vt_mid 0 vdd 0 conhat_varactor
 vd_var_mid sp_var_mid sn_var_mid dc 0 sin(0 {scale*aab} {fdrive})
 rsp_var_mid sp_var_mid x_var_mid 5
 rsn_var_mid sn_var_mid y_var_mid 5
@@ -64,7 +68,7 @@ rcn_var_mid y_var_mid cm 1meg
 
 vt_high vt_high_src 0 1.4
 rt_high vt_high_src vt_high 1k
-xvar_high x_var_high y_var_high vvar vt_high 0 conhat_varactor
+xvar_high x_var_high y_var_high vvar vt_high 0 vdd 0 conhat_varactor
 vd_var_high sp_var_high sn_var_high dc 0 sin(0 {scale*aab} {fdrive})
 rsp_var_high sp_var_high x_var_high 5
 rsn_var_high sn_var_high y_var_high 5

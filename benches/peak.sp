@@ -28,13 +28,13 @@ vrandom random 0 dc 0 trrandom(2 50p 0 1)
 bstart xvco.n xvco.p i={istart}*v(random)*u(5e-9-time)
 
 * tank alone
-* The tail is held off and its gate fed from vdd, so the pair adds no
-* transconductance. Only the loss at the peak is read from this copy,
+* The tail gate is fed from vdd through the closed filter bypass, so the
+* pair adds no transconductance. Only the loss at the peak is read from this copy,
 * because the unbiased pair has less capacitance than the running one.
 iref2 vref iref2 20u
-rpd2 pd2 vdd 1k
+rfilter2 filter2 0 1k
 roff2 vbpr_off vdd 1k
-xcore2 p2 n2 a2 b2 tail2 vbpr_off vvar2 vtune code2 code1 code0 pd2 vdd 0 conhat_core
+xcore2 p2 n2 a2 b2 tail2 vbpr_off vvar2 vtune code2 code1 code0 filter2 vdd 0 conhat_core
 xl3p2 p2 a2 conhat_coil l=0.8n q=8
 xl12 a2 b2 conhat_coil l=5.4n q=8
 xl3n2 b2 n2 conhat_coil l=0.8n q=8
