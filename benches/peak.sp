@@ -52,25 +52,43 @@ let istart_value = 0
 let f3_hz = 0
 
 * p-n impedance with the pair biased
-* f0 is the first parallel resonance and the class-F3 peak the second,
-* both where the susceptance of the running port rises through zero.
+* f0 is the first parallel resonance and a class-F3 peak the second, both
+* where the running port's susceptance rises through zero. Without a
+* second crossing the tank has no real peak (peak_found = 0), and only the
+* impedance at 3f0 and the least susceptance near it are printed. The
+* impedance leaves out the pair's transconductance: susceptance of the
+* running port, conductance of the tank alone.
 op
 ac lin 4101 0.9g 5g
 let y_run = 1 / (v(xvco.p) - v(xvco.n))
 let y_tank = 1 / (v(p2) - v(n2))
 let b_run = imag(y_run)
 let g_tank_f = real(y_tank)
+let z_port = 1 / sqrt(g_tank_f^2 + b_run^2)
 meas ac f0_ac when b_run=0 rise=1
-meas ac f3_ac when b_run=0 rise=2
 meas ac g1 find g_tank_f at=f0_ac
-meas ac g3 find g_tank_f at=f3_ac
-let const.f3_hz = f3_ac
-let f3_mhz = f3_ac / 1e6
-let f3_ratio = f3_ac / (3 * f0_ac)
+let f3_low = 2.7 * f0_ac
+let f3_high = 3.3 * f0_ac
+let f3_nominal = 3 * f0_ac
+meas ac b3_min min b_run from=$&f3_low to=$&f3_high
+meas ac z_3f0 find z_port at=$&f3_nominal
 let z1_ohm = 1 / g1
-let z3_ohm = 1 / g3
-let z3_ratio = z3_ohm / z1_ohm
-print f3_mhz f3_ratio z1_ohm z3_ohm z3_ratio
+let z3f0_ohm = z_3f0
+let b3_min_ms = b3_min * 1e3
+print z1_ohm z3f0_ohm b3_min_ms
+let f3_ac = 0
+meas ac f3_ac when b_run=0 rise=2
+let const.f3_hz = f3_ac
+let peak_found = f3_ac > 0
+print peak_found
+if f3_ac > 0
+  meas ac g3 find g_tank_f at=f3_ac
+  let f3_mhz = f3_ac / 1e6
+  let f3_ratio = f3_ac / (3 * f0_ac)
+  let z3_ohm = 1 / g3
+  let z3_ratio = z3_ohm / z1_ohm
+  print f3_mhz f3_ratio z3_ohm z3_ratio
+end
 
 * start current from the tank noise
 setplot const
@@ -94,9 +112,12 @@ meas tran t_last_step when port=0 rise=61 td=300n
 let f_after = 60 / (t_last_step - t_first_step)
 meas tran swing pp port from=190n to=250n
 let f0_mhz = f_before / 1e6
-let f3_ratio_running = const.f3_hz / (3 * f_before)
 let amp_v = swing / 2
 let ki_mhz_per_ma = (f_after - f_before) / (-0.1) / 1e6
-print f0_mhz f3_ratio_running amp_v ki_mhz_per_ma
+print f0_mhz amp_v ki_mhz_per_ma
+if const.f3_hz > 0
+  let f3_ratio_running = const.f3_hz / (3 * f_before)
+  print f3_ratio_running
+end
 .endc
 .end
