@@ -16,26 +16,19 @@ rbuf buf_en vdd 1k
 vfilter filter_src 0 {vdd}
 rfilter filter_src filter_on 1k
 
-* the macro's blocks, with the filter control on a pin of its own
-xcore p n a b tail vbpr vvar vtune code2 code1 code0 filter_on vdd 0 conhat_core
-xl3p p a conhat_coil l=0.36n q=8
-xl1 a b conhat_coil l=6.8n q=8
-xl3n b n conhat_coil l=0.36n q=8
-xbias iref vbpr vvar pd vdd 0 conhat_bias
-xbuf p n ckout buf_en vdd 0 conhat_buffer
-xdiv ckout ckdiv buf_en vdd 0 conhat_div2
+xvco vdd 0 iref vtune code2 code1 code0 pd buf_en filter_on ckout ckdiv conhat_vco
 xlo ckout 0 0 vdd vdd ckout_load sky130_fd_sc_hd__clkbuf_8
 clo ckout 0 20f
 xld ckdiv 0 0 vdd vdd ckdiv_load sky130_fd_sc_hd__clkbuf_8
 cld ckdiv 0 20f
 
 * tail current step for the frequency's current gain
-istep vdd tail dc 0
+istep vdd xvco.tail dc 0
 
 * seeded start
-iport n p dc 0 ac 1
+iport xvco.n xvco.p dc 0 ac 1
 vrandom random 0 dc 0 trrandom(2 50p 0 1)
-bstart n p i={istart}*v(random)*u(5e-9-time)
+bstart xvco.n xvco.p i={istart}*v(random)*u(5e-9-time)
 
 .control
 set num_threads=1
@@ -49,15 +42,15 @@ let f_base = 0
 
 * operating points with the bypass open and closed
 op
-let const.gate_open = v(xcore.xtail.gt)
+let const.gate_open = v(xvco.xcore.xtail.gt)
 let const.idd_open = -i(vdd)
-noise v(p, n) iport lin 1 1.25g 1.25g
+noise v(xvco.p, xvco.n) iport lin 1 1.25g 1.25g
 setplot noise1
 let const.istart_value = inoise_spectrum * 1e5
 setplot const
 alter vfilter dc = 0
 op
-let const.gate_closed = v(xcore.xtail.gt)
+let const.gate_closed = v(xvco.xcore.xtail.gt)
 let const.idd_closed = -i(vdd)
 setplot const
 alterparam istart = $&istart_value
@@ -66,14 +59,14 @@ alter vfilter dc = 0
 
 * frequency against tail current, bypass closed so the bias settles at once
 tran 10p 360n 0 10p
-meas tran t_first when v(p)=v(n) rise=200
-meas tran t_last when v(p)=v(n) rise=400
+meas tran t_first when v(xvco.p)=v(xvco.n) rise=200
+meas tran t_last when v(xvco.p)=v(xvco.n) rise=400
 let const.f_base = 200 / (t_last - t_first)
 setplot const
 alter istep dc = 20u
 tran 10p 360n 0 10p
-meas tran t_first when v(p)=v(n) rise=200
-meas tran t_last when v(p)=v(n) rise=400
+meas tran t_first when v(xvco.p)=v(xvco.n) rise=200
+meas tran t_last when v(xvco.p)=v(xvco.n) rise=400
 let f_step = 200 / (t_last - t_first)
 
 let f_mhz = const.f_base / 1e6

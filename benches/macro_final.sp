@@ -21,14 +21,7 @@ rpd pd 0 1k
 rbuf buf_en vdd 1k
 rfilter filter_on 0 1k
 
-* the macro's blocks, with the filter control on a pin of its own
-xcore p n a b tail vbpr vvar vtune code2 code1 code0 filter_on vdd 0 conhat_core
-xl3p p a conhat_coil l=0.36n q=8
-xl1 a b conhat_coil l=6.8n q=8
-xl3n b n conhat_coil l=0.36n q=8
-xbias iref vbpr vvar pd vdd 0 conhat_bias
-xbuf p n ckout buf_en vdd 0 conhat_buffer
-xdiv ckout ckdiv buf_en vdd 0 conhat_div2
+xvco vdd 0 iref vtune code2 code1 code0 pd buf_en filter_on ckout ckdiv conhat_vco
 xlo ckout 0 0 vdd vdd ckout_load sky130_fd_sc_hd__clkbuf_8
 clo ckout 0 20f
 xld ckdiv 0 0 vdd vdd ckdiv_load sky130_fd_sc_hd__clkbuf_8
@@ -36,13 +29,13 @@ cld ckdiv 0 20f
 
 * tank noise, as in the wake-up run
 vrandom random 0 dc 0 trrandom(2 49.7p 0 1)
-bstart n p i={istart}*v(random)
+bstart xvco.n xvco.p i={istart}*v(random)
 
 .control
 set num_threads=1
 tran 10p 500n 0 10p
 let half = v(vdd)[0] / 2
-let port = v(p) - v(n)
+let port = v(xvco.p) - v(xvco.n)
 meas tran swing pp port from=400n to=500n
 let amp_final = swing / 2
 meas tran t_first when v(ckout)=$&half rise=1 td=380n
