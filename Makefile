@@ -50,7 +50,7 @@ build/layout/conhat_core.gds: layout/conhat_core.tcl
 # one kit device per transistor, from the extraction that signoff matches
 build/layout/conhat_core_merged.spice: build/layout/conhat_core.gds layout/merge_fingers.tcl circuits/*.spice
 	rm -f build/extracted/conhat_core.spice
-	signoff extract signoff/conhat_core.toml conhat_core
+	signoff extract signoff/conhat_core.toml -D merged= conhat_core
 	tclsh layout/merge_fingers.tcl build/extracted/conhat_core.spice $@
 
 # datasheet picture, committed beside its script

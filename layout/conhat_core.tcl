@@ -4,53 +4,63 @@
 set out build/layout
 file mkdir $out
 
-# device sizes, as in circuits/ (w is the finger width)
-set pair_nfet   {w 5 l 0.15 nf 100}
-set pair_pfet   {w 5 l 0.15 nf 200}
-set tail_pfet   {w 5 l 1 nf 170}
-set varactor    {w 5 l 0.5 nf 9}
-set cap3_mim    {25 25}
-set couple_mim  {25 25}
-set bank_mim    {{12.2 12.2} {17.3 17.3} {24.5 24.5}}
+# device sizes, as in circuits/ (w is the finger width, mims are w l count)
+set pair_nfet     {w 5 l 0.15 nf 100}
+set pair_pfet     {w 5 l 0.15 nf 200}
+set tail_pfet     {w 5 l 1 nf 170}
+set tail_filter   {0.35 1440}
+set tail_mim      {30 30 9}
+set varactor      {w 5 l 0.5 nf 9}
+set var_gate      {0.35 412}
+set var_bypass    {0.35 5.5}
+set var_hold_mim  {16 16}
+set couple_mim    {25 25}
+set cap3_mim      {10 10 4}
+set cap3_ab_mim   {10 10}
+set bank_mim      {{13.4 13.4} {19 19} {27 27}}
+set bank_switch   {8 16 32}
 
 # small devices, each row facing its own channel
 # mos: name type finger_w l nf d g s b
 # res: name w l end1 end2 body
-# mims: prefix w l columns rows top bottom
-set tail_small {
-    {res rf1 0.35 515 vbpr gr vss}
-    {res rf2 0.35 515 gr gt vss}
-    {mos mbn n 5 0.15 4 vbpr tail_off gt vss}
-    {mos mbp p 5 0.15 8 vbpr filter_on gt vdd}
-    {mos tip p 2 0.5 1 tail_off filter_on vdd vdd}
-    {mos tin n 1 0.5 1 tail_off filter_on vss vss}
-    {mims cf 30 30 5 4 gt vdd}
-}
-set bank_small {
-    {res rga 0.35 412 vvar ga vss}
-    {mos mbna n 2 0.15 1 vvar var_off ga vss}
-    {mos mbpa p 4 0.15 1 vvar filter_on ga vdd}
-    {mos vip p 2 0.5 1 var_off filter_on vdd vdd}
-    {mos vin n 1 0.5 1 var_off filter_on vss vss}
-    {res r0a 0.35 4.2 xa0 bias0 vss}
-    {mos i0p p 4 0.5 1 bias0 code0 vvar vvar}
-    {mos i0n n 1 0.5 1 bias0 code0 vss vss}
-    {res r0b 0.35 4.2 xb0 bias0 vss}
-    {res r1a 0.35 4.2 xa1 bias1 vss}
-    {mos i1p p 4 0.5 1 bias1 code1 vvar vvar}
-    {mos i1n n 1 0.5 1 bias1 code1 vss vss}
-    {res r1b 0.35 4.2 xb1 bias1 vss}
-    {mos sw0 n 5 0.15 8 xa0 code0 xb0 vss}
-    {mos sw1 n 5 0.15 16 xa1 code1 xb1 vss}
-    {mos sw2 n 5 0.15 32 xa2 code2 xb2 vss}
-    {res r2a 0.35 4.2 xa2 bias2 vss}
-    {mos i2p p 4 0.5 1 bias2 code2 vvar vvar}
-    {mos i2n n 1 0.5 1 bias2 code2 vss vss}
-    {res r2b 0.35 4.2 xb2 bias2 vss}
-    {mos mbnb n 2 0.15 1 vvar var_off gb vss}
-    {mos mbpb p 4 0.15 1 vvar filter_on gb vdd}
-    {res rgb 0.35 412 vvar gb vss}
-}
+# mims: prefix w l count columns top bottom
+# mim: name w l top bottom
+set tail_small [list \
+    [list res rf1 {*}$tail_filter vbpr gr vss] \
+    [list res rf2 {*}$tail_filter gr gt vss] \
+    {mos mbn n 5 0.15 4 vbpr tail_off gt vss} \
+    {mos mbp p 5 0.15 8 vbpr filter_on gt vdd} \
+    {mos tip p 2 0.5 1 tail_off filter_on vdd vdd} \
+    {mos tin n 1 0.5 1 tail_off filter_on vss vss} \
+    [list mims cf {*}[lrange $tail_mim 0 1] [lindex $tail_mim 2] 5 gt vdd]]
+set bank_small [list \
+    [list res rga {*}$var_gate vvar ga vss] \
+    [list mim csa {*}$var_hold_mim sa vss] \
+    {mos mbna n 4 0.15 1 vvar var_off sa vss} \
+    {mos mbpa p 5 0.15 8 vvar filter_on sa vdd} \
+    [list res rsa {*}$var_bypass sa ga vss] \
+    {mos vip p 2 0.5 1 var_off filter_on vdd vdd} \
+    {mos vin n 1 0.5 1 var_off filter_on vss vss} \
+    {res r0a 0.35 4.2 xa0 bias0 vss} \
+    {mos i0p p 4 0.5 1 bias0 code0 vvar vvar} \
+    {mos i0n n 1 0.5 1 bias0 code0 vss vss} \
+    {res r0b 0.35 4.2 xb0 bias0 vss} \
+    {res r1a 0.35 4.2 xa1 bias1 vss} \
+    {mos i1p p 4 0.5 1 bias1 code1 vvar vvar} \
+    {mos i1n n 1 0.5 1 bias1 code1 vss vss} \
+    {res r1b 0.35 4.2 xb1 bias1 vss} \
+    [list mos sw0 n 5 0.15 [lindex $bank_switch 0] xa0 code0 xb0 vss] \
+    [list mos sw1 n 5 0.15 [lindex $bank_switch 1] xa1 code1 xb1 vss] \
+    [list mos sw2 n 5 0.15 [lindex $bank_switch 2] xa2 code2 xb2 vss] \
+    {res r2a 0.35 4.2 xa2 bias2 vss} \
+    {mos i2p p 4 0.5 1 bias2 code2 vvar vvar} \
+    {mos i2n n 1 0.5 1 bias2 code2 vss vss} \
+    {res r2b 0.35 4.2 xb2 bias2 vss} \
+    [list res rsb {*}$var_bypass sb gb vss] \
+    {mos mbpb p 5 0.15 8 vvar filter_on sb vdd} \
+    {mos mbnb n 4 0.15 1 vvar var_off sb vss} \
+    [list mim csb {*}$var_hold_mim sb vss] \
+    [list res rgb {*}$var_gate vvar gb vss]]
 
 # drawing primitives, in um
 proc grid {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
@@ -356,20 +366,23 @@ proc small_row {x y dir devices} {
             mims {
                 # parallel capacitors in a grid, tops joined above the grid
                 # and bottoms below it, with both pins rising on metal 4
-                lassign $device kind prefix w l columns rows top bottom
+                lassign $device kind prefix w l count columns top bottom
+                set rows [expr {($count + $columns - 1) / $columns}]
                 set dx [expr {$w + 3.86}]
                 set dy [expr {$l + 2.4}]
                 set units {}
-                for {set k 0} {$k < $columns * $rows} {incr k} {
+                for {set k 0} {$k < $count} {incr k} {
                     set unit [mim $prefix[expr {$k + 1}] [expr {$x + ($k % $columns) * $dx}] \
                         [expr {$y + 2.5 + ($k / $columns) * $dy}] $w $l]
                     lappend units $unit
                 }
                 set upper [expr {$y + 2.5 + ($rows - 1) * $dy + $l}]
-                foreach unit $units {
+                for {set k 0} {$k < $count} {incr k} {
+                    set unit [lindex $units $k]
                     lassign [dict get $unit top] t1 u1 t2 u2
                     lassign [dict get $unit bottom] b1 v1 b2 v2
-                    rect m4 [expr {$t1 + 3}] $u1 [expr {$t1 + 6}] [expr {min($u2 + $dy - 0.4, $upper + 1.5)}]
+                    set reach [expr {$k + $columns < $count ? $u2 + $dy - 0.4 : $upper + 1.5}]
+                    rect m4 [expr {$t1 + 3}] $u1 [expr {$t1 + 6}] [expr {min($reach, $upper + 1.5)}]
                     rect m4 $b1 [expr {max($v1 - $dy + 0.4, $y + 1.0)}] $b2 $v2
                 }
                 set right [expr {$x + ($columns - 1) * $dx + $w + 1.84}]
@@ -549,7 +562,8 @@ proc row_height {devices} {
                 set h [expr {($l > 60 ? $l / (2 * ceil($l / 120.0)) : $l) + 5.3}]
             }
             mims {
-                lassign $device kind prefix w l columns rows
+                lassign $device kind prefix w l count columns
+                set rows [expr {($count + $columns - 1) / $columns}]
                 set h [expr {4.5 + ($rows - 1) * ($l + 2.4) + $l}]
             }
             mim {set h [expr {[lindex $device 3] + 0.4}]}
@@ -632,22 +646,35 @@ foreach x $vss_x {
 
 # 3f0 capacitors above the pair
 # Left of the centre line p is on the top plates and a on the bottom ones,
-# right of it b is on top and n at the bottom, as in the schematic. The
-# bottom plates' strips get wider metal 4 where a metal 5 spine lands.
+# right of it b is on top and n at the bottom, as in the schematic. Each
+# column sits under its own metal 5 spine, and the bottom plates' strips get
+# wider metal 4 where an n spine lands.
+set p_spines {-45 -16}
+set n_spines {29.4 58.4}
 set cap3_y 38
-lassign $cap3_mim w3 l3
+lassign $cap3_mim w3 l3 count3
+set rows3 [expr {$count3 / 2}]
 set cap3 {}
 set risers {}
-foreach {inst x row} [list cpa1 -60 0 cpa2 -31 0 cpa3 -60 1 cpa4 -31 1 \
-        cbn1 2 0 cbn2 31 0 cbn3 2 1 cbn4 31 1] {
+set units {}
+for {set k 0} {$k < $count3} {incr k} {
+    set column [expr {$k % 2}]
+    set row [expr {$k / 2}]
+    lappend units cpa[expr {$k + 1}] [expr {[lindex $p_spines $column] - $w3 / 2.0}] $row
+    lappend units cbn[expr {$k + 1}] [expr {[lindex $n_spines $column] - $w3 - 2.4}] $row
+}
+foreach {inst x row} $units {
     set unit [mim $inst $x [expr {$cap3_y + $row * ($l3 + 2.6)}] $w3 $l3]
     lappend cap3 $unit
     lassign [dict get $unit bottom] x1 y1 x2 y2
     lassign [dict get $unit top] t1 u1 t2 u2
     if {$x > 0} {rect m4 $x1 $y1 [expr {$x2 + 1.6}] $y2}
-    if {$row == 1} {
-        rect m4 $x1 [expr {$cap3_y + $l3}] $x2 $y1
-        rect m4 [expr {$t1 + 3}] [expr {$cap3_y + $l3 - 0.2}] [expr {$t1 + 6}] $u1
+    if {$row > 0} {
+        set below [expr {$cap3_y + $row * ($l3 + 2.6) - 2.6}]
+        rect m4 $x1 $below $x2 $y1
+        rect m4 [expr {$t1 + 3}] [expr {$below - 0.2}] [expr {$t1 + 6}] $u1
+    }
+    if {$row == $rows3 - 1} {
         if {$x < 0} {
             lappend risers [list a [expr {($x1 + $x2) / 2.0}] $y2]
         } else {
@@ -655,10 +682,10 @@ foreach {inst x row} [list cpa1 -60 0 cpa2 -31 0 cpa3 -60 1 cpa4 -31 1 \
         }
     }
 }
-set cap3_top [expr {$cap3_y + 2 * $l3 + 3.0}]
+set cap3_top [expr {$cap3_y + $rows3 * ($l3 + 2.6) + 0.4}]
 
 # p and n on metal 5 from the pair rows to the capacitors
-foreach {net xs} {p {-45 -16} n {29.4 58.4}} {
+foreach {net xs} [list p $p_spines n $n_spines] {
     foreach x $xs {
         set y1 [expr {[lindex [dict get $prow $net] 0] - 0.5}]
         rect m5 [expr {$x - 1.5}] $y1 [expr {$x + 1.5}] [expr {$cap3_top + 0.5}]
@@ -706,10 +733,10 @@ lassign [small_row [expr {-$vspan / 2.0}] $y -1 [lindex $vrows 0]] x vpins
 channel c3 [expr {$c3_top + 0.4}] 0 {} {} $vpins
 
 # coupling and bank capacitors over the upper channel, pins down
-set left_units [list cca1 $couple_mim a ga cca2 $couple_mim a ga \
+set left_units [list cab1 $cap3_ab_mim a b cca1 $couple_mim a ga cca2 $couple_mim a ga \
     c2a [lindex $bank_mim 2] a xa2 c1a [lindex $bank_mim 1] a xa1 c0a [lindex $bank_mim 0] a xa0]
 set right_units [list c0b [lindex $bank_mim 0] b xb0 c1b [lindex $bank_mim 1] b xb1 \
-    c2b [lindex $bank_mim 2] b xb2 ccb1 $couple_mim b gb ccb2 $couple_mim b gb]
+    c2b [lindex $bank_mim 2] b xb2 ccb1 $couple_mim b gb ccb2 $couple_mim b gb cab2 $cap3_ab_mim b a]
 set half 0
 foreach {inst size top bottom} $left_units {
     set half [expr {$half + [lindex $size 0] + 3.86}]
@@ -740,7 +767,7 @@ foreach riser $risers {
 
 # links between the channels on metal 4
 set reserved [concat $vss_x [lmap s $risers {lindex $s 1}]]
-foreach net {ga xa2 xa1 xa0 xb0 xb1 xb2 gb} x [lrange $free_x 1 end-1] {
+foreach net {ga xa2 xa1 xa0 xb0 xb1 xb2 gb} x [lrange $free_x 2 end-2] {
     link c1:$net [free $x $reserved] c2:$net
     lappend reserved $x
 }
@@ -761,6 +788,20 @@ draw_tracks t $tail_nets
 draw_tracks c2 $c2_nets
 draw_tracks c3 {vss vtune ga gb}
 draw_tracks c1 $c1_nets
+
+# inner nets under their flat schematic names, for the benches' probes
+set inner {
+    t:gt xtail_gt t:gr xtail_gr t:tail_off xtail_filter_off
+    c2:ga xvar_ga c2:gb xvar_gb c2:sa xvar_sa c2:sb xvar_sb c2:var_off xvar_filter_off
+    c2:xa0 xbank_xa0 c2:xa1 xbank_xa1 c2:xa2 xbank_xa2 c2:xb0 xbank_xb0 c2:xb1 xbank_xb1 c2:xb2 xbank_xb2
+    c2:bias0 xbank_bias0 c2:bias1 xbank_bias1 c2:bias2 xbank_bias2
+}
+foreach {track name} $inner {
+    set yc [dict get $tracks $track]
+    lassign [dict get $spans $track] x1
+    setbox $x1 [expr {$yc - 0.15}] [expr {$x1 + 0.3}] [expr {$yc + 0.15}]
+    label $name c m3
+}
 
 # ports
 foreach net {a b} {
