@@ -51,7 +51,7 @@ build/layout/conhat_core.gds: layout/conhat_core.tcl
 build/layout/conhat_core_merged.spice: build/layout/conhat_core.gds layout/merge_fingers.tcl circuits/*.spice
 	rm -f build/extracted/conhat_core.spice
 	signoff extract signoff/conhat_core.toml -D merged= conhat_core
-	tclsh layout/merge_fingers.tcl build/extracted/conhat_core.spice $@
+	tclsh layout/merge_fingers.tcl build/extracted/conhat_core.spice $@ circuits/conhat_core.spice
 
 # datasheet picture, committed beside its script
 PYTHON_EXE ?= python3

@@ -1,5 +1,5 @@
 # finger-merged netlist from Magic's flat extraction
-# tclsh layout/merge_fingers.tcl build/extracted/conhat_core.spice build/layout/conhat_core_merged.spice
+# tclsh layout/merge_fingers.tcl build/extracted/conhat_core.spice build/layout/conhat_core_merged.spice circuits/conhat_core.spice
 #
 # Parallel fingers of one MOSFET become one kit device with nf and the
 # summed width and junction areas, and varactor fingers are grouped with
@@ -9,14 +9,26 @@
 set largest_width 1000.0
 set varactor_vm 9
 
-lassign $argv source target
-if {$source eq "" || $target eq ""} {
-    puts stderr "usage: tclsh merge_fingers.tcl EXTRACTED MERGED"
+lassign $argv source target schematic
+if {$source eq "" || $target eq "" || $schematic eq ""} {
+    puts stderr "usage: tclsh merge_fingers.tcl EXTRACTED MERGED SCHEMATIC"
     exit 2
 }
 set in [open $source]
 set lines [split [read $in] \n]
 close $in
+
+# inner nets keep the schematic's hierarchical names
+# signoff writes x1/n as x1_n, but it rewrites a bench's probe of x1.n only
+# where the extracted cell is instantiated in the deck itself. The benches
+# probe the core inside the VCO (xvco.xcore.xtail.gt), so x1.n is written
+# here, which ngspice takes as a plain node name.
+set in [open $schematic]
+set instances [regexp -all -inline -line {^x\w+} [read $in]]
+close $in
+foreach instance $instances {
+    set lines [lmap line $lines {regsub -all "(^|\\s)${instance}_(\\S)" $line "\\1${instance}.\\2"}]
+}
 
 # Magic writes large values with SPICE suffixes (ps=4.01556k)
 proc param {words name} {
