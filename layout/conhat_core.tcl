@@ -330,7 +330,7 @@ proc small_row {x y dir devices} {
                 # series, joined at alternate ends, so both ends are at the
                 # bottom. The body leaves from the ring's right side.
                 lassign $device kind inst w l end1 end2 bnet
-                set count [expr {$l > 60 ? 2 * int(ceil($l / 120.0)) : 1}]
+                set count [segments $l]
                 set part [expr {$l / $count}]
                 set device sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
                 place $inst $device $x $y w $w l $part nx $count viagr 100
@@ -551,6 +551,13 @@ proc spine_via {x y1 y2} {
     via 4 [expr {$x - 0.6}] [expr {$yc - 0.6}] [expr {$x + 0.6}] [expr {$yc + 0.6}]
 }
 
+# segments of a long resistor
+# Segments stay near 60 um. The 412 um gate resistors drawn in 16 segments
+# extract as 400 um and fail LVS.
+proc segments {l} {
+    expr {$l > 60 ? 2 * int(ceil($l / 120.0)) : 1}
+}
+
 # height of a row and the nets it needs, before it is drawn
 proc row_height {devices} {
     set height 0
@@ -559,7 +566,7 @@ proc row_height {devices} {
             mos {set h [expr {[lindex $device 3] + 2.0}]}
             res {
                 set l [lindex $device 3]
-                set h [expr {($l > 60 ? $l / (2 * ceil($l / 120.0)) : $l) + 5.3}]
+                set h [expr {$l / [segments $l] + 5.3}]
             }
             mims {
                 lassign $device kind prefix w l count columns
