@@ -4,7 +4,8 @@
 set out build/layout
 file mkdir $out
 
-# device sizes, as in circuits/ (w is the finger width, mims are w l count)
+# device sizes, as in circuits/ (w is the finger width, mims are w l count,
+# bank switches are counts of 5 um fingers)
 set pair_nfet     {w 5 l 0.15 nf 100}
 set pair_pfet     {w 5 l 0.15 nf 200}
 set tail_pfet     {w 5 l 1 nf 170}
