@@ -66,3 +66,31 @@ Bench pnoise reads -102.9 dBc/Hz at tt and -109.7 at best over the corners (whol
 3. Switched 1 Mohm filters on the tail gate and vvar (the entry above), which failed the wake-up at ff_hot.
 
 All three were undone. In the first, bench startup also read a negative ratio, because its tank-alone copy relied on the pd pull-up overpowering the bias through the gate resistor; the copy's tail gate is now fed from vdd. The next step is to reduce the tail-current sensitivity itself (pair size and swing) and then to filter the bias.
+
+Second revision
+---------------
+The entries below belong to the redesign for phase noise after the design review of the first cut. Figures are from the schematic, each from the single bench run named.
+
+Tail filter capacitor too slow at wake-up
+-----------------------------------------
+The first two-speed tail filter put 50 pF on the tail gate. The 520 uA diode must slew that capacitance through the closed bypass at every wake-up, and the tank amplitude then built up later than the wake-up budget allows at ss_cold. The MIM was cut to nine 30 um squares, about 16 pF beside the tail's own 14 pF, and the resistor raised to 2.8 Mohm so that R C^2 stays near 2.5e-15 ohm F^2. Bench macro at ss_cold then read wake_amp_ns of 122.6.
+
+Varactor-gate bypass rectified the tank swing
+---------------------------------------------
+With the bypass transmission gate placed directly on a varactor gate, the gate's swing of about 1 V at f0 turned the switch's channels on and off within each cycle, and the gate's dc level moved away from vvar with the amplitude. The switches now drive a 16 um MIM to vss that feeds the gate through 6 kohm, so the switch sees almost no swing. The pfets are 40 um because at ss, 1.62 V and -40 C the gates sit near 1.2 V, where the nfets are off.
+
+Final frequency read with the gates floating
+--------------------------------------------
+Bench macro took "final" from the end of the same run in which the bypasses had just opened. The varactor gates then settle through 400 kohm against their own capacitance, a time constant of several microseconds, so the read frequency was not the final one. The final state now comes from a run of its own with the bypasses held closed and buf_en high (deck macro_final), while the drift once the bypasses open is the figure of bench bypass.
+
+Reference filter disturbed at wake-up
+-------------------------------------
+The 500 kohm and 10 pF filter on the nfet reference gate held its charge in power-down, but when the copy's drain was released at wake-up the channel charge returned through its gate-drain capacitance kicked the filtered gate by 27 mV, which recovered with a time constant near 5 us and held the tail current off its final value long after READY. The filter was removed. The tail gate and varactor-gate filters attenuate the reference's noise at 1 MHz anyway.
+
+Filter bypasses opened before vvar settled
+------------------------------------------
+The bypasses first opened with buf_en. The frequency after opening then ended 0.25 to 0.8% away from the closed-bypass final state in the macro runs at ss_cold, because vvar and the varactor gates had not yet settled when the 400 kohm resistors took over and froze the error. The sequencer now has an output of its own, filter_on, which rises ten CLK50 cycles after READY, and the bypasses stay closed until then.
+
+Pair wells on vdd
+-----------------
+As an attempt to lower the frequency's tail-current gain (K_I), the pair's pfet wells were tied to vdd instead of the tail, to remove the junction capacitance that follows the tail voltage. Bench bypass at tt then read K_I of -91.8 MHz/mA against -73.6 before, at 1299 MHz, so the wells went back on the tail.
