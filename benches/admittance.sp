@@ -15,7 +15,8 @@ rcode1 code1 vddosc 1k
 rcode0 code0 vddosc 1k
 rpd pd 0 1k
 rbuf buf_en vddosc 1k
-xvco vddosc 0 iref vtune code2 code1 code0 pd buf_en ckout ckdiv conhat_vco
+rfilter filter_on 0 1k
+xvco vddosc 0 iref vtune code2 code1 code0 pd buf_en filter_on ckout ckdiv conhat_vco
 xlo ckout 0 0 vddosc vddosc ckout_load sky130_fd_sc_hd__clkbuf_8
 clo ckout 0 20f
 xld ckdiv 0 0 vddosc vddosc ckdiv_load sky130_fd_sc_hd__clkbuf_8
