@@ -19,11 +19,15 @@ xmon vbpr pdb mir vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd
 xmd vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=1 nf=84 ad=60.9 as=62.35 pd=444.36 ps=454.94
 
 * vvar from a copied current into a resistor, not from vdd or the tank
-* about 400 uA into 2.9 kohm gives 1.17 V, centring the varactor's swing at mid-tune
-* The low source resistance recharges the varactor gates and the bank's
-* off-state nodes, about 8 pF in all, within the wake-up.
-xmv vvar vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=1 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
-xrv vvar vss vss sky130_fd_pr__res_high_po w=0.69 l=5.17
+* about 1.6 mA into 725 ohm gives 1.17 V, centring the varactor's swing at
+* mid-tune. The varactor gates and the bank's off-state nodes recharge
+* from vvar at every wake-up, and 2.9 kohm left the frequency 0.2% high
+* for several hundred ns after READY, so the source resistance is a
+* quarter of that.
+xmv1 vvar vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=1 nf=128 ad=92.8 as=94.25 pd=677.12 ps=687.7
+xmv2 vvar vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=640 l=1 nf=128 ad=92.8 as=94.25 pd=677.12 ps=687.7
+xrv1 vvar vss vss sky130_fd_pr__res_high_po w=1.41 l=5.17
+xrv2 vvar vss vss sky130_fd_pr__res_high_po w=1.41 l=5.17
 xcv vvar vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * power-down

@@ -37,18 +37,115 @@ xmin filter_off filter_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0
 
 * varactors, wells on vtune
 * w=5 l=0.5 units keep the well's series resistance low, for a Q near 10.
-* vm is the kit's own multiplier, whose mismatch term scales with it.
-xva1 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xva2 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xva3 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xva4 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xva5 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xva6 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xvb1 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xvb2 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xvb3 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xvb4 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xvb5 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xvb6 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
+* 54 single-finger varactors a side, each with its own mismatch draw
+xva1 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva2 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva3 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva4 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva5 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva6 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva7 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva8 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva9 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva10 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva11 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva12 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva13 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva14 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva15 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva16 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva17 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva18 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva19 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva20 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva21 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva22 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva23 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva24 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva25 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva26 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva27 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva28 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva29 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva30 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva31 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva32 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva33 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva34 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva35 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva36 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva37 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva38 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva39 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva40 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva41 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva42 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva43 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva44 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva45 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva46 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva47 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva48 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva49 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva50 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva51 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva52 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva53 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva54 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+
+xvb1 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb2 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb3 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb4 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb5 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb6 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb7 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb8 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb9 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb10 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb11 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb12 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb13 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb14 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb15 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb16 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb17 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb18 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb19 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb20 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb21 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb22 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb23 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb24 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb25 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb26 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb27 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb28 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb29 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb30 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb31 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb32 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb33 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb34 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb35 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb36 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb37 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb38 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb39 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb40 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb41 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb42 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb43 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb44 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb45 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb46 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb47 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb48 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb49 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb50 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb51 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb52 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb53 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb54 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
 
 .ends conhat_varactor

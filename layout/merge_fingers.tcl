@@ -2,12 +2,11 @@
 # tclsh layout/merge_fingers.tcl build/extracted/conhat_core.spice build/layout/conhat_core_merged.spice circuits/conhat_core.spice
 #
 # Parallel fingers of one MOSFET become one kit device with nf and the
-# summed width and junction areas, and varactor fingers are grouped with
-# the kit's own multiplier vm, as the schematic writes them. Every other
-# line, with all of Magic's capacitors, is copied unchanged.
+# summed width and junction areas. Varactor fingers stay single devices, as
+# the schematic writes them. Every other line, with all of Magic's
+# capacitors, is copied unchanged.
 
 set largest_width 1000.0
-set varactor_vm 9
 
 lassign $argv source target schematic
 if {$source eq "" || $target eq "" || $schematic eq ""} {
@@ -98,12 +97,8 @@ set index 0
 foreach key $order {
     set group [dict get $groups $key]
     if {[lindex $key 0] eq "varactor"} {
-        # Fingers drawn one by one need gmin stepping at every operating
-        # point of the startup bench, which then reads a lower margin.
-        set count [dict get $group count]
-        if {$count % $varactor_vm} {error "[lrange $key 1 end]: $count fingers, not groups of $varactor_vm"}
-        for {set k 0} {$k < $count / $varactor_vm} {incr k} {
-            puts $out "Xm[incr index] [lrange $key 1 end] vm=$varactor_vm"
+        for {set k 0} {$k < [dict get $group count]} {incr k} {
+            puts $out "Xm[incr index] [lrange $key 1 end]"
         }
         continue
     }

@@ -210,14 +210,15 @@ proc pnoise::analyse_netlist {elements} {
         set others 0
         dict for {name element} $elements {
             if {$net in [dict get $element nets]} {
-                if {[dict get $element type] eq "r"} {
-                    incr resistors
-                } else {
-                    incr others
+                switch -- [dict get $element type] {
+                    r { incr resistors }
+                    c {}
+                    default { incr others }
                 }
             }
         }
-        # a poly resistor's own inner net
+        # a poly resistor's own inner net, or the joint of two segments of
+        # one drawn resistor with only its wiring capacitance on it
         if {$resistors == 2 && $others == 0} {
             continue
         }

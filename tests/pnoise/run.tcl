@@ -540,6 +540,33 @@ check "bank nets are the switched plates and their bias, not the varactor gates"
     }
 }
 
+check "joints of a drawn resistor's segments are not tuning nets" {
+    set pnoise::supplies {0 vss vdd}
+    set elements [dict create \
+        c.xv.cca [dict create type c nets {xvco.a ga}] \
+        r.xv.rga1 [dict create type r nets {xvco.vvar ga_1}] \
+        r.xv.rga2 [dict create type r nets {ga_1 ga_2}] \
+        r.xv.rga3 [dict create type r nets {ga_2 ga}] \
+        c.wire1 [dict create type c nets {ga_1 vss}] \
+        c.wire2 [dict create type c nets {ga_2 xvco.a}] \
+        m.xv.mbna [dict create type m nets {xvco.vvar off ga vss}] \
+        d.xv.va [dict create type d nets {ga vtune}] \
+        m.xp.mn1 [dict create type m nets {xvco.p xvco.n vss vss}] \
+        m.xp.mn2 [dict create type m nets {xvco.n xvco.p vss vss}] \
+        m.xt.mt [dict create type m nets {xvco.tail gt vdd vdd}] \
+        l.xl.l1 [dict create type l nets {xvco.a xvco.b}]]
+    set pnoise::measured {xvco.p xvco.n xvco.a xvco.b xvco.tail}
+    set tuning [dict get [pnoise::analyse_netlist $elements] tuning]
+    foreach net {ga_1 ga_2} {
+        if {$net in $tuning} {
+            error "$net is a tuning net: $tuning"
+        }
+    }
+    if {"ga" ni $tuning} {
+        error "ga is not a tuning net: $tuning"
+    }
+}
+
 # tuning gains
 
 proc pair_deck {name gains oscillator steps control} {
