@@ -13,7 +13,8 @@ rcode1 code1 vdd 1k
 rcode0 code0 vdd 1k
 rpd pd 0 1k
 rbuf buf_en vdd 1k
-xvco vdd 0 iref vtune code2 code1 code0 pd buf_en ckout ckdiv conhat_vco
+rfilter filter_on 0 1k
+xvco vdd 0 iref vtune code2 code1 code0 pd buf_en filter_on ckout ckdiv conhat_vco
 xlo ckout 0 0 vdd vdd ckout_load sky130_fd_sc_hd__clkbuf_8
 clo ckout 0 20f
 xld ckdiv 0 0 vdd vdd ckdiv_load sky130_fd_sc_hd__clkbuf_8
@@ -79,7 +80,7 @@ print z1_ohm z3f0_ohm b3_min_ms
 let f3_ac = 0
 meas ac f3_ac when b_run=0 rise=2
 let const.f3_hz = f3_ac
-let peak_found = f3_ac > 0
+let peak_found = f3_ac gt 0
 print peak_found
 if f3_ac > 0
   meas ac g3 find g_tank_f at=f3_ac
