@@ -38,17 +38,22 @@ xmin filter_off filter_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0
 * varactors, wells on vtune
 * w=5 l=0.5 units keep the well's series resistance low, for a Q near 10.
 * vm is the kit's own multiplier, whose mismatch term scales with it.
-xva1 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xva2 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xva3 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xva4 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xva5 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xva6 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xvb1 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xvb2 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xvb3 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xvb4 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xvb5 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
-xvb6 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=9
+* vm=13 (was 9): the running oscillator's fine range per code is what lets
+* the larger bit 1 keep adjacent codes overlapping. At the top codes the
+* running range is held down by the tank's large-signal behaviour, not by
+* the varactor, so the extra 44% adds only a few MHz/V of tuning gain and of
+* gain from vvar; vm=17 cost the start-up margin (1.995 at ss, -40 C).
+xva1 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
+xva2 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
+xva3 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
+xva4 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
+xva5 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
+xva6 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
+xvb1 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
+xvb2 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
+xvb3 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
+xvb4 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
+xvb5 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
+xvb6 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
 
 .ends conhat_varactor
