@@ -7,7 +7,7 @@ CROSSINGS := startup tune push macro
 
 # L1 that puts the plain tank's small-signal f0 at code 011 and 0.8 V on the
 # class-F3 tank's own (1211.5 MHz at tt, peak bench f0_ac; the class-F3
-# tank runs at about 1250 MHz there, pulled up by its 3f0 peak)
+# tank runs at 1257.7 MHz there (peak bench), pulled up by its 3f0 peak)
 PLAIN_LC_L1 := 5.91n
 
 include synth/seq.mk
