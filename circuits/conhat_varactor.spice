@@ -37,7 +37,10 @@ xmin filter_off filter_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0
 
 * varactors, wells on vtune
 * w=5 l=0.5 units keep the well's series resistance low, for a Q near 10.
-* 54 single-finger varactors a side, each with its own mismatch draw
+* 78 single-finger varactors a side, each with its own mismatch draw. The
+* fine range per code that they give keeps adjacent codes overlapping; at
+* the top codes the running range is held down by the tank's large-signal
+* behaviour, not by the varactors. 102 a side cost the start-up margin.
 xva1 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
 xva2 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
 xva3 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
@@ -92,6 +95,30 @@ xva51 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
 xva52 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
 xva53 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
 xva54 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva55 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva56 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva57 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva58 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva59 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva60 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva61 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva62 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva63 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva64 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva65 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva66 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva67 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva68 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva69 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva70 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva71 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva72 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva73 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva74 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva75 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva76 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva77 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xva78 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
 
 xvb1 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
 xvb2 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
@@ -147,5 +174,29 @@ xvb51 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
 xvb52 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
 xvb53 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
 xvb54 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb55 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb56 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb57 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb58 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb59 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb60 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb61 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb62 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb63 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb64 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb65 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb66 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb67 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb68 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb69 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb70 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb71 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb72 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb73 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb74 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb75 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb76 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb77 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
+xvb78 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5
 
 .ends conhat_varactor
