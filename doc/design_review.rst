@@ -92,3 +92,93 @@ Findings R1 to R12 come from a design review of the plan, made before design wor
      - serious
      - An nfet holds CKOUT low whenever buf_en is low.
      - Buffer block check at -40 C after a running-to-power-down transition. Bench pdown prints ckout_max at ff_hot.
+
+Second review
+-------------
+
+Findings S1 to S15 come from a second review, of the first cut against the plan. Its S9 to S13 come from a reviewer who read the specification, the revised plan and the first cut's netlists by hand calculation, with no simulation. S11 was withdrawn by the review itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The frequency moved -73 MHz/mA with the tail current and about 35 MHz/V with each varactor gate, so the unfiltered bias chain set the phase noise through two paths.
+     - fatal
+     - Two-speed filters on the tail gate and on the varactor gates, and a class-F3 peak placed at the running third harmonic, which brought K_I to about -7 MHz/mA at tt.
+     - Bench pnoise prints K_I from a tail-current step and from the tail ISF, the varactor gates' gains and the breakdown by path at every corner and mismatch sample. Benches peak and bypass print K_I from a tail-current step, bench admittance each block's capacitance against amplitude.
+   * - S2
+     - A tail filter that settles within the wake-up cannot filter at 1 MHz.
+     - serious
+     - A 2.8 Mohm res_high_po and 16 pF of cap_mim_m3_1 on the tail gate, bypassed by a transmission gate until the sequencer's filter_on rises ten CLK50 cycles after READY.
+     - Bench macro at every corner and mismatch sample (ready_margin_ns, with "final" from a closed-bypass run), bench bypass (shift_ppm), bench pnoise's breakdown.
+   * - S3
+     - The pair's capacitance shunted the 3f0 halves, so p-n had no peak at 3f0.
+     - serious
+     - 3f0 halves of 0.8 nH with 0.8 pF, tuned together with a fixed 0.4 pF across a-b.
+     - Bench peak at every corner (peak_found, f3_ratio, z3_ohm), pnoise's h3_ratio and h3_phase_deg. The plain-LC comparison is the Makefile target plain-lc.
+   * - S4
+     - Pushing was read while the amplitude still settled.
+     - serious
+     - Bench push reads its frequencies once the amplitude is within 1% of its final value.
+     - Bench push at every corner, printing the settled amplitude.
+   * - S5
+     - The estimator ran injections in parallel, interpolated the ISF linearly and stopped on an unnamed error.
+     - serious
+     - Injection runs one after another on one thread, the ISF as its Fourier series, an error that names the net, and the main procedure in named steps.
+     - The measurement tests (tests/pnoise), and the CI time in the README.
+   * - S6
+     - Phase noise was not taken at 1.25 GHz.
+     - minor
+     - A search of the code and VTUNE nearest 1.25 GHz from a small-signal map and up to three short transients.
+     - Bench pnoise prints f0_mhz, code and vtune_v at every corner.
+   * - S7
+     - The wake-up figure read the sequencer's count, not the tank.
+     - minor
+     - Bench macro also prints the tank's own settling from v(p)-v(n).
+     - Bench macro at every corner (tank_settle_ns).
+   * - S8
+     - The band margin at ff_hot was small before extraction.
+     - serious
+     - The band is judged on the extracted core.
+     - Bench tune at every corner on the extracted core (configuration conhat).
+   * - S9
+     - The tail filter's noise, leakage and wake-up slewing bind together.
+     - fatal
+     - No pull-up on the filtered node, R C^2 near 2.5e-15 ohm F^2, 30 pF slewed by the 520 uA diode through the closed bypass.
+     - Bench bypass at every corner (the operating points with the bypass open and closed, shift_ppm), bench macro, bench pnoise.
+   * - S10
+     - A narrower pair raises K_I.
+     - serious
+     - The pair keeps its width, and K_I is lowered through the 3f0 peak.
+     - Bench admittance and bench peak at every corner, bench startup at ss_cold at -40 and 100 C.
+   * - S11
+     - Withdrawn: read from a misquoted breakdown.
+     - none
+     - none
+     - none
+   * - S12
+     - The wake-up was measured at the earliest EN phase only.
+     - serious
+     - EN rises in bench macro at the phase that the synchroniser captures last (see the design notes).
+     - Bench macro at every corner and mismatch sample.
+   * - S13
+     - Wide fingers hide the gate resistance, which the models leave out.
+     - serious
+     - Pair fingers of 5 um, contacted at both ends, with a finger-merged extraction for simulation.
+     - Configuration conhat_core (DRC, LVS and start-up on the extraction). The start-up and phase-noise runs on an RC extraction of the pair have not been made.
+   * - S14
+     - The estimate's tail gain was 6% low.
+     - minor
+     - The tail takes 32 phases and the ISF its Fourier series, and K_I from the estimator's own step is printed beside K_I from Gamma_dc.
+     - Bench pnoise (ki_ratio). With K_I near -7 MHz/mA the two disagree by more than 3% (see the design notes).
+   * - S15
+     - The tuning gains were ill-conditioned on filtered nodes.
+     - serious
+     - Each net is stepped alone and read after it settles, the halves of a pair are compared, and the vvar path is stepped as a whole.
+     - The measurement test with a symmetric pair of coupled RC nodes, and bench pnoise (tuning_pair_mismatch_pct, vvar_path_ratio) at every corner.

@@ -94,3 +94,31 @@ The bypasses first opened with buf_en. The frequency after opening then ended 0.
 Pair wells on vdd
 -----------------
 As an attempt to lower the frequency's tail-current gain (K_I), the pair's pfet wells were tied to vdd instead of the tail, to remove the junction capacitance that follows the tail voltage. Bench bypass at tt then read K_I of -91.8 MHz/mA against -73.6 before, at 1299 MHz, so the wells went back on the tail.
+
+Phase noise, attempt 1: bias filters
+------------------------------------
+The two-speed filters on the tail gate and the varactor gates (then 1 Mohm with 50 pF on the tail gate) brought bench pnoise at tt from -102.9 to -114.1 dBc/Hz (schematic, single run at tt). The tail devices read -122.4 dBc/Hz each, the tail filter resistors -129.4 each, the VTUNE source's 1 kohm -127.5 and the coils -129. The largest terms were the varactor gates' 400 kohm resistors, through tuning gains of +90 and -167 MHz/V on the two symmetric gates, which the estimator of that time fitted from one transient in which every net moved (finding S15). K_I was still about -73 MHz/mA, so every source on the tail current kept its weight.
+
+Phase noise, attempt 2: class-F3 peak at the running third harmonic
+-------------------------------------------------------------------
+The 3f0 halves were retuned to 0.8 nH with 0.8 pF and a fixed 0.4 pF across a-b, which gives p-n a real peak near 3.9 GHz. At the running frequency the third harmonic then sees a nearly real impedance, and K_I fell from about -73 to -17.7 MHz/mA (bench peak at tt) and, after the band was recentred, to +1.9, -3.3 and -28.6 MHz/mA at tt, ss_cold and ff_hot. With the estimator rewritten (settled gains, Fourier ISF, search for 1.25 GHz), bench pnoise on the schematic read -117.74 dBc/Hz at tt (1246.6 MHz, code 100), -118.67 at ss_cold and -114.22 at ff_hot, one run at each corner. The tt breakdown by path was tail current -124.6, vvar and varactor gates -122.5 and the rest (pair -123.5, bias -123.7, coils -129.4) -121.1 dBc/Hz. These runs were made before the band was recentred and before vvar was made stiffer.
+
+Frequency search missed 1.25 GHz
+--------------------------------
+The estimator's first search extrapolated the ratio of running to small-signal frequency linearly in VTUNE from two readings 0.2 V apart, which sent it to code 101 at VTUNE 0.4 V and a run at 1206.9 MHz. The ratio is now one value, the mean of the two readings, for every VTUNE, and up to three codes are tried. The next run at tt landed at 1246.6 MHz.
+
+vvar slow after power-down
+--------------------------
+With the bias filters in, the frequency at CKOUT was still 0.2% high at READY at ss_cold and settled with a time constant near 150 ns. In power-down vvar falls to 0 V, and on wake-up it recharges the varactor gates through their bypass and the bank's off-state nodes from a 2.9 kohm source. A run with vvar held by an ideal source settled within a few cycles of buf_en, and a run with the source at 1.45 kohm still crept. vvar is now 1.6 mA into 725 ohm.
+
+Single-finger varactors too slow to simulate
+--------------------------------------------
+signoff's LVS and extraction check count the kit's multiplier m but not the varactor's own multiplier vm, so the schematic's six vm=9 varactors a side compared as 30 um against 270 um drawn. Writing every finger as its own instance (78 a side after the band change) matched, but the start-up bench took more than ten times as long. The schematic keeps the kit's vm, which also scales the varactor's mismatch correctly, and the open LVS item is on the pending list.
+
+Wiring capacitance of the drawn core
+------------------------------------
+On the first extraction the band at ss_cold and -40 C fell from 1.096-1.415 GHz on the schematic to 1.019-1.251 GHz, and the start-up margin from 2.088 to 1.885. The drawn wiring adds about 4.9 pF (p 520 fF, n 569 fF, a 387 fF, b 377 fF, tail 942 fF), and Magic adds about 5% to each MIM. Removing the wiring capacitance of p and n alone gave 1.996, so the circuit itself needs more margin.
+
+Band recentred after the class-F3 retune
+----------------------------------------
+With the 3f0 halves retuned, mid-tune ran at 1297.6 MHz in bench tune at tt, 2.4 MHz inside the top of the band. Scaling both coils by 1.088 lowered mid-tune but lowered the top of the band with it, which would miss tuning_high at ff_hot. A bank at 0.75 times its size raised mid-tune and K_I (about -20 MHz/mA). 0.6 pF 3f0 capacitors moved the peak to 1.089 times 3f0 and K_I to -47 MHz/mA. Varactors of vm=17 left a start-up margin of 1.995, and bits of 21.5 and 26 um a margin of 2.011. The kept change is a larger bit 1 (20.5 um), a smaller bit 2 (25 um) with a fifth switch, varactors of vm=13, L1 of 5.5 nH and 3f0 capacitors of 10.6 um, which gives mid-tune at 1259.6 MHz (bench macro at tt) and a margin of 2.071 at ss_cold and -40 C (schematic).
