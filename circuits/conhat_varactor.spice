@@ -37,23 +37,25 @@ xmin filter_off filter_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0
 
 * varactors, wells on vtune
 * w=5 l=0.5 units keep the well's series resistance low, for a Q near 10.
-* vm is the kit's own multiplier, whose mismatch term scales with it;
-* single-finger instances simulate several times slower. vm=13 gives the
-* fine range per code that keeps adjacent codes overlapping; at the top
-* codes the running range is held down by the tank's large-signal
-* behaviour, not by the varactors. vm=17 cost the start-up margin.
-xva1 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
-xva2 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
-xva3 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
-xva4 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
-xva5 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
-xva6 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
+* 13 fingers an instance give the fine range per code that keeps adjacent
+* codes overlapping; at the top codes the running range is held down by the
+* tank's large-signal behaviour, not by the varactors. 17 cost the start-up
+* margin. The fingers are counted with m, because signoff's LVS does not
+* count the kit's vm and 78 single instances simulate ten times slower. m
+* copies share one mismatch draw, so the mismatch samples overstate the
+* varactors' mismatch by the square root of 13.
+xva1 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=13
+xva2 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=13
+xva3 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=13
+xva4 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=13
+xva5 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=13
+xva6 ga vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=13
 
-xvb1 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
-xvb2 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
-xvb3 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
-xvb4 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
-xvb5 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
-xvb6 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 vm=13
+xvb1 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=13
+xvb2 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=13
+xvb3 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=13
+xvb4 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=13
+xvb5 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=13
+xvb6 gb vtune vss sky130_fd_pr__cap_var_lvt w=5 l=0.5 m=13
 
 .ends conhat_varactor

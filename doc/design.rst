@@ -1,43 +1,36 @@
 Design notes
 ============
 
-This is the first cut of Conhat on transistor schematics. It follows the plan in its blocks, tank and sequence, and departs from it where the simulations required. Every figure here is from the schematic at the typical corner unless stated.
+This is the second revision of Conhat. The core is drawn in Magic and every bench of the macro simulates its extraction (capacitance only). Figures in this page name the run that made them and say whether they come from the schematic or the extracted core. The whole-run figures are in the README's results table.
 
-Tank and pair
+Tank
+----
+L1 is 5.5 nH and each 3f0 half is 0.8 nH (Q = 8 at 1.25 GHz for every coil) with 0.9 pF of cap_mim_m3_1 across it. A fixed 0.4 pF across a-b completes the 3f0 network. Each half resonates near 5.9 GHz and is inductive at 3f0, where it cancels the pair's capacitance across p-n, so |Z(p-n)| has a real peak near 3f0 (bench peak). On the schematic the peak sits at 1.027, 1.005 and 1.042 times three times the small-signal f0 at tt, ss_cold and ff_hot, with 317 ohm at f0 and 63 ohm at the peak at tt (bench peak, one run at each corner, schematic).
+
+The third harmonic at the running frequency then sees a nearly real impedance. A reactive third harmonic moves the frequency with the harmonic current, which is why the first cut's frequency moved -73 MHz/mA with the tail current. With the peak in place K_I is +1.9, -3.3 and -28.6 MHz/mA at tt, ss_cold and ff_hot (bench peak, schematic). The pair's width and the tail current are those of the first cut, since the start-up margin at ss_cold fixes the pair's width for a given port resistance (finding S10).
+
+Pair and tail
 -------------
-L1 is 6.8 nH (Q = 8 at 1.25 GHz, series resistance 6.7 ohm), and each 3f0 half is 0.36 nH with 5 pF of cap_mim_m3_1 across it. The pair is 500 um of nfet_01v8 and 1000 um of pfet_01v8 at L = 0.15 um, with the pfet wells on the tail node. The tail carries 2.1 mA, which keeps the tank current limited at typical with about 2.2 V peak to peak between p and n.
+The pair is 500 um of nfet_01v8 and 1000 um of pfet_01v8 at L = 0.15 um in fingers of 5 um, contacted at both ends, with the pfet wells on the tail. Tying the wells to vdd raised K_I to -91.8 MHz/mA (failure log). The tail is two 850 um pfets at L = 1 um carrying 2.1 mA.
 
 Tuning
 ------
-Each varactor side is six kit varactors of ``w=5 l=0.5``, ``vm=9``, with the wells on VTUNE and the gates coupled through 2.5 pF and biased from vvar through 6 kohm. vvar is 1.17 V, which centres the C-V transition at mid-tune. The bank has 1-2-4 pairs of cap_mim_m3_1 with centre nfet switches of 40, 80 and 160 um. An off bit's nodes are biased at vvar through 5 kohm from an inverter supplied from vvar, an on bit's nodes at vss.
+Each varactor side is six kit varactors of ``w=5 l=0.5``, ``vm=13``, with the wells on VTUNE and the gates coupled through 2.5 pF. The bank has 1-2.3-3.5 pairs of cap_mim_m3_1 (13.4, 20.5 and 25 um) with centre nfet switches. An off bit's nodes are biased at vvar through 5 kohm, an on bit's at vss.
 
 Bias and filters
 ----------------
-IREF feeds an nfet diode at L = 4 um, filtered by 500 kohm and 10 pF, which is copied ten times at L = 4 um into a 200 uA pfet diode (vbpr). IREF keeps the filter charged in power-down, so it costs no wake-up time, but IREF must be applied about 25 us before the first EN. The tail copies the pfet diode 10.6 times through a 1 kohm gate resistor, which with the tail's own 14 pF of gate forms the gate filter. The specification asks for a res_high_po and MIM filter; the MIM was left out because the 200 uA diode must slew it at every wake-up, and this stands on the pending list. vvar is 400 uA into 2.9 kohm, a low source resistance that recharges the varactor gates and bank nodes within the wake-up.
+IREF feeds an nfet diode at L = 4 um, copied 26 times into a 520 uA pfet diode (vbpr). vvar is a copy of 1.6 mA into 725 ohm. The low source resistance is needed at wake-up, because vvar falls to 0 V in power-down and must recharge the varactor gates and the bank's off-state nodes before READY (failure log).
 
-The frequency moves about 60 to 130 MHz/mA with the tail current and about 150 MHz/V with vvar, much more than the plan assumed. Most of the current sensitivity is the pair's own large-signal capacitance. It sets the accuracy to which the bias must settle in the wake-up, the supply pushing and the bias noise at 1 MHz. Filtering the tail gate and vvar with switched 1 Mohm resistors once buf_en rises was tried and removed, because gate leakage and unsettled charge then drifted the frequency by more than 0.1% after READY at ff_hot (see the failure log).
+The tail gate is filtered by 2.8 Mohm of res_high_po and 30 pF (nine 30 um MIMs and the tail's own gate), a 2 kHz corner with R C^2 near 2.5e-15 ohm F^2, which puts the resistor's own noise on the gate 20 dB below the first cut's 1 kohm. Each varactor gate is filtered by 400 kohm against its 4 pF. A transmission gate bypasses each filter from power-down until the sequencer's filter_on output rises ten CLK50 cycles after READY, so the diode slews the 30 pF directly and vvar charges the gates through 6 kohm. The varactor gates' switches drive a 16 um MIM that feeds the gate through 6 kohm, because a switch on the gate itself would see its swing of about 1 V and rectify it. Nothing leaks into the tail gate but switch junctions. Bench bypass reads the operating points with the bypasses open and closed and turns the shift of the supply current into frequency with its own K_I: 13.6 ppm at ff_hot (schematic, before the band was recentred), against the plan's 200 ppm.
 
 Wake-up
 -------
-The sequencer counts 14 gated CLK50 edges from EN to buf_en (about 266 ns) and raises READY one cycle later (about 284 ns). The count is two cycles longer than planned because the tank frequency settles to 0.1% about 256 ns after EN.
+The sequencer counts 14 gated CLK50 edges from EN to buf_en (about 266 ns) and raises READY one cycle later (about 284 ns), then filter_on ten cycles after READY. Bench macro raises EN 0.3 ns after a CLK50 falling edge. The and2 that gates CLK50 with the raw EN passes the next rising edge, and the synchroniser's first flop takes that edge as its first count, so EN just after a falling edge waits half a period for its first edge. EN just after a rising edge was captured at once in a kit-cell run at tt (the first flop's output 0.46 ns after EN), because the and2's output then rises with EN while CLK50 is high. The latest capture is therefore EN just after a falling edge (finding S12). "Final" is read from a run of its own with the bypasses held closed (deck macro_final), and the frequency at the end of the wake-up run is read at least 300 ns after filter_on.
 
-Changes to the plan's ports
----------------------------
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Ports
-     - Reason
-   * - conhat_tail
-     - tail vbpr pd vdd vss
-     - the pd pull-up needs pd inverted
-   * - conhat_varactor
-     - a b vvar vtune vss
-     - the varactors' and resistors' substrate terminal
-
-The bench macro is a Tcl command (measure/macro.tcl) and not a plain deck, because d_cosim can run its Icarus image only once in an ngspice process, so the .noise pass that sizes the start current runs in a process of its own.
-
-Open points
+Phase noise
 -----------
-The 3f0 resonators give no impedance peak at 3f0, because the pair's capacitance across p-n shunts them (see the failure log), so the class-F3 waveform shaping is weak in this cut.
+Bench pnoise searches the code and VTUNE nearest 1.25 GHz at each corner and sample, measures the ISF at p, n, a, b (16 phases) and the tail (32 phases) from charge injections run one after another, and takes each tuning net's gain from a step on that net alone. The breakdown is printed by path: the tail current, vvar with the varactor gates, and the rest.
+
+On the schematic, before the band was recentred, it read -117.74 dBc/Hz at tt, -118.67 at ss_cold and -114.22 at ff_hot (one run at each corner). At tt the paths were -124.6 (tail current), -122.5 (vvar) and -121.1 dBc/Hz (the rest). The plain LC variant (make plain-lc, the 3f0 coils shorted and L1 at 5.91 nH) read -118.82 dBc/Hz at tt at 1211.3 MHz with Gamma_rms 0.171 at p. The class-F3 tank's run at 1246.6 MHz read Gamma_rms 0.200 at p. The two runs are not at the same frequency or on the same bank, so they do not yet show a gain from the technique in Gamma_rms.
+
+With K_I near -7 MHz/mA at tt, the tail's ISF gives a K_I of -4.8 MHz/mA against -7.2 from the estimator's own step (bench pnoise at tt, schematic), outside the 3% that finding S14 asks for. The tail's injections are then close to the null run's floor, so the tail ISF's dc term is poorly resolved. The tail path stays 3 dB or more below the total.

@@ -3,7 +3,7 @@
 #
 # Parallel fingers of one MOSFET become one kit device with nf and the
 # summed width and junction areas, and varactor fingers are grouped with
-# the kit's own multiplier vm, as the schematic writes them. Every other
+# m, as the schematic writes them. Every other
 # line, with all of Magic's capacitors, is copied unchanged.
 
 set largest_width 1000.0
@@ -29,13 +29,13 @@ foreach instance $instances {
     set lines [lmap line $lines {regsub -all "(^|\\s)${instance}_(\\S)" $line "\\1${instance}.\\2"}]
 }
 
-# the varactors' vm and their count on each gate, from the schematic
+# the varactors' multiplier and their count on each gate, from the schematic
 set in [open [file join [file dirname $schematic] conhat_varactor.spice]]
 set varactor_text [read $in]
 close $in
-set multipliers [lsort -unique [regexp -all -inline -line {vm=\d+} $varactor_text]]
-if {[llength $multipliers] != 1} {error "varactors with vm $multipliers, expected one value"}
-set varactor_vm [string range [lindex $multipliers 0] 3 end]
+set multipliers [lsort -unique [regexp -all -inline -line {\mm=\d+} $varactor_text]]
+if {[llength $multipliers] != 1} {error "varactors with $multipliers, expected one multiplier"}
+set varactor_m [string range [lindex $multipliers 0] 2 end]
 set varactor_count [dict create]
 foreach {line gate} [regexp -all -inline -line {^x\w+\s+(\w+)\s+vtune\s+vss\s+sky130_fd_pr__cap_var\S*.*$} $varactor_text] {
     dict incr varactor_count [list xvar.$gate vtune]
@@ -109,15 +109,13 @@ set index 0
 foreach key $order {
     set group [dict get $groups $key]
     if {[lindex $key 0] eq "varactor"} {
-        # Fingers drawn one by one simulate several times slower, and the
-        # grouping is also the check, in place of LVS, that the drawn finger
-        # count is what the schematic's vm gives.
+        # fingers drawn one by one simulate several times slower
         set count [dict get $group count]
         set terminals [lrange $key 1 2]
-        set expected [expr {[dict get $varactor_count $terminals] * $varactor_vm}]
+        set expected [expr {[dict get $varactor_count $terminals] * $varactor_m}]
         if {$count != $expected} {error "varactors on $terminals: $count fingers drawn, $expected in the schematic"}
-        for {set k 0} {$k < $count / $varactor_vm} {incr k} {
-            puts $out "Xm[incr index] [lrange $key 1 end] vm=$varactor_vm"
+        for {set k 0} {$k < $count / $varactor_m} {incr k} {
+            puts $out "Xm[incr index] [lrange $key 1 end] m=$varactor_m"
         }
         continue
     }

@@ -2,28 +2,28 @@
 
 Conhat is a 1.25 GHz LC VCO hard macro on SKY130 for the clock synthesizer of a gigabit network PHY. A complementary cross-coupled nfet_01v8/pfet_01v8 pair drives a class-F3 tank, in which a resonator at f0 sits in series with two resonators at 3f0. Fine tuning is by MOS varactors (VTUNE 0.2 to 1.4 V) and coarse tuning by a 3-bit bank of cap_mim_m3_1 capacitors. A PMOS tail with a filtered gate takes its current from a bias mirror fed by a 20 uA reference. A buffer gives CKOUT at f0, a divide-by-2 gives CKDIV, and a sequencer clocked at 50 MHz runs power-down and wake-up. The macro runs from 1.62 to 1.98 V over -40 to 100 C.
 
-This is the first cut. Every block is a transistor schematic. The core is not drawn yet, so every figure below comes from the schematic, and none from an extracted layout. The phase-noise figure is an estimate from an ISF measurement and .noise densities, because ngspice has no periodic noise analysis.
+This is the second revision. The core (pair, tail, varactors, bank and 3f0 capacitors) is drawn in Magic from the kit's device generators, and every bench of the macro simulates its extraction (capacitance only). The coils, bias, buffer, divider and sequencer are schematics. The phase-noise figure is an estimate from an ISF measurement and .noise densities, because ngspice has no periodic noise analysis.
 
 ## Block diagram
 
 ```
- IREF -->[conhat_bias]--vbpr-->[conhat_tail: 1 kohm gate filter, pd pull-up, pfet tail]
+ IREF -->[conhat_bias]--vbpr-->[conhat_tail: 2.8 Mohm / 30 pF gate filter, bypass, pfet tail]
               |                                | tail
-              +--vvar                  [conhat_pair: cross-coupled nfet/pfet]
+              +--vvar--[400 kohm gate filters, bypass]   [conhat_pair: cross-coupled nfet/pfet]
                                           p |                       | n
-  p --[L3/2 || 2*C3]-- a --[L1 || varactors, bank]-- b --[L3/2 || 2*C3]-- n
+  p --[L3/2 || 2*C3]-- a --[L1 || varactors, bank, C_ab]-- b --[L3/2 || 2*C3]-- n
   p, n -->[conhat_buffer]--> CKOUT -->[conhat_div2]--> CKDIV
-  EN, CLK50 -->[conhat_seq]--> pd, buf_en, READY
+  EN, CLK50 -->[conhat_seq]--> pd, buf_en, READY, filter_on
 ```
 
-The pair, tail, varactors, bank and 3f0 capacitors form conhat_core, the leaf that will be drawn. The coils (conhat_coil, series L and R with Q = 8 at 1.25 GHz) stay outside it.
+The pair, tail, varactors, bank and 3f0 capacitors form conhat_core, the drawn leaf (layout/conhat_core.tcl, picture in doc/conhat_core_layout.png). The coils (conhat_coil, series L and R with Q = 8 at 1.25 GHz) stay outside it. The bias filters are bypassed from power-down until filter_on rises, ten CLK50 cycles after READY.
 
 ## Ports
 
 | Port | Direction | Range, polarity or load |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IREF | in | 20 uA sunk into the macro; must be applied about 25 us before the first EN, because it charges the reference filter |
+| IREF | in | 20 uA sunk into the macro; must be settled before EN rises (the benches start with it settled) |
 | VTUNE | in | 0.2 to 1.4 V |
 | CODE[2:0] | in | static CMOS levels, 000 gives the highest frequency |
 | EN | in | asynchronous, high to run; must be held low for at least one CLK50 cycle after VDD is valid |
