@@ -12,7 +12,7 @@ PLAIN_LC_L1 := 5.91n
 
 include synth/seq.mk
 
-.PHONY: all typical test unit signoff pending layout crossings plain-lc $(BENCHES)
+.PHONY: all typical test unit signoff pending layout drc-klayout crossings plain-lc $(BENCHES)
 
 all: typical
 
@@ -21,7 +21,7 @@ typical: $(BENCHES)
 $(BENCHES): seq-cosim layout
 	signoff sim signoff/conhat.toml $@ --corner tt
 
-test: unit signoff pending
+test: unit drc-klayout signoff pending
 
 unit: seq-check
 	tclsh tests/pnoise/run.tcl
@@ -53,6 +53,19 @@ build/layout/conhat_core_merged.spice: build/layout/conhat_core.gds layout/merge
 	rm -f build/extracted/conhat_core.spice
 	signoff extract signoff/conhat_core.toml -D merged= conhat_core
 	tclsh layout/merge_fingers.tcl build/extracted/conhat_core.spice $@ circuits/conhat_core.spice
+
+# The kit's KLayout deck stands in for Magic's on the varactor taps
+# (licon.16 in signoff/pending); a missing report fails.
+drc-klayout: build/layout/conhat_core.gds
+	mkdir -p build/drc
+	rm -f build/drc/conhat_core.lyrdb
+	klayout -b -r $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
+		-rd input=$(CURDIR)/build/layout/conhat_core.gds -rd top_cell=conhat_core \
+		-rd report=$(CURDIR)/build/drc/conhat_core.lyrdb \
+		-rd feol=true -rd beol=true -rd offgrid=true -rd thr=1 > build/drc/klayout.log 2>&1
+	@test -s build/drc/conhat_core.lyrdb || { echo "klayout drc: no report"; exit 1; }
+	@items=$$(grep -c "<item>" build/drc/conhat_core.lyrdb); \
+		echo "klayout drc conhat_core: $$items items"; test "$$items" = 0
 
 # datasheet picture, committed beside its script
 PYTHON_EXE ?= python3

@@ -27,11 +27,11 @@ xrgb vvar gb vss sky130_fd_pr__res_high_po w=0.35 l=412
 xmbna vvar filter_off sa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbpa vvar filter_on sa vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xcsa sa vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrsa sa ga vss sky130_fd_pr__res_high_po w=0.35 l=5.5
+xrsa sa ga vss sky130_fd_pr__res_high_po w=0.35 l=1.8
 xmbnb vvar filter_off sb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbpb vvar filter_on sb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xcsb sb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrsb sb gb vss sky130_fd_pr__res_high_po w=0.35 l=5.5
+xrsb sb gb vss sky130_fd_pr__res_high_po w=0.35 l=1.8
 xmip filter_off filter_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmin filter_off filter_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
