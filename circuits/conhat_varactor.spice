@@ -17,13 +17,13 @@ xrga vvar ga vss sky130_fd_pr__res_high_po w=0.35 l=412
 xrgb vvar gb vss sky130_fd_pr__res_high_po w=0.35 l=412
 
 * bypass
-* Closed while filter_on is low, so the gates follow the tank's common-mode
-* step at wake-up within about 30 ns instead of 1.5 us. The switches sit
-* behind 6 kohm and a small MIM to vss, because the gates swing about 1 V
-* at f0 and a switch that saw that swing would rectify it and bias the
-* gates away from vvar. The pfets are wide because at ss, 1.62 V and -40 C
-* the gates sit near 1.2 V, where the nfets are off and the pfets have
-* little overdrive.
+* Closed while filter_on is low, so the gates recharge from vvar at wake-up
+* within about 15 ns instead of 1.5 us. The switches sit behind 2 kohm and a
+* small MIM to vss, because the gates swing about 0.6 V at f0 and a switch
+* that saw that swing would rectify it and bias the gates away from vvar.
+* 6 kohm left the frequency 0.2% high at READY at ss_cold. The pfets are
+* wide because at ss, 1.62 V and -40 C the gates sit near 1.2 V, where the
+* nfets are off and the pfets have little overdrive.
 xmbna vvar filter_off sa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbpa vvar filter_on sa vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xcsa sa vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16

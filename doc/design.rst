@@ -15,13 +15,13 @@ The pair is 500 um of nfet_01v8 and 1000 um of pfet_01v8 at L = 0.15 um in finge
 
 Tuning
 ------
-Each varactor side is six kit varactors of ``w=5 l=0.5``, ``vm=13``, with the wells on VTUNE and the gates coupled through 2.5 pF. The bank has 1-2.3-3.5 pairs of cap_mim_m3_1 (13.4, 20.5 and 25 um) with centre nfet switches. An off bit's nodes are biased at vvar through 5 kohm, an on bit's at vss.
+Each varactor side is six kit varactors of ``w=5 l=0.5`` with ``m=13``, with the wells on VTUNE and the gates coupled through 2.5 pF. The kit's own multiplier vm would scale their mismatch correctly, but signoff's LVS does not count it, and 78 single instances a side simulate about ten times slower, so m is used and the mismatch samples overstate the varactors' mismatch by the square root of 13. The bank has 1-2.3-3.5 pairs of cap_mim_m3_1 (13.4, 20.5 and 25 um) with centre nfet switches. An off bit's nodes are biased at vvar through 5 kohm, an on bit's at vss.
 
 Bias and filters
 ----------------
 IREF feeds an nfet diode at L = 4 um, copied 26 times into a 520 uA pfet diode (vbpr). vvar is a copy of 1.6 mA into 725 ohm. The low source resistance is needed at wake-up, because vvar falls to 0 V in power-down and must recharge the varactor gates and the bank's off-state nodes before READY (failure log).
 
-The tail gate is filtered by 2.8 Mohm of res_high_po and 30 pF (nine 30 um MIMs and the tail's own gate), a 2 kHz corner with R C^2 near 2.5e-15 ohm F^2, which puts the resistor's own noise on the gate 20 dB below the first cut's 1 kohm. Each varactor gate is filtered by 400 kohm against its 4 pF. A transmission gate bypasses each filter from power-down until the sequencer's filter_on output rises ten CLK50 cycles after READY, so the diode slews the 30 pF directly and vvar charges the gates through 6 kohm. The varactor gates' switches drive a 16 um MIM that feeds the gate through 6 kohm, because a switch on the gate itself would see its swing of about 1 V and rectify it. Nothing leaks into the tail gate but switch junctions. Bench bypass reads the operating points with the bypasses open and closed and turns the shift of the supply current into frequency with its own K_I: 13.6 ppm at ff_hot (schematic, before the band was recentred), against the plan's 200 ppm.
+The tail gate is filtered by 2.8 Mohm of res_high_po and 30 pF (nine 30 um MIMs and the tail's own gate), a 2 kHz corner with R C^2 near 2.5e-15 ohm F^2, which puts the resistor's own noise on the gate 20 dB below the first cut's 1 kohm. Each varactor gate is filtered by 400 kohm against its 4 pF. A transmission gate bypasses each filter from power-down until the sequencer's filter_on output rises ten CLK50 cycles after READY, so the diode slews the 30 pF directly and vvar charges the gates through 2 kohm. The varactor gates' switches drive a 16 um MIM that feeds the gate through 2 kohm, because a switch on the gate itself would see its swing of about 1 V and rectify it. Nothing leaks into the tail gate but switch junctions. Bench bypass reads the operating points with the bypasses open and closed and turns the shift of the supply current into frequency with its own K_I: 13.6 ppm at ff_hot (schematic, before the band was recentred), against the plan's 200 ppm.
 
 Wake-up
 -------

@@ -109,7 +109,7 @@ The estimator's first search extrapolated the ratio of running to small-signal f
 
 vvar slow after power-down
 --------------------------
-With the bias filters in, the frequency at CKOUT was still 0.2% high at READY at ss_cold and settled with a time constant near 150 ns. In power-down vvar falls to 0 V, and on wake-up it recharges the varactor gates through their bypass and the bank's off-state nodes from a 2.9 kohm source. A run with vvar held by an ideal source settled within a few cycles of buf_en, and a run with the source at 1.45 kohm still crept. vvar is now 1.6 mA into 725 ohm.
+With the bias filters in, the frequency at CKOUT was still 0.2% high at READY at ss_cold and settled with a time constant near 150 ns. In power-down vvar falls to 0 V, and on wake-up it recharges the varactor gates through their bypass and the bank's off-state nodes from a 2.9 kohm source. A run with vvar held by an ideal source settled within a few cycles of buf_en, and a run with the source at 1.45 kohm still crept. vvar is now 1.6 mA into 725 ohm, which brought wake_freq_ns at ss_cold to 306.9 (schematic, one run). The varactor gates then still lagged vvar through their 6 kohm bypass resistor, about 50 ns, and with 2 kohm the run at ss_cold read 285.6 ns and a READY margin of 4.7 ns (schematic, one run).
 
 Single-finger varactors too slow to simulate
 --------------------------------------------

@@ -65,10 +65,10 @@ The phase-noise estimate misses -112 dBc/Hz because the frequency moves about 70
 
 ## Use
 
-`make` runs every bench once at the typical corner through `signoff sim`. `make test` runs the measurement's tests and the sequencer's netlist check, then `signoff run` on every configuration in signoff/, then prints the pending list (signoff/pending). CI runs `.ci/run`, which checks the tools and calls `make test`.
+`make` runs every bench once at the typical corner through `signoff sim`. `make layout` draws the core in Magic, extracts it through signoff and writes the finger-merged netlist that the benches simulate. `make test` runs the measurement's tests, the sequencer's netlist check and the kit's KLayout DRC deck on the core, then `signoff run` on every configuration in signoff/ (conhat for the macro, conhat_core for the drawn core alone), then prints the pending list (signoff/pending). CI runs `.ci/run`, which checks the tools and calls `make test`. `make crossings` and `make plain-lc` run the crossing corners and the plain LC comparison, outside CI.
 
-The sign-off tool `signoff` is required. It runs the benches at the corners, holds each figure to the specification's limits and ends with one line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of this first cut.
+The sign-off tool `signoff` is required. It runs the benches at the corners, holds each figure to the specification's limits and ends with one line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other tools used: ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, tclsh with tcllib, and the sky130A PDK under $PDK_ROOT.
+Other tools used: ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout with its Python module, tclsh with tcllib, and the sky130A PDK under $PDK_ROOT.
 
-A whole `signoff run signoff/conhat.toml` took 1019 s (17 min) on an 8-core machine (run conhat, 2026-12-25). One whole CI run (`.ci/run` on a clean clone with an empty HOME) took 1070 s (18 min) on the same machine and ended in SIGNOFF OPEN. A CI machine with 2 cores will take longer, since the phase-noise runs alone take about 7 minutes each and there are six.
+CI_TIME_PLACEHOLDER
