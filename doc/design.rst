@@ -34,3 +34,9 @@ Bench pnoise searches the code and VTUNE nearest 1.25 GHz at each corner and sam
 On the schematic, before the band was recentred, it read -117.74 dBc/Hz at tt, -118.67 at ss_cold and -114.22 at ff_hot (one run at each corner). At tt the paths were -124.6 (tail current), -122.5 (vvar) and -121.1 dBc/Hz (the rest). The plain LC variant (make plain-lc, the 3f0 coils shorted and L1 at 5.91 nH) read -118.82 dBc/Hz at tt at 1211.3 MHz with Gamma_rms 0.171 at p. The class-F3 tank's run at 1246.6 MHz read Gamma_rms 0.200 at p. The two runs are not at the same frequency or on the same bank, so they do not yet show a gain from the technique in Gamma_rms.
 
 With K_I near -7 MHz/mA at tt, the tail's ISF gives a K_I of -4.8 MHz/mA against -7.2 from the estimator's own step (bench pnoise at tt, schematic), outside the 3% that finding S14 asks for. The tail's injections are then close to the null run's floor, so the tail ISF's dc term is poorly resolved. The tail path stays 3 dB or more below the total.
+
+Layout
+------
+layout/conhat_core.tcl draws conhat_core in Magic from the kit's device generators, with every size in one table at its top. The pair is interdigitated in a common centroid with dummies, in fingers of 5 um contacted at both ends. The tail sits in its own guard ring, the varactors and the bank are mirrored about the tank's centre line, and the wiring that carries the tank current is wide. Every port is labelled on metal in the top cell, and the inner nets that the benches probe carry their schematic names. signoff extracts the capacitance, and layout/merge_fingers.tcl merges each transistor's fingers into one kit device with nf and groups the varactor fingers 13 at a time, as the schematic writes them, which keeps the benches' run time near the schematic's.
+
+Magic's full sky130 deck flags the well taps of every cap_var_lvt finger (licon.16), which the kit's own varactor also shows after a GDS round trip. The kit's KLayout deck reports no item on the same GDS (make drc-klayout, run in CI), and the item stands on the pending list with a 'tool:' reason.

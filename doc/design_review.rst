@@ -56,7 +56,7 @@ Findings R1 to R12 come from a design review of the plan, made before design wor
      - Extracting every finger gives 570 to 750 devices and CI of about 145 minutes on 2 cores.
      - serious
      - Wide fingers, and a finger-merged extraction if needed.
-     - Not covered yet: the core is not drawn. The schematic CI run is timed in the README.
+     - The core is drawn with 5 um fingers, and layout/merge_fingers.tcl merges each transistor's fingers into one kit device with nf for simulation (configuration conhat). The CI time is in the README.
    * - R10
      - Extracted metal, coil resistance and the placement of the 3f0 reactance each move the frequency by about 1%, beyond what sub-block benches see.
      - serious
