@@ -61,8 +61,8 @@ meas tran t_amp when port=$&amp_90 rise=1
 meas tran swing pp port from=800n to=900n
 let amp_v = swing / 2
 meas tran t_div_first when v(ckdiv)=$&half rise=1 td=800n
-meas tran t_div_last when v(ckdiv)=$&half rise=61 td=800n
-let f_mhz = 2 * 60 / (t_div_last - t_div_first) / 1e6
+meas tran t_div_last when v(ckdiv)=$&half rise=46 td=800n
+let f_mhz = 2 * 45 / (t_div_last - t_div_first) / 1e6
 
 * ckout frequency over four cycles, from its first edge to the end, so a
 * step when the filter bypasses open counts too
