@@ -11,15 +11,15 @@ set pair_pfet     {w 5 l 0.15 nf 200}
 set tail_pfet     {w 5 l 1 nf 170}
 set tail_filter   {0.35 1440}
 set tail_mim      {30 30 9}
-set varactor      {w 5 l 0.5 nf 9}
+set varactor      {w 5 l 0.5 nf 13}
 set var_gate      {0.35 412}
 set var_bypass    {0.35 5.5}
 set var_hold_mim  {16 16}
 set couple_mim    {25 25}
-set cap3_mim      {10 10 4}
+set cap3_mim      {10.6 10.6 4}
 set cap3_ab_mim   {10 10}
-set bank_mim      {{13.4 13.4} {19 19} {27 27}}
-set bank_switch   {8 16 32}
+set bank_mim      {{13.4 13.4} {20.5 20.5} {25 25}}
+set bank_switch   {8 16 40}
 
 # small devices, each row facing its own channel
 # mos: name type finger_w l nf d g s b
