@@ -18,7 +18,7 @@ set var_hold_mim  {16 16}
 set couple_mim    {25 25}
 set cap3_mim      {10.6 10.6 4}
 set cap3_ab_mim   {10 10}
-set bank_mim      {{13.4 13.4} {20.5 20.5} {25 25}}
+set bank_mim      {{11.2 11.2} {17.15 17.15} {20.9 20.9}}
 set bank_switch   {8 16 40}
 
 # small devices, each row facing its own channel
@@ -768,8 +768,14 @@ foreach {inst size top bottom} [concat $left_units $right_units] {
 channel c1 [expr {$mim_y - 1.6}] -1 $c1_nets {a 1.2 b 1.2} $mim_pins
 
 # a and b from the 3f0 capacitors up to the upper channel
+# A riser that lands within 1 um of a capacitor pin of its own net moves
+# onto that pin, because two via3s so close break via3.2.
 foreach riser $risers {
     lassign $riser net x y
+    foreach pin $mim_pins {
+        lassign $pin pin_net pin_x
+        if {$pin_net eq $net && abs($pin_x - $x) < 1.0} {set x $pin_x}
+    }
     link c1:$net $x $y
 }
 
