@@ -30,9 +30,9 @@ iref2 vref iref2 20u
 rfilter2 filter2 0 1k
 roff2 vbpr_off vdd 1k
 xcore2 p2 n2 a2 b2 tail2 vbpr_off vvar2 vtune code2 code1 code0 filter2 vdd 0 conhat_core
-xl3p2 p2 a2 conhat_coil l=0.76n q=8
-xl12 a2 b2 conhat_coil l=4.75n q=8
-xl3n2 b2 n2 conhat_coil l=0.76n q=8
+xl3p2 p2 a2 conhat_coil l=0.74n q=8
+xl12 a2 b2 conhat_coil l=4.6n q=8
+xl3n2 b2 n2 conhat_coil l=0.74n q=8
 xbias2 iref2 vbpr2 vvar2 0 vdd 0 conhat_bias
 xbuf2 p2 n2 ckout2 buf_en vdd 0 conhat_buffer
 xdiv2 ckout2 ckdiv2 buf_en vdd 0 conhat_div2
