@@ -3,10 +3,10 @@
 .subckt conhat_bank a b code2 code1 code0 vvar vss
 
 * bit 0, about 0.09 pF across a-b when on
-* Every bit is 0.7 times the area it had on the schematic alone. The drawn
-* core's wiring adds fixed capacitance, and the start-up margin at ss and
-* -40 C falls with the largest tank capacitance (code 111); the smaller
-* bank buys that margin back and still spans the band.
+* Each bit has 0.7 times the area it was first given. The start-up margin at
+* ss and -40 C falls as the tank capacitance at code 111 rises, and the
+* drawn core's wiring adds to it, so the bank is cut to win the margin back.
+* The band at ff_hot still reaches below 1200 and above 1300 MHz.
 * The off-state nodes are biased through about 5 kohm from an inverter on
 * vvar, so that they recharge within the wake-up.
 xc0a a xa0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2

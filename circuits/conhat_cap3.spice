@@ -3,11 +3,11 @@
 .subckt conhat_cap3 p a b n
 
 * 2*C3 across p-a, 0.9 pF (4 MIM 10.6x10.6)
-* With its 0.8 nH coil the half resonates near 6 GHz and is inductive at 3f0,
+* With its 0.74 nH coil the half resonates near 6 GHz and is inductive at 3f0,
 * where it cancels the pair's 1.4 pF across p-n and puts the class-F3 peak
 * near 3.75 GHz. 10.6 rather than 10 um sides move the peak down about 1.5%,
-* with the larger varactor, so that its ratio to 3 f0 stays inside 0.95 to
-* 1.05 at ff_hot too (1.040; 1.026 at tt, 1.011 at ss_cold).
+* so that its ratio to 3 f0 stays inside 0.95 to 1.05 at every corner (on
+* the drawn core 0.992 at ss_cold, 1.013 at tt and 1.028 at ff_hot).
 xcpa1 p a sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 xcpa2 p a sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 xcpa3 p a sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
