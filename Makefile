@@ -5,9 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := startup tune push pdown macro pnoise peak admittance
 CROSSINGS := startup tune push macro
 
-# L1 that puts the plain tank's small-signal f0 at code 011 and 0.8 V on the
-# class-F3 tank's own (1211.5 MHz at tt, peak bench f0_ac; the class-F3
-# tank runs at 1257.7 MHz there (peak bench), pulled up by its 3f0 peak)
+# L1 of the plain LC variant, matched to an earlier tank (see signoff/pending)
 PLAIN_LC_L1 := 5.91n
 
 include synth/seq.mk
