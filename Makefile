@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := startup tune push pdown macro pnoise peak admittance
+BENCHES := startup tune push pdown macro pnoise peak bypass admittance
 CROSSINGS := startup tune push macro
 
 # L1 of the plain LC variant, matched to an earlier tank (see signoff/pending)

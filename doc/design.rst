@@ -5,9 +5,9 @@ This is the second revision of Conhat. The core is drawn in Magic and every benc
 
 Tank
 ----
-L1 is 5.5 nH and each 3f0 half is 0.8 nH (Q = 8 at 1.25 GHz for every coil) with 0.9 pF of cap_mim_m3_1 across it. A fixed 0.4 pF across a-b completes the 3f0 network. Each half resonates near 5.9 GHz and is inductive at 3f0, where it cancels the pair's capacitance across p-n, so |Z(p-n)| has a real peak near 3f0 (bench peak). On the schematic the peak sits at 1.027, 1.005 and 1.042 times three times the small-signal f0 at tt, ss_cold and ff_hot, with 317 ohm at f0 and 63 ohm at the peak at tt (bench peak, one run at each corner, schematic).
+L1 is 4.6 nH and each 3f0 half is 0.74 nH (Q = 8 at 1.25 GHz for every coil) with 0.9 pF of cap_mim_m3_1 across it. A fixed 0.4 pF across a-b completes the 3f0 network. Each half resonates above 3f0 and is inductive there, where it cancels the pair's capacitance across p-n, so |Z(p-n)| has a real peak near 3f0. On the extracted core the peak sits at 1.013, 0.992 and 1.028 times three times the small-signal f0 at tt, ss_cold and ff_hot (the AC part of bench peak, from bench peak at tt and from a copy of that part alone at ss_cold and ff_hot, extracted). The coils were cut from 5.5 and 0.8 nH, and the bank to 0.7 of its area, because the drawn wiring adds about 4.9 pF to the tank nets (failure log).
 
-The third harmonic at the running frequency then sees a nearly real impedance. A reactive third harmonic moves the frequency with the harmonic current, which is why the first cut's frequency moved -73 MHz/mA with the tail current. With the peak in place K_I is +1.9, -3.3 and -28.6 MHz/mA at tt, ss_cold and ff_hot (bench peak, schematic). The pair's width and the tail current are those of the first cut, since the start-up margin at ss_cold fixes the pair's width for a given port resistance (finding S10).
+The third harmonic at the running frequency then sees a nearly real impedance. A reactive third harmonic moves the frequency with the harmonic current, which is why the first cut's frequency moved -73 MHz/mA with the tail current. With the peak in place, on the schematic tank before the retune for the drawn core, K_I was +1.9, -3.3 and -28.6 MHz/mA at tt, ss_cold and ff_hot (bench peak, schematic). Bench pnoise prints K_I from its own tail-current step at every corner (ki_step_mhz_per_ma). The pair's width and the tail current are those of the first cut, since the start-up margin at ss_cold fixes the pair's width for a given port resistance (finding S10).
 
 Pair and tail
 -------------
@@ -15,7 +15,7 @@ The pair is 500 um of nfet_01v8 and 1000 um of pfet_01v8 at L = 0.15 um in finge
 
 Tuning
 ------
-Each varactor side is six kit varactors of ``w=5 l=0.5`` with ``m=13``, with the wells on VTUNE and the gates coupled through 2.5 pF. The kit's own multiplier vm would scale their mismatch correctly, but signoff's LVS does not count it, and 78 single instances a side simulate about ten times slower, so m is used and the mismatch samples overstate the varactors' mismatch by the square root of 13. The bank has 1-2.3-3.5 pairs of cap_mim_m3_1 (13.4, 20.5 and 25 um) with centre nfet switches. An off bit's nodes are biased at vvar through 5 kohm, an on bit's at vss.
+Each varactor side is six kit varactors of ``w=5 l=0.5`` with ``m=13``, with the wells on VTUNE and the gates coupled through 2.5 pF. The kit's own multiplier vm would scale their mismatch correctly, but signoff's LVS does not count it, and 78 single instances a side simulate about ten times slower, so m is used and the mismatch samples overstate the varactors' mismatch by the square root of 13. The bank has 1-2.3-3.5 pairs of cap_mim_m3_1 (11.2, 17.15 and 20.9 um) with centre nfet switches. An off bit's nodes are biased at vvar through 5 kohm, an on bit's at vss.
 
 Bias and filters
 ----------------
@@ -40,3 +40,7 @@ Layout
 layout/conhat_core.tcl draws conhat_core in Magic from the kit's device generators, with every size in one table at its top. The pair is interdigitated in a common centroid with dummies, in fingers of 5 um contacted at both ends. The tail sits in its own guard ring, the varactors and the bank are mirrored about the tank's centre line, and the wiring that carries the tank current is wide. Every port is labelled on metal in the top cell, and the inner nets that the benches probe carry their schematic names. signoff extracts the capacitance, and layout/merge_fingers.tcl merges each transistor's fingers into one kit device with nf and groups the varactor fingers 13 at a time, as the schematic writes them, which keeps the benches' run time near the schematic's.
 
 Magic's full sky130 deck flags the well taps of every cap_var_lvt finger (licon.16), which the kit's own varactor also shows after a GDS round trip. The kit's KLayout deck reports no item on the same GDS (make drc-klayout, run in CI), and the item stands on the pending list with a 'tool:' reason.
+
+Benches without rows
+--------------------
+Benches peak, bypass and admittance print design data (the 3f0 peak, the filter's leakage shift, K_I and each block's capacitance against amplitude) that no row of the specification judges, so signoff does not run them in a whole run; `make peak`, `make bypass` and `make admittance` run them at tt. Bench admittance has not been run on the current circuit, and bench bypass last ran before the tank was retuned for the drawn core.

@@ -111,7 +111,7 @@ Findings S1 to S15 come from a second review, of the first cut against the plan.
      - The frequency moved -73 MHz/mA with the tail current and about 35 MHz/V with each varactor gate, so the unfiltered bias chain set the phase noise through two paths.
      - fatal
      - Two-speed filters on the tail gate and on the varactor gates, and a class-F3 peak placed at the running third harmonic, which brought K_I to about -7 MHz/mA at tt.
-     - Bench pnoise prints K_I from a tail-current step and from the tail ISF, the varactor gates' gains and the breakdown by path at every corner and mismatch sample. Benches peak and bypass print K_I from a tail-current step, bench admittance each block's capacitance against amplitude.
+     - Bench pnoise prints K_I from a tail-current step and from the tail ISF, the varactor gates' gains and the breakdown by path at every corner and mismatch sample. Benches peak and bypass print K_I from a tail-current step and bench admittance each block's capacitance against amplitude; signoff runs none of the three, since no row uses them, and make runs them at tt.
    * - S2
      - A tail filter that settles within the wake-up cannot filter at 1 MHz.
      - serious
@@ -120,8 +120,8 @@ Findings S1 to S15 come from a second review, of the first cut against the plan.
    * - S3
      - The pair's capacitance shunted the 3f0 halves, so p-n had no peak at 3f0.
      - serious
-     - 3f0 halves of 0.8 nH with 0.8 pF, tuned together with a fixed 0.4 pF across a-b.
-     - Bench peak at every corner (peak_found, f3_ratio, z3_ohm), pnoise's h3_ratio and h3_phase_deg. The plain-LC comparison is the Makefile target plain-lc.
+     - 3f0 halves of 0.74 nH with 0.9 pF, tuned together with a fixed 0.4 pF across a-b and the drawn core's wiring.
+     - Bench peak (peak_found, f3_ratio, z3_ohm), run by make at tt and by hand at the other corners, since signoff runs only benches that a row uses. pnoise's h3_ratio and h3_phase_deg at every corner. The plain-LC comparison is the Makefile target plain-lc; it has not been repeated on the current tank (pending).
    * - S4
      - Pushing was read while the amplitude still settled.
      - serious
@@ -151,12 +151,12 @@ Findings S1 to S15 come from a second review, of the first cut against the plan.
      - The tail filter's noise, leakage and wake-up slewing bind together.
      - fatal
      - No pull-up on the filtered node, R C^2 near 2.5e-15 ohm F^2, 30 pF slewed by the 520 uA diode through the closed bypass.
-     - Bench bypass at every corner (the operating points with the bypass open and closed, shift_ppm), bench macro, bench pnoise.
+     - Bench bypass (the operating points with the bypass open and closed, shift_ppm), run by make at tt and by hand at ff_hot, bench macro and bench pnoise at every corner.
    * - S10
      - A narrower pair raises K_I.
      - serious
      - The pair keeps its width, and K_I is lowered through the 3f0 peak.
-     - Bench admittance and bench peak at every corner, bench startup at ss_cold at -40 and 100 C.
+     - Benches admittance and peak (run by make at tt), bench pnoise's K_I at every corner, bench startup at ss_cold at -40 and 100 C.
    * - S11
      - Withdrawn: read from a misquoted breakdown.
      - none

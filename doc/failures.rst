@@ -122,3 +122,11 @@ On the first extraction the band at ss_cold and -40 C fell from 1.096-1.415 GHz 
 Band recentred after the class-F3 retune
 ----------------------------------------
 With the 3f0 halves retuned, mid-tune ran at 1297.6 MHz in bench tune at tt, 2.4 MHz inside the top of the band. Scaling both coils by 1.088 lowered mid-tune but lowered the top of the band with it, which would miss tuning_high at ff_hot. A bank at 0.75 times its size raised mid-tune and K_I (about -20 MHz/mA). 0.6 pF 3f0 capacitors moved the peak to 1.089 times 3f0 and K_I to -47 MHz/mA. Varactors of vm=17 left a start-up margin of 1.995, and bits of 21.5 and 26 um a margin of 2.011. The kept change is a larger bit 1 (20.5 um), a smaller bit 2 (25 um) with a fifth switch, varactors of vm=13, L1 of 5.5 nH and 3f0 capacitors of 10.6 um, which gives mid-tune at 1259.6 MHz (bench macro at tt) and a margin of 2.071 at ss_cold and -40 C (schematic).
+
+Tank retuned for the drawn core
+-------------------------------
+On the extraction of the core with the schematic's tank (bank 13.4, 20.5 and 25 um, L1 5.5 nH), the start-up margin at ss_cold and -40 C was 1.869 and the 3f0 peak sat at 1.062 times three times the small-signal f0 at tt (one run each, extracted). The margin follows the total tank capacitance at code 111, to which the wiring adds, so the bank was cut to 0.7 of its area and the coils to 4.75 and 0.76 nH. ff_hot's band then ran from 1174.5 to 1287.8 MHz in short runs at the band edges (extracted), missing 1300 MHz at the top, and coils of 4.8 and 0.73 nH put the peak at 1.055 at ff_hot. Coils of 4.6 and 0.74 nH gave a margin of 2.087 at ss_cold and -40 C (configuration conhat_core, extracted), peak ratios of 1.013 at tt, 0.992 at ss_cold and 1.028 at ff_hot, and band edges of 1196.2 and 1309.7 MHz at ff_hot and 1181.3 MHz at the bottom at ss_cold (short runs at the band edges, extracted).
+
+Benches cut off by the time-out on the extraction
+-------------------------------------------------
+In the first whole run on the extracted core, every pnoise run stopped at signoff's default time-out of 30 minutes in its injection runs, and every macro run failed because the extracted band (about 1.05 GHz at mid-tune) put 61 CKDIV periods beyond the end of the record. pnoise now has 150 minutes and macro 60, and macro reads CKDIV over 45 periods, which fit the last 100 ns down to 1 GHz.
