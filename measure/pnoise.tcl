@@ -186,9 +186,18 @@ proc pnoise::generator_nets {element generator} {
     }
 }
 
-proc pnoise::analyse_netlist {elements} {
+# A wiring capacitance (cw in the extracted core and in the blocks' wire
+# loads) joins nets that no source's current follows, and on the extracted
+# core it would join vvar to a and b in one hop, so the nets are analysed
+# without them.
+proc pnoise::is_wiring {name element} {
+    return [expr {[dict get $element type] eq "c" && [string match cw* [lindex [split $name .] end]]}]
+}
+
+proc pnoise::analyse_netlist {all_elements} {
     variable measured
     variable supplies
+    set elements [dict filter $all_elements script {name element} {expr {![is_wiring $name $element]}}]
     set nets [dict create]
     dict for {name element} $elements {
         foreach net [dict get $element nets] {

@@ -540,6 +540,37 @@ check "bank nets are the switched plates and their bias, not the varactor gates"
     }
 }
 
+check "wiring capacitance neither joins vvar to the bank nor lands a source on a" {
+    set pnoise::supplies {0 vss vdd}
+    set elements [dict create \
+        c.xv.cca [dict create type c nets {xvco.a ga}] \
+        r.xv.rga [dict create type r nets {xvco.vvar ga}] \
+        m.xv.mbna [dict create type m nets {xvco.vvar off ga vss}] \
+        c.xk.c0a [dict create type c nets {xvco.a xa0}] \
+        c.xk.c0b [dict create type c nets {xvco.b xb0}] \
+        m.xk.sw0 [dict create type m nets {xa0 code0 xb0 vss}] \
+        r.xk.r0a [dict create type r nets {xa0 bias0}] \
+        m.xk.i0p [dict create type m nets {bias0 code0 xvco.vvar xvco.vvar}] \
+        m.xb.mv [dict create type m nets {xvco.vvar vbpr vdd vdd}] \
+        m.xb.md [dict create type m nets {vbpr vbpr vdd vdd}] \
+        m.xt.mbp [dict create type m nets {vbpr filter_on gt vdd}] \
+        m.xt.mt [dict create type m nets {xvco.tail gt vdd vdd}] \
+        c.xvco.xcore.cw9 [dict create type c nets {xvco.a xvco.vvar}] \
+        c.xvco.xcore.cw10 [dict create type c nets {xvco.b xvco.vvar}] \
+        m.xp.mn1 [dict create type m nets {xvco.p xvco.n vss vss}] \
+        m.xp.mn2 [dict create type m nets {xvco.n xvco.p vss vss}] \
+        l.xl.l1 [dict create type l nets {xvco.a xvco.b}]]
+    set pnoise::measured {xvco.p xvco.n xvco.a xvco.b xvco.tail}
+    set analysis [pnoise::analyse_netlist $elements]
+    if {"xvco.vvar" in [dict get $analysis bank]} {
+        error "vvar is a bank net: [dict get $analysis bank]"
+    }
+    lassign [pnoise::landing [dict get $analysis graph] vbpr $pnoise::measured $pnoise::supplies] node hops
+    if {$node ne "xvco.tail"} {
+        error "vbpr lands on $node"
+    }
+}
+
 check "joints of a drawn resistor's segments are not tuning nets" {
     set pnoise::supplies {0 vss vdd}
     set elements [dict create \
