@@ -130,3 +130,11 @@ On the extraction of the core with the schematic's tank (bank 13.4, 20.5 and 25 
 Benches cut off by the time-out on the extraction
 -------------------------------------------------
 In the first whole run on the extracted core, every pnoise run stopped at signoff's default time-out of 30 minutes in its injection runs, and every macro run failed because the extracted band (about 1.05 GHz at mid-tune) put 61 CKDIV periods beyond the end of the record. pnoise now has 150 minutes and macro 60, and macro reads CKDIV over 45 periods, which fit the last 100 ns down to 1 GHz.
+
+Frequency shift when the bypasses open, under mismatch
+------------------------------------------------------
+In the first CI run on the extracted core (commit 840d9bd), every corner woke within 283.3 to 287.8 ns with READY 2.4 to 6.9 ns after the frequency settled, but two of the five mismatch samples at tt read 732.7 and 732.3 ns. In those two the frequency at 800 to 900 ns was 0.19 and 0.13% below the closed-bypass final, so it left the 0.1% band when filter_on opened the bypasses 491 ns after EN. The switches' charge on the varactor gates, which returns through the 400 kohm filters over microseconds, is the suspected cause. It is open (wakeup_mismatch and main_mismatch on the pending list).
+
+Phase-noise estimate misled by wiring capacitance
+-------------------------------------------------
+In the same run every pnoise breakdown on the extracted core showed no varactor-gate or bias term, and the bias chain's sources were grouped with the bank and the buffer. The extraction's wiring capacitors join vvar to a and b, so the estimate took vvar for a bank node (a switched plate) and landed the bias sources on a in one hop. The estimate now leaves wiring capacitance (cw) out of its net analysis, with a measurement test.
