@@ -35,7 +35,7 @@ On the schematic, before the band was recentred, it read -117.74 dBc/Hz at tt, -
 
 On the extracted core with the retuned tank (signoff sim at commit ead38de, one run at each corner) it read -123.1 dBc/Hz at tt (1235.4 MHz, code 101) and -116.6 at ff_hot (1248.8 MHz). At tt the paths were -130.7 (tail current), -130.6 (vvar) and -125.0 dBc/Hz (the rest), at ff_hot -121.4, -127.8 and -118.8, where K_I from the estimator's step is -37.6 MHz/mA against -9.9 at tt. The search stopped 1.2% short of 1.25 GHz at tt, at the nearest setting its three transients found. The whole-run figures at every corner and sample are in the README.
 
-On the schematic with K_I near -7 MHz/mA at tt, the tail's ISF gave a K_I of -4.8 MHz/mA against -7.2 from the estimator's own step, outside the 3% that finding S14 asks for, because the tail's injections were close to the null run's floor. On the extracted core the two agreed within 1.3% at tt and 3.3% at ss_cold, and differed by 6.7% at ff_hot and 21.6% in one mismatch sample (first CI run). The tail path stays 5 dB or more below the total.
+On the schematic with K_I near -7 MHz/mA at tt, the tail's ISF gave a K_I of -4.8 MHz/mA against -7.2 from the estimator's own step, outside the 3% that finding S14 asks for, because the tail's injections were close to the null run's floor. On the extracted core the two agreed within 1.3% at tt and 3.3% at ss_cold, and differed by 6.7% at ff_hot and 21.6% in one mismatch sample (first CI run). The tail path stays 4.8 dB or more below the total.
 
 Layout
 ------
