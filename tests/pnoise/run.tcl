@@ -34,6 +34,15 @@ proc near {value expected tolerance what} {
     }
 }
 
+proc expect_landings {graph cases} {
+    foreach {name nets expected} $cases {
+        set landed [pnoise::land_source $graph $name $nets]
+        if {$landed ne $expected} {
+            error "$name on $nets lands as $landed, not $expected"
+        }
+    }
+}
+
 proc case {name} {
     global cases
     return [file join $cases $name]
@@ -197,7 +206,7 @@ check "sources land by their terminal nets" {
     set graph [pnoise::net_graph $elements]
     set pnoise::measured {p n a b tail}
     set pnoise::supplies {0 vss vdd}
-    foreach {name nets expected} {
+    expect_landings $graph {
         r.xv.xl.r1 {mid b} {mapped {a b}}
         r.xv.xf.rbody {rb gt} {mapped {tail vss}}
         r.xv.xf.rhead {vbpr rb} {mapped {tail vss}}
@@ -205,11 +214,6 @@ check "sources land by their terminal nets" {
         m.xv.xs.sw {xa xb} {mapped {a b}}
         m.xv.xt.mt {tail vdd} {mapped {tail vdd}}
         m.xv.xt.mt {vdd vdd} {zero {}}
-    } {
-        set landed [pnoise::land_source $graph $name $nets]
-        if {$landed ne $expected} {
-            error "$name on $nets lands as $landed, not $expected"
-        }
     }
 }
 
@@ -863,17 +867,12 @@ check "sources on filtered and bypassed nets are mapped" {
     set graph [pnoise::net_graph $elements]
     set pnoise::measured {p n a b tail}
     set pnoise::supplies {0 vss vdd}
-    foreach {name nets expected} {
+    expect_landings $graph {
         r.xv.xt.rf {vbpr gt} {mapped {tail vss}}
         m.xv.xt.mbn {vbpr gt} {mapped {tail vss}}
         m.xv.xt.mbp {vbpr gt} {mapped {tail vss}}
         r.xv.xv.rga {vvar ga} {mapped {a vss}}
         r.xv.xx.riso {island1 island2} {unmapped {}}
-    } {
-        set landed [pnoise::land_source $graph $name $nets]
-        if {$landed ne $expected} {
-            error "$name on $nets lands as $landed, not $expected"
-        }
     }
     set generators [list [dict create vector onoise_r.xv.xx.riso device r.xv.xx.riso \
         generator thermal nets {island1 island2} state unmapped]]
