@@ -33,35 +33,39 @@ The pair, tail, varactors, bank and 3f0 capacitors form conhat_core, the drawn l
 
 ## Results
 
-The table is the specification table that `signoff run signoff/conhat.toml` wrote (run conhat, build/signoff/conhat/spec/table.md) on 2026-12-25. Every figure comes from the schematic netlists at the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low), with five mismatch samples for the wake-up rows and three for phase noise. None comes from an extracted layout or from the model. Rows that say "extracted core" are only met on the schematic so far. Rows not met or not built are listed, with their reasons, in signoff/pending.
+The tables are the specification tables that `signoff run` wrote in one CI run (`.ci/run` on a clean clone with an empty HOME, commit ea8e6ae, 2026-12-25): run conhat (build/signoff/conhat/spec/table.md) and run conhat_core (build/signoff/conhat_core/spec/table.md). Every bench simulates the extracted core (capacitance only, finger-merged) with the coils, bias, buffer, divider and sequencer as schematics, at the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low), with five mismatch samples for the wake-up rows and three for phase noise. signoff words a row "on the schematic" whenever any block of the bench is a schematic; the core in these rows is the extraction. No figure comes from the model, which is not built. Rows not met or not built are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase noise at 1 MHz offset from 1.25 GHz, ISF estimate, extracted core | at most -112 | -102.9 | dBc/Hz | tt | -109.73 | -102.9 | missed on the schematic |
-| Phase noise at 1 MHz offset under mismatch, typical | at most -112 | -102.79 | dBc/Hz | tt sample 2 | -102.86 | -102.79 | missed on the schematic |
-| Stretch: phase noise at 1 MHz offset at typical, extracted core | at most -118 | -102.9 | dBc/Hz | tt | -102.9 | -102.9 | missed on the schematic (stretch) |
-| Lowest frequency reached over codes and VTUNE, read at CKDIV | at most 1200 | 1136.2 | MHz | ss_cold | 1133.3 | 1136.2 | met on the schematic |
-| Highest frequency reached over codes and VTUNE, read at CKDIV | at least 1300 | 1340.3 | MHz | ff_hot | 1340.3 | 1438.4 | met on the schematic |
-| Least overlap of the fine-tuning ranges of adjacent bank codes | at least 0 | 16.544 | MHz | ss_cold | 16.544 | 21.428 | met on the schematic |
-| Supply pushing at mid-tune, magnitude | at most 25 | 20.573 | MHz/V | ss_cold | 8.7102 | 20.573 | met on the schematic |
-| Enable to 90% of final tank amplitude | at most 300 | 102.11 | ns | ss_cold | 93.513 | 102.11 | met on the schematic |
-| Enable to CKOUT frequency within 0.1% of final | at most 300 | 278.06 | ns | ss_cold | 275.89 | 278.06 | met on the schematic |
-| Enable to CKOUT frequency within 0.1% of final, under mismatch | at most 300 | 278.59 | ns | tt sample 4 | 277.23 | 278.59 | met on the schematic |
-| Total power from VDD while running, bench reference excluded | at most 13 | 6.0878 | mW | tt | 6.0878 | 6.0878 | met on the schematic |
-| Whole circuit runs in band at mid-tune and the middle code, read at CKDIV | at least 1200, at most 1300 | 1260.4 | MHz | tt | 1260.4 | 1260.4 | met on the schematic |
-| Whole circuit wakes and READY rises only once the output is settled | at least 0 | 5.5207 | ns | ss_cold | 5.5207 | 7.5746 | met on the schematic |
-| READY rises only once the output is settled, under mismatch | at least 0 | 4.912 | ns | tt sample 4 | 4.912 | 6.2649 | met on the schematic |
-| Supply current in power-down with CLK50 running, bench reference excluded | at most 2 | 0.016638 | uA | ff_hot | 0.016638 | 0.016638 | met on the schematic |
-| Pair negative conductance over tank loss at f0, extracted core | at least 2 | 2.3517 |  | ss_cold temp=-40 | 2.3517 | 3.9191 | met on the schematic |
+| Phase noise at 1 MHz offset from 1.25 GHz, ISF estimate, extracted core | at most -112 | -116.56 | dBc/Hz | ff_hot | -124.19 | -116.56 | met on the schematic |
+| Phase noise at 1 MHz offset under mismatch, typical | at most -112 | -120.74 | dBc/Hz | tt sample 1 | -123.61 | -120.74 | met on the schematic |
+| Stretch: phase noise at 1 MHz offset at typical, extracted core | at most -118 | -123.11 | dBc/Hz | tt | -123.11 | -123.11 | met on the schematic (stretch) |
+| Lowest frequency reached over codes and VTUNE, read at CKDIV | at most 1200 | 1196.4 | MHz | ff_hot | 1181.2 | 1196.4 | met on the schematic |
+| Highest frequency reached over codes and VTUNE, read at CKDIV | at least 1300 | 1312.2 | MHz | ff_hot | 1312.2 | 1369.7 | met on the schematic |
+| Least overlap of the fine-tuning ranges of adjacent bank codes | at least 0 | 19.318 | MHz | ff_hot | 19.318 | 25.037 | met on the schematic |
+| Supply pushing at mid-tune, magnitude | at most 25 | 18.45 | MHz/V | ss_cold | 7.2088 | 18.45 | met on the schematic |
+| Enable to 90% of final tank amplitude | at most 300 | 118.19 | ns | ss_cold | 95.145 | 118.19 | met on the schematic |
+| Enable to CKOUT frequency within 0.1% of final | at most 300 | 286.07 | ns | ss_cold | 283.27 | 286.07 | met on the schematic |
+| Enable to CKOUT frequency within 0.1% of final, under mismatch | at most 300 | 732.67 | ns | tt sample 1 | 284.31 | 732.67 | missed on the schematic |
+| Total power from VDD while running, bench reference excluded | at most 13 | 8.7456 | mW | tt | 8.7456 | 8.7456 | met on the schematic |
+| Whole circuit runs in band at mid-tune and the middle code, read at CKDIV | at least 1200, at most 1300 | 1270.6 | MHz | tt | 1270.6 | 1270.6 | met on the schematic |
+| Whole circuit wakes and READY rises only once the output is settled | at least 0 | 4.2103 | ns | ss_cold | 4.2103 | 6.8947 | met on the schematic |
+| READY rises only once the output is settled, under mismatch | at least 0 | -442.46 | ns | tt sample 1 | -442.46 | 5.89 | missed on the schematic |
+| Supply current in power-down with CLK50 running, bench reference excluded | at most 2 | 0.021362 | uA | ff_hot | 0.021362 | 0.021362 | met on the schematic |
+| Pair negative conductance over tank loss at f0, extracted core | at least 2 | 2.0716 |  | ss_cold temp=-40 | 2.0716 | 3.4633 | met on the schematic |
 | Model against transistors, frequency at mid-tune, magnitude | at most 1 |  | % |  |  |  | not measured |
 | Self-checking sequencer bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
 | Reset test in Icarus, outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
-| Drawn core area, reported only | no limit |  | um2 |  |  |  | not measured (stretch) |
+| Drawn core area, reported only | no limit | 78509 | um2 | the bounding box of conhat_core | 78509 | 78509 | measured (stretch) |
 
-The phase-noise estimate misses -112 dBc/Hz because the frequency moves about 70 MHz/mA with the tail current, so the noise of the tail and its bias chain dominates (see the design notes and the failure log in doc/).
+The drawn core alone (configuration conhat_core, extracted core in the startup bench):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Pair negative conductance over tank loss at f0, drawn and extracted core | at least 2 | 2.0716 |  | ss_cold temp=-40 | 2.0716 | 3.4633 | met |
 
 ## Use
 
@@ -71,4 +75,4 @@ The sign-off tool `signoff` is required. It runs the benches at the corners, hol
 
 Other tools used: ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout with its Python module, tclsh with tcllib, and the sky130A PDK under $PDK_ROOT.
 
-The CI time of this revision has not been measured yet.
+That CI run took 2139 s (36 min) on an 8-core machine and ended in SIGNOFF OPEN for both configurations. The phase-noise runs take most of it: six runs of about 25 minutes each, side by side, then the wake-up runs.
