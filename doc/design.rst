@@ -33,7 +33,7 @@ Bench pnoise searches the code and VTUNE nearest 1.25 GHz at each corner and sam
 
 On the schematic, before the band was recentred, it read -117.74 dBc/Hz at tt, -118.67 at ss_cold and -114.22 at ff_hot (one run at each corner). At tt the paths were -124.6 (tail current), -122.5 (vvar) and -121.1 dBc/Hz (the rest). The plain LC variant (make plain-lc, the 3f0 coils shorted and L1 at 5.91 nH) read -118.82 dBc/Hz at tt at 1211.3 MHz with Gamma_rms 0.171 at p. The class-F3 tank's run at 1246.6 MHz read Gamma_rms 0.200 at p. The two runs are not at the same frequency or on the same bank, so they do not yet show a gain from the technique in Gamma_rms.
 
-On the extracted core with the retuned tank (signoff sim at commit ead38de, one run at each corner) it read -123.1 dBc/Hz at tt (1235.4 MHz, code 101) and -116.6 at ff_hot (1248.8 MHz). At tt the paths were -130.7 (tail current), -130.6 (vvar) and -125.0 dBc/Hz (the rest), at ff_hot -121.4, -127.8 and -118.8, where K_I from the estimator's step is -37.6 MHz/mA against -9.9 at tt. The search stopped 1.2% short of 1.25 GHz at tt, at the nearest setting its three transients found. The whole-run figures at every corner and sample are in the README.
+On the extracted core with the retuned tank (signoff sim at commit ead38de, one run at each corner) it read -123.1 dBc/Hz at tt (1235.4 MHz, code 101) and -116.6 at ff_hot (1248.8 MHz). At tt the paths were -130.7 (tail current), -130.6 (vvar) and -125.0 dBc/Hz (the rest), at ff_hot -121.4, -127.8 and -118.8, where K_I from the estimator's step is -37.6 MHz/mA against -9.9 at tt. These runs were made while the estimator's vvar-path check only warned; it read 0.63 to 1.27 against its 10% tolerance, fails the run again, and the phase-noise rows are pending until it holds. The search stopped 1.2% short of 1.25 GHz at tt, at the nearest setting its three transients found. The whole-run figures at every corner and sample are in the README.
 
 On the schematic with K_I near -7 MHz/mA at tt, the tail's ISF gave a K_I of -4.8 MHz/mA against -7.2 from the estimator's own step, outside the 3% that finding S14 asks for, because the tail's injections were close to the null run's floor. On the extracted core the two agreed within 1.3% at tt and 3.3% at ss_cold, and differed by 6.7% at ff_hot and 21.6% in one mismatch sample (first CI run). The tail path stays 4.8 dB or more below the total.
 

@@ -138,3 +138,7 @@ In the first CI run on the extracted core (commit 840d9bd), every corner woke wi
 Phase-noise estimate misled by wiring capacitance
 -------------------------------------------------
 In the same run every pnoise breakdown on the extracted core showed no varactor-gate or bias term, and the bias chain's sources were grouped with the bank and the buffer. The extraction's wiring capacitors join vvar to a and b, so the estimate took vvar for a bank node (a switched plate) and landed the bias sources on a in one hop. The estimate now leaves wiring capacitance (cw) out of its net analysis, with a measurement test.
+
+vvar path check eased and restored
+----------------------------------
+The estimator checks the vvar path as a whole, by a step at vvar against the sum of the per-net gains, and fails the run outside 10%. It read 0.695 at tt on the schematic, and the check was turned into a warning so that the run printed its figures. That eased a check, so it fails the run again. On the extracted core the ratio is 0.63 to 1.27 (CI run of commit ea8e6ae, with the warning), so the phase-noise rows stand on the pending list until the per-net gains of the vvar path and the step at vvar agree.

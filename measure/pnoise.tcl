@@ -1516,8 +1516,8 @@ proc pnoise::check_ki {} {
 
 # The two halves of a symmetric pair and the vvar path against its parts
 # are judged after the figures are printed, so that a corner that misses
-# still shows what it read. Each miss is reported and warned of, and the
-# printed ratios carry it to the results.
+# still shows what it read. Halves that disagree are reported and warned
+# of, and a vvar path that misses its parts fails the run.
 proc pnoise::judge {} {
     variable state
     variable path_tolerance
@@ -1534,11 +1534,12 @@ proc pnoise::judge {} {
         lappend warnings [format "K_I from the tail ISF is %.3f times K_I from the tail current step" \
             [dict get $state ki ratio]]
     }
+    set problems {}
     set ratio [dict get $state tuning_result path_ratio]
     if {abs($ratio - 1.0) > $path_tolerance} {
-        lappend warnings [format "a step at vvar moved the frequency %.3f times the sum of its parts" $ratio]
+        lappend problems [format "a step at vvar moved the frequency %.3f times the sum of its parts" $ratio]
     }
-    return $warnings
+    return [list $warnings $problems]
 }
 
 # report
@@ -1547,7 +1548,7 @@ proc pnoise::mhz_per_volt {value} {
     return [expr {$value / 1e6}]
 }
 
-proc pnoise::write_report {warnings start_clock} {
+proc pnoise::write_report {warnings problems start_clock} {
     variable state
     variable settings
     variable offset
@@ -1564,6 +1565,9 @@ proc pnoise::write_report {warnings start_clock} {
         [expr {[dict get $first f0] / 1e6}] [dict get $settings code] [dict get $settings vtune] \
         [dict get $first amplitude] [dict get $first h3_ratio] [dict get $first h3_phase]]
     lappend report [format "total %.2f dBc/Hz" [db [dict get $state total]]] ""
+    foreach problem $problems {
+        lappend report "CHECK FAILED: $problem"
+    }
     foreach warning $warnings {
         lappend report "CHECK MISSED: $warning"
     }
@@ -1734,11 +1738,14 @@ proc pnoise::main {} {
     check_ki
     noise_densities
     sum_sources
-    set warnings [judge]
-    write_report $warnings $start_clock
+    lassign [judge] warnings problems
+    write_report $warnings $problems $start_clock
     print_figures
     foreach warning $warnings {
         puts stderr "pnoise: warning: $warning"
+    }
+    if {[llength $problems]} {
+        error [join $problems "; "]
     }
 }
 

@@ -61,6 +61,8 @@ The tables are the specification tables that `signoff run` wrote in one CI run (
 | Routing and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | Drawn core area, reported only | no limit | 78509 | um2 | the bounding box of conhat_core | 78509 | 78509 | measured (stretch) |
 
+The phase-noise figures above were made while the estimator's check of the vvar path (a step at vvar against the sum of the per-net gains, within 10%) only warned. It read 0.63 to 1.27 in every run. The check fails the run again from the commit that restored it (failure log), so the phase-noise rows are on the pending list, and no whole CI run has finished since that change.
+
 The drawn core alone (configuration conhat_core, extracted core in the startup bench):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
