@@ -142,3 +142,11 @@ In the same run every pnoise breakdown on the extracted core showed no varactor-
 vvar path check eased and restored
 ----------------------------------
 The estimator checks the vvar path as a whole, by a step at vvar against the sum of the per-net gains, and fails the run outside 10%. It read 0.695 at tt on the schematic, and the check was turned into a warning so that the run printed its figures. That eased a check, so it fails the run again. On the extracted core the ratio is 0.63 to 1.27 (CI run of commit ea8e6ae, with the warning), so the phase-noise rows stand on the pending list until the per-net gains of the vvar path and the step at vvar agree.
+
+Slips found in the benches and the layout
+-----------------------------------------
+- In bench peak, ``let peak_found = f3_ac > 0`` redirected the output to a file named 0, so peak_found printed the frequency. It now compares with ``gt``.
+- The plain LC netlist defines the coil twice, and ngspice stopped with "3 formal but 2 actual params" on the coil's .param. The coil's series resistance is now written inline.
+- The varactor bypass MIMs were first placed under the vss links, which shorted sa and sb to vss in LVS. They were moved.
+- With the 0.7 bank, two via3s of a 3f0 riser sat 0.02 um apart (via3.2). A riser within 1 um of a capacitor pin of its own net now lands on that pin.
+- Debug runs of ngspice outside signoff lacked its start-up file (ngbehavior=hsa), so they read a start-up margin of 2.35 against 2.088 and a wake-up frequency error of the wrong sign. Debug runs now set SPICE_USERINIT_DIR to a signoff run's spice folder.
