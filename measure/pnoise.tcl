@@ -35,7 +35,7 @@ namespace eval pnoise {
 
     # tuning gains and tail current step
     variable tuning_step 0.02
-    variable tuning_dwell 25e-9
+    variable tuning_dwell 20e-9
     variable tail_step 0.01
     variable capacitance_frequency 1e6
 
@@ -891,7 +891,7 @@ proc pnoise::injection_span {} {
 proc pnoise::tuning_span {} {
     variable state
     variable tuning_dwell
-    return [expr {$tuning_dwell * ([llength [dict get $state tuning]] + 2.5)}]
+    return [expr {$tuning_dwell * (2 * [llength [dict get $state tuning]] + 2.5)}]
 }
 
 # The first pass runs on past the steady state, because it is also the
@@ -1115,10 +1115,11 @@ proc pnoise::measure_isfs {} {
 
 # tuning gains and tail current step
 
-# Each tuning net steps in its own dwell, then the tail current steps, then
-# vvar steps with every net behind it brought to its share of the step, as
-# a check of the vvar path as a whole. Readings are made against the first
-# pass.
+# Each tuning net steps up for one dwell and down for the next, and then
+# returns; its gain is read between the two levels, so that the curvature of
+# the frequency against the net (the varactors near the knee of their C-V
+# curve change their slope by a fifth in 20 mV) does not enter it and no net
+# is read at another's level. The tail current steps the same way.
 proc pnoise::measure_tuning {} {
     variable state
     variable tuning_step
@@ -1128,8 +1129,7 @@ proc pnoise::measure_tuning {} {
     set network [dict get $state network]
     set first [dict get $state first]
     set crossings [dict get $first crossings]
-    set generator [flat vvar]
-    if {$generator ni $tuning} {
+    if {[flat vvar] ni $tuning} {
         error "vvar is not among the tuning nets"
     }
 
@@ -1139,39 +1139,78 @@ proc pnoise::measure_tuning {} {
     set body [kick_source [dict get $state kick_density]]
     set count 0
     foreach net $tuning {
-        set t [expr {$start + $tuning_dwell * $count}]
-        lappend starts $t
+        set t [expr {$start + 2 * $tuning_dwell * $count}]
+        lappend starts $t [expr {$t + $tuning_dwell}]
         set r [dict get $network $net resistance]
         set c [dict get $network $net capacitance]
-        append body [pwl istep$count vss $net [step_points $t [expr {$tuning_step / $r}] [expr {$tuning_step * $c}]]]
+        append body [pwl istep$count vss $net [step_sequence [central_events $t $tuning_dwell \
+            [expr {$tuning_step * $c}] [expr {$tuning_step / $r}]]]]
         incr count
     }
-    set t [expr {$start + $tuning_dwell * $count}]
-    lappend starts $t
+    set t [expr {$start + 2 * $tuning_dwell * $count}]
+    lappend starts $t [expr {$t + $tuning_dwell}]
     set tail_delta [expr {$tail_step * [dict get $first tail_current]}]
-    append body [pwl itail vss [flat tail] [list 0 0 $t 0 [expr {$t + 1e-9}] $tail_delta]]
-    incr count
-    set t [expr {$start + $tuning_dwell * $count}]
-    lappend starts $t
+    append body [pwl itail vss [flat tail] [step_sequence [central_events $t $tuning_dwell 0.0 $tail_delta]]]
+    set stop [expr {$t + 2 * $tuning_dwell + 2e-9}]
+    set readings [stepped_readings tuning $body $start $starts $stop]
+
+    # the readings between the two levels of each step
+    set central {}
+    for {set k 1} {$k < [llength $readings]} {incr k 2} {
+        lappend central [lindex $readings $k]
+    }
+    set solution [solve_gains $tuning [lrange $central 0 end-1]]
+    set gains [dict get $solution gains]
+    set tail_reading [lindex $central end]
+    set ki_step [expr {-[dict get $tail_reading shift] / (2.0 * $tail_delta)}]
+    set settling [dict create]
+    foreach net $tuning reading [lrange $central 0 end-1] {
+        dict set settling $net [expr {abs([dict get $reading drift $net] / [dict get $reading moves $net])}]
+    }
+    set pairs [check_pairs $gains [mirror_pairs $tuning]]
+    dict set state tuning_result [dict create gains $gains solution $solution readings $central \
+        ki_step $ki_step tail_delta $tail_delta settling $settling pairs $pairs]
+    measure_path $start
+}
+
+# The vvar path as a whole: vvar steps up and down with every net behind it
+# brought to its share of the step, as a check of the gains of its parts.
+# The charge that brings a net to its share goes in once for each set of
+# nets that the single steps found to move as one (a varactor gate and its
+# bypass node), since each of them carries the capacitance of the whole set.
+proc pnoise::measure_path {start} {
+    variable state
+    variable tuning_step
+    variable tuning_dwell
+    set network [dict get $state network]
+    set solution [dict get $state tuning_result solution]
+    set generator [flat vvar]
+    set body [kick_source [dict get $state kick_density]]
     set index 0
-    foreach net $tuning {
-        set share [dict get $network $net share]
-        if {$share < 0.01} {
-            continue
-        }
-        set dc 0.0
-        if {$net eq $generator} {
-            set dc [expr {$tuning_step / [dict get $network $net resistance]}]
-        }
-        set charge [expr {$tuning_step * $share * [dict get $network $net capacitance]}]
-        append body [pwl ipath$index vss $net [step_points $t $dc $charge]]
+    foreach entry [path_steps [dict get $solution clusters] $network $generator $tuning_step] {
+        lassign $entry net charge dc
+        append body [pwl ipath$index vss $net [step_sequence [central_events $start $tuning_dwell $charge $dc]]]
         incr index
     }
-    set stop [expr {$t + $tuning_dwell + 2e-9}]
-    if {$stop > [lindex $crossings end-2]} {
-        error "the tuning steps run past the first pass, which must be their reference"
-    }
+    set starts [list $start [expr {$start + $tuning_dwell}]]
+    set stop [expr {$start + 2 * $tuning_dwell + 2e-9}]
+    set reading [lindex [stepped_readings path $body $start $starts $stop] 1]
+    set gains [dict get $state tuning_result gains]
+    dict set state tuning_result path_reading $reading
+    dict set state tuning_result path_ratio [path_ratio $reading $gains]
+    dict set state tuning_result path_gain [expr {[dict get $reading shift] / [dict get $reading moves $generator]}]
+}
 
+# Runs a deck of steps against the first pass and returns the reading of
+# each dwell, which begins at each of starts.
+proc pnoise::stepped_readings {name body start starts stop} {
+    variable state
+    variable tuning_dwell
+    set tuning [dict get $state tuning]
+    set crossings [dict get $state first crossings]
+    if {$stop > [lindex $crossings end-2]} {
+        error "the $name steps run past the first pass, which must be their reference"
+    }
     set step [time_step]
     set saved [list v([flat p]) v([flat n])]
     set written [list d]
@@ -1181,13 +1220,13 @@ proc pnoise::measure_tuning {} {
     }
     set control "save [join $saved]\ntran $step $stop 0 $step\n"
     append control "let d = v([flat p]) - v([flat n])\n"
-    append control [save_table tuning.txt [join $written]]
-    run_decks [list [write_deck tuning $body $control]]
+    append control [save_table $name.txt [join $written]]
+    run_decks [list [write_deck $name $body $control]]
 
-    set data [dict get [read_table [output tuning.txt]] data]
+    set data [dict get [read_table [output $name.txt]] data]
     set times [dict get $data time]
     set stepped [crossings $times [dict get $data d] rising]
-    check_alignment $stepped $crossings $start tuning
+    check_alignment $stepped $crossings $start $name
     set base [dict get [read_table [output first_tuning.txt]] data]
     set means [dict create]
     set reference_means [dict create]
@@ -1195,23 +1234,7 @@ proc pnoise::measure_tuning {} {
         dict set means $net [cycle_means $times [dict get $data v($net)] $stepped]
         dict set reference_means $net [cycle_means [dict get $base time] [dict get $base v($net)] $crossings]
     }
-    set readings [dwell_readings $stepped $crossings $means $reference_means $starts $tuning_dwell]
-    set solution [solve_gains $tuning [lrange $readings 0 end-2]]
-    set gains [dict get $solution gains]
-
-    set tail_reading [lindex $readings end-1]
-    set ki_step [expr {[dict get $tail_reading shift] / $tail_delta}]
-    set path_reading [lindex $readings end]
-    set path_ratio [path_ratio $path_reading $gains]
-    set path_gain [expr {[dict get $path_reading shift] / [dict get $path_reading moves $generator]}]
-    set settling [dict create]
-    foreach net $tuning reading [lrange $readings 0 end-2] {
-        dict set settling $net [expr {abs([dict get $reading drift $net] / [dict get $reading moves $net])}]
-    }
-    set pairs [check_pairs $gains [mirror_pairs $tuning]]
-    dict set state tuning_result [dict create gains $gains solution $solution readings $readings \
-        ki_step $ki_step tail_delta $tail_delta path_ratio $path_ratio path_gain $path_gain \
-        settling $settling pairs $pairs]
+    return [dwell_readings $stepped $crossings $means $reference_means $starts $tuning_dwell]
 }
 
 # noise densities
@@ -1591,7 +1614,8 @@ proc pnoise::write_report {warnings problems start_clock} {
     lappend report "Each step is taken less the step that a run with the same breakpoints and no charge reads (null, rms over the injections below)."
     lappend report "Each ISF is the Fourier series through its samples, with the linear interpolation beside it."
     lappend report "Densities are from .noise at the operating point, at [format %.0f [expr {$offset / 1e6}]] MHz and at f0 to $pnoise::harmonics f0, referred to each source's landing nodes."
-    lappend report "Tuning gains are from [format %.0f [expr {$tuning_step * 1e3}]] mV steps on one net at a time, each held for [format %.0f [expr {$tuning_dwell * 1e9}]] ns, read against the same pass."
+    lappend report "Tuning gains are from steps of [format %.0f [expr {$tuning_step * 1e3}]] mV up and then down on one net at a time, each level held for [format %.0f [expr {$tuning_dwell * 1e9}]] ns and read against the same pass, the gain taken between the two levels."
+    lappend report "The vvar path is stepped the same way in a run of its own, with each set of nets that moves as one brought to its share of the step."
     lappend report "" "ISF by node (Gamma relative to each node's own qmax, fit residual as the floor of a step)"
     foreach node $pnoise::nodes {
         set net [flat $node]

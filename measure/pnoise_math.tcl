@@ -594,13 +594,57 @@ proc pnoise::parallel_rc {net low_impedance high_impedance high_frequency} {
 
 # A node steps by a dc current that holds it at the new level and a short
 # charge that brings it there at once, so that a node behind a filter
-# settles within its dwell and alone. Returns pwl points for one source.
-proc pnoise::step_points {start dc charge} {
+# settles within its dwell and alone. events is a list of {time charge dc}:
+# from each time on the source delivers the charge over 1 ns beyond the dc
+# it held before, then holds the new dc. Returns pwl points for one source.
+proc pnoise::step_sequence {events} {
     set width 1e-9
     set edge 0.1e-9
-    set peak [expr {($charge - 0.5 * $edge * $dc) / ($width - $edge)}]
-    return [list 0 0 $start 0 [expr {$start + $edge}] $peak \
-        [expr {$start + $width - $edge}] $peak [expr {$start + $width}] $dc]
+    set points {0 0}
+    set before 0.0
+    foreach event $events {
+        lassign $event start charge dc
+        set peak [expr {($charge + $width * $before - 0.5 * $edge * ($before + $dc)) / ($width - $edge)}]
+        lappend points $start $before [expr {$start + $edge}] $peak \
+            [expr {$start + $width - $edge}] $peak [expr {$start + $width}] $dc
+        set before $dc
+    }
+    return $points
+}
+
+proc pnoise::step_points {start dc charge} {
+    return [step_sequence [list [list $start $charge $dc]]]
+}
+
+# up by a step for one dwell, down by it for the next, then back
+proc pnoise::central_events {start dwell charge dc} {
+    return [list [list $start $charge $dc] \
+        [list [expr {$start + $dwell}] [expr {-2.0 * $charge}] [expr {-$dc}]] \
+        [list [expr {$start + 2.0 * $dwell}] $charge 0.0]]
+}
+
+# The sources of a step of the whole path at generator: each set of nets
+# that moves as one gets the charge that brings it to its share of the step
+# once, at the generator if it holds it and else at its first net, since
+# each net of a set carries the capacitance of the whole set. The generator
+# also gets the dc that holds the step. network holds each net's
+# resistance, capacitance and share. Returns {net charge dc} for each
+# driven net.
+proc pnoise::path_steps {clusters network generator step} {
+    set steps {}
+    foreach cluster $clusters {
+        set net [expr {$generator in $cluster ? $generator : [lindex $cluster 0]}]
+        set share [dict get $network $net share]
+        if {$share < 0.01} {
+            continue
+        }
+        set dc 0.0
+        if {$net eq $generator} {
+            set dc [expr {$step / [dict get $network $net resistance]}]
+        }
+        lappend steps [list $net [expr {$step * $share * [dict get $network $net capacitance]}] $dc]
+    }
+    return $steps
 }
 
 # Readings of a stepped run against its reference, one for each dwell. Each

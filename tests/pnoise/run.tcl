@@ -814,6 +814,141 @@ check "mirror pairs are found by name" {
     }
 }
 
+check "a step sequence delivers each charge beyond the dc held before" {
+    set events {{10e-9 2e-12 1e-6} {30e-9 -4e-12 -1e-6} {50e-9 2e-12 0.0}}
+    set points [pnoise::step_sequence $events]
+    set before 0.0
+    foreach event $events {
+        lassign $event start charge dc
+        set delivered 0.0
+        for {set k 0} {$k + 3 < [llength $points]} {incr k 2} {
+            lassign [lrange $points $k $k+3] t0 i0 t1 i1
+            if {$t0 >= $start - 1e-15 && $t1 <= $start + 1e-9 + 1e-15} {
+                set delivered [expr {$delivered + 0.5 * ($i0 + $i1 - 2.0 * $before) * ($t1 - $t0)}]
+            }
+        }
+        near [expr {$delivered / $charge}] 1.0 1e-9 "charge of the event at $start s"
+        set before $dc
+    }
+    near [lindex $points end] 0.0 0.0 "final dc"
+}
+
+proc curved_deck {name oscillator steps control} {
+    global root
+    set dir [file join $root build scratch_pn tests tuning_curved]
+    file mkdir $dir
+    set text [string map [list {{osc}} $oscillator {{steps}} $steps {{control}} \
+        [string map [list {{dir}} $dir] $control]] [pnoise::read_file [case pnoise_tuning_curved.sp]]]
+    set path [file join $dir $name.sp]
+    pnoise::write_file $path $text
+    pnoise::run_decks [list $path]
+    return $dir
+}
+
+proc curved_network {} {
+    set nets {vvar g s}
+    set body ""
+    set control ""
+    set reads {}
+    foreach net $nets {
+        append body "iprobe_$net 0 $net dc 0 ac 1\n"
+    }
+    set index 0
+    foreach net $nets {
+        foreach {source frequency kind} [list $net 1e3 low $net 1e6 high vvar 1e3 share] {
+            append control "noise v($net) iprobe_$source lin 1 $frequency $frequency\n"
+            append control "write {dir}/probe_$index.raw inoise_spectrum onoise_spectrum\n"
+            lappend reads $net $kind $index
+            incr index
+        }
+    }
+    set dir [curved_deck probe "* " $body $control]
+    set values [dict create]
+    foreach {net kind index} $reads {
+        dict set values $net $kind [pnoise::noise_impedance [dict get [pnoise::read_raw [file join $dir probe_$index.raw]] data] $net]
+    }
+    set network [dict create]
+    foreach net $nets {
+        lassign [pnoise::parallel_rc $net [dict get $values $net low] [dict get $values $net high] 1e6] r c
+        set share [expr {[dict get $values $net share] / [dict get $values vvar low]}]
+        dict set network $net [dict create resistance $r capacitance $c share $share]
+    }
+    return $network
+}
+
+# runs the steps against a run without them and returns every dwell's reading
+proc curved_readings {name body starts stop} {
+    set control "tran 0.2n $stop 0 0.2n uic\nwrdata {dir}/NAME.txt d v(vvar) v(g) v(s)\n"
+    set runs {}
+    foreach run [list plain_$name $name] text [list "" $body] {
+        set dir [curved_deck $run "" $text [string map [list NAME $run] $control]]
+        set data [dict get [pnoise::read_table [file join $dir $run.txt]] data]
+        set times [dict get $data time]
+        set crossings [pnoise::crossings $times [dict get $data d] rising]
+        set means [dict create]
+        foreach net {vvar g s} {
+            dict set means $net [pnoise::cycle_means $times [dict get $data v($net)] $crossings]
+        }
+        lappend runs $crossings $means
+    }
+    lassign $runs reference reference_means crossings means
+    return [pnoise::dwell_readings $crossings $reference $means $reference_means $starts 300e-9]
+}
+
+check "steps up and down read the tangent of a bent tuning law, and the path charges a joined node once" {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not installed"
+    }
+    set network [curved_network]
+    set step 0.02
+    set dwell 300e-9
+    set start 200e-9
+    set nets {vvar g s}
+    set body ""
+    set starts {}
+    foreach net $nets {
+        set t [expr {$start + $dwell * [llength $starts]}]
+        lappend starts $t [expr {$t + $dwell}]
+        append body [pnoise::pwl istep_$net 0 $net [pnoise::step_sequence [pnoise::central_events $t $dwell \
+            [expr {$step * [dict get $network $net capacitance]}] [expr {$step / [dict get $network $net resistance]}]]]]
+    }
+    set stop [expr {$start + 2 * $dwell * [llength $nets] + 5e-9}]
+    set readings [curved_readings central $body $starts $stop]
+    set central {}
+    foreach k {1 3 5} {
+        lappend central [lindex $readings $k]
+    }
+    set solution [pnoise::solve_gains $nets $central]
+    set gains [dict get $solution gains]
+    if {[lsort [dict get $solution shared g]] ne {g s}} {
+        error "g and s are not found to move as one: [dict get $solution clusters]"
+    }
+    near [expr {([dict get $gains g] + [dict get $gains s]) / -3e6}] 1.0 0.01 "gain of the joined gate"
+    near [expr {[dict get $gains vvar] / 0.5e6}] 1.0 0.03 "gain of vvar"
+
+    # one level against the rest level reads the secant, a tenth off
+    set up [lindex $readings 2]
+    set secant [expr {[dict get $up shift] / [dict get $up moves g]}]
+    if {abs($secant / -3e6 - 1.0) < 0.05} {
+        error "the one-sided step read [format %.4g $secant] Hz/V, too near the tangent to show the bend"
+    }
+
+    set body ""
+    set index 0
+    foreach entry [pnoise::path_steps [dict get $solution clusters] $network vvar $step] {
+        lassign $entry net charge dc
+        append body [pnoise::pwl ipath$index 0 $net [pnoise::step_sequence [pnoise::central_events $start $dwell $charge $dc]]]
+        incr index
+    }
+    if {$index != 2} {
+        error "the path step drives $index nets, not vvar and one of the joined pair"
+    }
+    set reading [lindex [curved_readings path $body [list $start [expr {$start + $dwell}]] \
+        [expr {$start + 2 * $dwell + 5e-9}]] 1]
+    near [expr {[dict get $reading moves g] / [dict get $reading moves vvar]}] 1.0 0.03 "gate against vvar in the path step"
+    near [pnoise::path_ratio $reading $gains] 1.0 0.02 "vvar path against its parts"
+}
+
 # K_I and paths
 
 check "K_I from Gamma_dc" {
