@@ -72,11 +72,11 @@ doc/conhat_core_layout.png: build/layout/conhat_core.gds layout/conhat_core_png.
 	$(PYTHON_EXE) layout/conhat_core_png.py build/layout/conhat_core.gds $@
 
 # outside signoff/, so CI does not run them; their results go in the design notes
-crossings: seq-cosim
+crossings: seq-cosim layout
 	signoff validate crossings/conhat_crossings.toml
 	@for bench in $(CROSSINGS); do \
-		echo "signoff sim crossings/conhat_crossings.toml $$bench"; \
-		signoff sim crossings/conhat_crossings.toml $$bench || exit 1; \
+		echo "signoff sim crossings/conhat_crossings.toml $$bench --out build/crossings/$$bench"; \
+		signoff sim crossings/conhat_crossings.toml $$bench --out build/crossings/$$bench || exit 1; \
 	done
 
 plain-lc: seq-cosim
