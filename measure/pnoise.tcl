@@ -1174,10 +1174,8 @@ proc pnoise::measure_tuning {} {
 }
 
 # The vvar path as a whole: vvar steps up and down with every net behind it
-# brought to its share of the step, as a check of the gains of its parts.
-# The charge that brings a net to its share goes in once for each set of
-# nets that the single steps found to move as one (a varactor gate and its
-# bypass node), since each of them carries the capacitance of the whole set.
+# brought to its share of the step at once, as a check of the gains of its
+# parts.
 proc pnoise::measure_path {start} {
     variable state
     variable tuning_step
@@ -1187,7 +1185,11 @@ proc pnoise::measure_path {start} {
     set generator [flat vvar]
     set body [kick_source [dict get $state kick_density]]
     set index 0
-    foreach entry [path_steps [dict get $solution clusters] $network $generator $tuning_step] {
+    set readings [dict get $state tuning_result readings]
+    set steps [path_steps [dict get $state tuning] [lrange $readings 0 end-1] [dict get $solution clusters] \
+        $network $generator $tuning_step]
+    dict set state tuning_result path_steps $steps
+    foreach entry $steps {
         lassign $entry net charge dc
         append body [pwl ipath$index vss $net [step_sequence [central_events $start $tuning_dwell $charge $dc]]]
         incr index

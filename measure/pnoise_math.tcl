@@ -623,26 +623,57 @@ proc pnoise::central_events {start dwell charge dc} {
         [list [expr {$start + 2.0 * $dwell}] $charge 0.0]]
 }
 
-# The sources of a step of the whole path at generator: each set of nets
-# that moves as one gets the charge that brings it to its share of the step
-# once, at the generator if it holds it and else at its first net, since
-# each net of a set carries the capacitance of the whole set. The generator
-# also gets the dc that holds the step. network holds each net's
-# resistance, capacitance and share. Returns {net charge dc} for each
-# driven net.
-proc pnoise::path_steps {clusters network generator step} {
-    set steps {}
+# The sources of a step of the whole path at generator. Only the generator
+# holds a dc, which sets every net behind it at its share. Each set of nets
+# that moves as one gets a charge, at the generator if it holds it and else
+# at its first net, that brings it there at once. The charges are the
+# single steps' charges, weighted so that the single steps' readings, so
+# summed, move every net by its share of the generator's move, since nets
+# behind one resistor, such as the bank's off-state plates and their bias,
+# each carry part of the others' capacitance and a full charge on each
+# would overshoot. The single steps' readings hold their own dc too, so a
+# net lands within several percent of its share, and the check reads the
+# moves as they came. readings are the single steps' readings in the order
+# of nodes; network holds each net's resistance, capacitance and share.
+# Returns {net charge dc} for each stepped net, for a rise of step at the
+# generator.
+proc pnoise::path_steps {nodes readings clusters network generator step} {
+    set chosen {}
     foreach cluster $clusters {
-        set net [expr {$generator in $cluster ? $generator : [lindex $cluster 0]}]
-        set share [dict get $network $net share]
-        if {$share < 0.01} {
+        lappend chosen [expr {$generator in $cluster ? $generator : [lindex $cluster 0]}]
+    }
+    set by_net [dict create]
+    foreach net $nodes reading $readings {
+        dict set by_net $net $reading
+    }
+    if {![dict exists $by_net $generator]} {
+        error "no single step at $generator"
+    }
+    set scale [dict get $by_net $generator moves $generator]
+    set rows {}
+    set targets {}
+    foreach net $nodes {
+        set row {}
+        foreach chosen_net $chosen {
+            lappend row [expr {[dict get $by_net $chosen_net moves $net] / $scale}]
+        }
+        lappend rows $row
+        lappend targets [dict get $network $net share]
+    }
+    if {[catch {least_squares $rows $targets} weights]} {
+        error "the path step cannot be composed from the single steps ($weights)"
+    }
+    set steps {}
+    foreach net $chosen weight $weights {
+        if {abs($weight) < 1e-3} {
             continue
         }
+        set charge [expr {$weight * $step * [dict get $network $net capacitance]}]
         set dc 0.0
         if {$net eq $generator} {
             set dc [expr {$step / [dict get $network $net resistance]}]
         }
-        lappend steps [list $net [expr {$step * $share * [dict get $network $net capacitance]}] $dc]
+        lappend steps [list $net $charge $dc]
     }
     return $steps
 }

@@ -846,7 +846,7 @@ proc curved_deck {name oscillator steps control} {
 }
 
 proc curved_network {} {
-    set nets {vvar g s}
+    set nets {vvar g s bias x}
     set body ""
     set control ""
     set reads {}
@@ -878,7 +878,7 @@ proc curved_network {} {
 
 # runs the steps against a run without them and returns every dwell's reading
 proc curved_readings {name body starts stop} {
-    set control "tran 0.2n $stop 0 0.2n uic\nwrdata {dir}/NAME.txt d v(vvar) v(g) v(s)\n"
+    set control "tran 0.2n $stop 0 0.2n uic\nwrdata {dir}/NAME.txt d v(vvar) v(g) v(s) v(bias) v(x)\n"
     set runs {}
     foreach run [list plain_$name $name] text [list "" $body] {
         set dir [curved_deck $run "" $text [string map [list NAME $run] $control]]
@@ -886,7 +886,7 @@ proc curved_readings {name body starts stop} {
         set times [dict get $data time]
         set crossings [pnoise::crossings $times [dict get $data d] rising]
         set means [dict create]
-        foreach net {vvar g s} {
+        foreach net {vvar g s bias x} {
             dict set means $net [pnoise::cycle_means $times [dict get $data v($net)] $crossings]
         }
         lappend runs $crossings $means
@@ -895,7 +895,7 @@ proc curved_readings {name body starts stop} {
     return [pnoise::dwell_readings $crossings $reference $means $reference_means $starts 300e-9]
 }
 
-check "steps up and down read the tangent of a bent tuning law, and the path charges a joined node once" {
+check "steps up and down read the tangent of a bent tuning law, and the path step lands every net at its share" {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not installed"
     }
@@ -903,7 +903,7 @@ check "steps up and down read the tangent of a bent tuning law, and the path cha
     set step 0.02
     set dwell 300e-9
     set start 200e-9
-    set nets {vvar g s}
+    set nets {vvar g s bias x}
     set body ""
     set starts {}
     foreach net $nets {
@@ -915,16 +915,17 @@ check "steps up and down read the tangent of a bent tuning law, and the path cha
     set stop [expr {$start + 2 * $dwell * [llength $nets] + 5e-9}]
     set readings [curved_readings central $body $starts $stop]
     set central {}
-    foreach k {1 3 5} {
+    for {set k 1} {$k < [llength $readings]} {incr k 2} {
         lappend central [lindex $readings $k]
     }
     set solution [pnoise::solve_gains $nets $central]
     set gains [dict get $solution gains]
-    if {[lsort [dict get $solution shared g]] ne {g s}} {
-        error "g and s are not found to move as one: [dict get $solution clusters]"
+    if {[lsort [dict get $solution shared g]] ne {g s} || [llength [dict get $solution shared x]] != 1} {
+        error "g and s are not found to move as one, or x is joined to another net: [dict get $solution clusters]"
     }
     near [expr {([dict get $gains g] + [dict get $gains s]) / -3e6}] 1.0 0.01 "gain of the joined gate"
     near [expr {[dict get $gains vvar] / 0.5e6}] 1.0 0.03 "gain of vvar"
+    near [expr {[dict get $gains x] / 0.2e6}] 1.0 0.05 "gain of the plate"
 
     # one level against the rest level reads the secant, a tenth off
     set up [lindex $readings 2]
@@ -935,17 +936,17 @@ check "steps up and down read the tangent of a bent tuning law, and the path cha
 
     set body ""
     set index 0
-    foreach entry [pnoise::path_steps [dict get $solution clusters] $network vvar $step] {
+    foreach entry [pnoise::path_steps $nets $central [dict get $solution clusters] $network vvar $step] {
         lassign $entry net charge dc
         append body [pnoise::pwl ipath$index 0 $net [pnoise::step_sequence [pnoise::central_events $start $dwell $charge $dc]]]
         incr index
     }
-    if {$index != 2} {
-        error "the path step drives $index nets, not vvar and one of the joined pair"
-    }
     set reading [lindex [curved_readings path $body [list $start [expr {$start + $dwell}]] \
         [expr {$start + 2 * $dwell + 5e-9}]] 1]
-    near [expr {[dict get $reading moves g] / [dict get $reading moves vvar]}] 1.0 0.03 "gate against vvar in the path step"
+    foreach net {vvar g s bias x} {
+        near [expr {[dict get $reading moves $net] / [dict get $reading moves vvar]}] 1.0 0.1 "$net against vvar in the path step"
+        near [expr {[dict get $reading drift $net] / [dict get $reading moves vvar]}] 0.0 0.02 "drift of $net in the path step"
+    }
     near [pnoise::path_ratio $reading $gains] 1.0 0.02 "vvar path against its parts"
 }
 
