@@ -33,6 +33,12 @@ namespace eval pnoise {
     # the first pass allows this long for start-up before the injections
     variable settle_allowance 220e-9
 
+    # Transients start with the filter bypasses closed, so that the varactor
+    # gates follow the tank's common-mode shift as the amplitude builds up,
+    # and open them here. Behind their 400 kohm the gates would otherwise sit
+    # about 90 mV below vvar and creep back over microseconds.
+    variable bypass_open 60e-9
+
     # tuning gains and tail current step
     variable tuning_step 0.02
     variable tuning_dwell 20e-9
@@ -63,8 +69,9 @@ proc pnoise::flat {node} {
 
 # decks
 
-proc pnoise::harness {{tune_source ""}} {
+proc pnoise::harness {{tune_source ""} {transient 0}} {
     variable settings
+    variable bypass_open
     set vdd [dict get $settings vdd]
     if {$tune_source eq ""} {
         set tune_source "vtn vtn 0 [format %.6f [dict get $settings vtune]]"
@@ -76,9 +83,15 @@ proc pnoise::harness {{tune_source ""}} {
         set level [expr {($code >> $bit) & 1 ? $vdd : 0.0}]
         append text "vc$bit cs$bit 0 dc $level\nrc$bit code$bit cs$bit 1k\n"
     }
+    if {$transient} {
+        append text [format "vfilter filter_on vss pwl(0 0 %.6e 0 %.6e {vdd})\n" \
+            $bypass_open [expr {$bypass_open + 0.1e-9}]]
+    } else {
+        append text "rfilter filter_on vdd 1k\n"
+    }
     append text {rpd pd vss 1k
 rbe buf_en vdd 1k
-xvco vdd vss iref vtune code2 code1 code0 pd buf_en buf_en ckout ckdiv conhat_vco
+xvco vdd vss iref vtune code2 code1 code0 pd buf_en filter_on ckout ckdiv conhat_vco
 xl1 ckout vss vss vdd vdd ckout_load sky130_fd_sc_hd__clkbuf_8
 cl1 ckout vss 20f
 xl2 ckdiv vss vss vdd vdd ckdiv_load sky130_fd_sc_hd__clkbuf_8
@@ -87,7 +100,7 @@ cl2 ckdiv vss 20f
     return $text
 }
 
-proc pnoise::write_deck {name body control {tune_source ""}} {
+proc pnoise::write_deck {name body control {tune_source ""} {transient 0}} {
     variable settings
     set path [file join [dict get $settings dir] $name.sp]
     set text "* conhat pnoise $name\n"
@@ -95,7 +108,7 @@ proc pnoise::write_deck {name body control {tune_source ""}} {
     append text ".include \"[dict get $settings netlist]\"\n"
     append text ".include \"[dict get $settings top]\"\n"
     append text ".temp [dict get $settings temp]\n\n"
-    append text [harness $tune_source] \n $body \n
+    append text [harness $tune_source $transient] \n $body \n
     append text ".options method=trap reltol=1e-4\n\n"
     append text ".control\nset num_threads=1\nset filetype=ascii\n$control\n.endc\n.end\n"
     write_file $path $text
@@ -694,7 +707,7 @@ proc pnoise::search_transient {name code tune_first tune_second density} {
     set control "save v([flat p]) v([flat n])\ntran $step $stop 0 $step\n"
     append control "let d = v([flat p]) - v([flat n])\n"
     append control [save_table $name.txt d]
-    run_decks [list [write_deck $name [kick_source $density] $control $source]]
+    run_decks [list [write_deck $name [kick_source $density] $control $source 1]]
     set data [dict get [read_table [output $name.txt]] data]
     set found [crossings [dict get $data time] [dict get $data d] rising]
     set result {}
@@ -929,7 +942,7 @@ proc pnoise::first_pass {} {
     append control "let d = v([flat p]) - v([flat n])\n"
     append control [save_table first.txt [join $written]]\n
     append control "wrdata [output first_tuning.txt] d [join $tuning_voltages]"
-    run_decks [list [write_deck first [kick_source [dict get $state kick_density]] $control]]
+    run_decks [list [write_deck first [kick_source [dict get $state kick_density]] $control "" 1]]
     dict set state first_length $length
 }
 
@@ -937,6 +950,7 @@ proc pnoise::read_first_pass {} {
     variable state
     variable measured
     variable settle_allowance
+    variable bypass_open
     set data [dict get [read_table [output first.txt]] data]
     set times [dict get $data time]
     set difference [dict get $data d]
@@ -957,7 +971,11 @@ proc pnoise::read_first_pass {} {
             break
         }
     }
-    set first_index [expr {max($settled, 10) + 5}]
+    set opened 0
+    while {$opened < [llength $crossings] && [lindex $crossings $opened] < $bypass_open + 20e-9} {
+        incr opened
+    }
+    set first_index [expr {max($settled, $opened, 10) + 5}]
     if {[lindex $crossings $first_index] > $settle_allowance} {
         error [format "the amplitude is not steady until %.0f ns, later than the %.0f ns allowed" \
             [expr {[lindex $crossings $first_index] * 1e9}] [expr {$settle_allowance * 1e9}]]
@@ -1045,7 +1063,7 @@ proc pnoise::null_steps {count kick} {
     set control "save v([flat p]) v([flat n])\ntran [time_step] $stop 0 [time_step]\n"
     append control "let d = v([flat p]) - v([flat n])\n"
     append control [save_table null_$count.txt d]
-    run_decks [list [write_deck null_$count $kick[pwl iinj vss [flat p] $points] $control]]
+    run_decks [list [write_deck null_$count $kick[pwl iinj vss [flat p] $points] $control "" 1]]
     set crossings [dict get $state first crossings]
     set data [dict get [read_table [output null_$count.txt]] data]
     set found [crossings [dict get $data time] [dict get $data d] rising]
@@ -1095,7 +1113,7 @@ proc pnoise::measure_isfs {} {
         set control "save v([flat p]) v([flat n])\ntran $step $stop 0 $step\n"
         append control "let d = v([flat p]) - v([flat n])\n"
         append control [save_table inject_$node.txt d]
-        run_decks [list [write_deck inject_$node $kick[pwl iinj vss $net $points] $control]]
+        run_decks [list [write_deck inject_$node $kick[pwl iinj vss $net $points] $control "" 1]]
 
         set data [dict get [read_table [output inject_$node.txt]] data]
         set injected [crossings [dict get $data time] [dict get $data d] rising]
@@ -1223,7 +1241,7 @@ proc pnoise::stepped_readings {name body start starts stop} {
     set control "save [join $saved]\ntran $step $stop 0 $step\n"
     append control "let d = v([flat p]) - v([flat n])\n"
     append control [save_table $name.txt [join $written]]
-    run_decks [list [write_deck $name $body $control]]
+    run_decks [list [write_deck $name $body $control "" 1]]
 
     set data [dict get [read_table [output $name.txt]] data]
     set times [dict get $data time]
