@@ -23,13 +23,15 @@ xrgb vvar gb vss sky130_fd_pr__res_high_po w=0.35 l=412
 * that saw that swing would rectify it and bias the gates away from vvar.
 * 6 kohm left the frequency 0.2% high at READY at ss_cold. The pfets are
 * wide because at ss, 1.62 V and -40 C the gates sit near 1.2 V, where the
-* nfets are off and the pfets have little overdrive.
+* nfets are off and the pfets have little overdrive. Their wells sit on
+* vvar, because with low resistors vvar falls to 0.93 V, and a well on vdd
+* then adds enough body effect to leave the switch at 37 kohm.
 xmbna vvar filter_off sa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbpa vvar filter_on sa vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmbpa vvar filter_on sa vvar sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xcsa sa vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrsa sa ga vss sky130_fd_pr__res_high_po w=0.35 l=1.8
 xmbnb vvar filter_off sb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmbpb vvar filter_on sb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmbpb vvar filter_on sb vvar sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xcsb sb vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrsb sb gb vss sky130_fd_pr__res_high_po w=0.35 l=1.8
 xmip filter_off filter_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

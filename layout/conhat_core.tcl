@@ -38,7 +38,7 @@ set bank_small [list \
     [list res rga {*}$var_gate vvar ga vss] \
     [list mim csa {*}$var_hold_mim sa vss] \
     {mos mbna n 4 0.15 1 vvar var_off sa vss} \
-    {mos mbpa p 5 0.15 8 vvar filter_on sa vdd} \
+    {mos mbpa p 5 0.15 8 vvar filter_on sa vvar} \
     [list res rsa {*}$var_bypass sa ga vss] \
     {mos vip p 2 0.5 1 var_off filter_on vdd vdd} \
     {mos vin n 1 0.5 1 var_off filter_on vss vss} \
@@ -58,7 +58,7 @@ set bank_small [list \
     {mos i2n n 1 0.5 1 bias2 code2 vss vss} \
     {res r2b 0.35 4.2 xb2 bias2 vss} \
     [list res rsb {*}$var_bypass sb gb vss] \
-    {mos mbpb p 5 0.15 8 vvar filter_on sb vdd} \
+    {mos mbpb p 5 0.15 8 vvar filter_on sb vvar} \
     {mos mbnb n 4 0.15 1 vvar var_off sb vss} \
     [list mim csb {*}$var_hold_mim sb vss] \
     [list res rgb {*}$var_gate vvar gb vss]]
