@@ -5,8 +5,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := startup tune push pdown macro pnoise peak bypass admittance
 CROSSINGS := startup tune push macro
 
-# L1 of the plain LC variant, matched to an earlier tank (see signoff/pending)
-PLAIN_LC_L1 := 5.91n
+# L1 of the plain LC variant, which puts its small-signal resonance on the
+# extracted core at code 011 and VTUNE 0.8 V within 0.1% of the class-F3
+# tank's (1234.8 MHz at tt)
+PLAIN_LC_L1 := 5.08n
 
 include synth/seq.mk
 
@@ -72,14 +74,15 @@ doc/conhat_core_layout.png: build/layout/conhat_core.gds layout/conhat_core_png.
 	$(PYTHON_EXE) layout/conhat_core_png.py build/layout/conhat_core.gds $@
 
 # outside signoff/, so CI does not run them; their results go in the design notes
+# every bench runs, and a missed row fails the target at the end
 crossings: seq-cosim layout
 	signoff validate crossings/conhat_crossings.toml
-	@for bench in $(CROSSINGS); do \
+	@status=0; for bench in $(CROSSINGS); do \
 		echo "signoff sim crossings/conhat_crossings.toml $$bench --out build/crossings/$$bench"; \
-		signoff sim crossings/conhat_crossings.toml $$bench --out build/crossings/$$bench || exit 1; \
-	done
+		signoff sim crossings/conhat_crossings.toml $$bench --out build/crossings/$$bench || status=1; \
+	done; exit $$status
 
-plain-lc: seq-cosim
+plain-lc: seq-cosim layout
 	tclsh plain_lc/plain_lc.tcl circuits/conhat_vco.spice build/plain_lc/conhat_vco.spice $(PLAIN_LC_L1)
 	signoff validate plain_lc/conhat_plain_lc.toml
 	signoff sim plain_lc/conhat_plain_lc.toml pnoise --corner tt

@@ -131,9 +131,9 @@ Benches cut off by the time-out on the extraction
 -------------------------------------------------
 In the first whole run on the extracted core, every pnoise run stopped at signoff's default time-out of 30 minutes in its injection runs, and every macro run failed because the extracted band (about 1.05 GHz at mid-tune) put 61 CKDIV periods beyond the end of the record. pnoise now has 150 minutes and macro 60, and macro reads CKDIV over 45 periods, which fit the last 100 ns down to 1 GHz.
 
-Frequency shift when the bypasses open, under mismatch
-------------------------------------------------------
-In the first CI run on the extracted core (commit 840d9bd), every corner woke within 283.3 to 287.8 ns with READY 2.4 to 6.9 ns after the frequency settled, but two of the five mismatch samples at tt read 732.7 and 732.3 ns. In those two the frequency at 800 to 900 ns was 0.19 and 0.13% below the closed-bypass final, so it left the 0.1% band when filter_on opened the bypasses 491 ns after EN. The switches' charge on the varactor gates, which returns through the 400 kohm filters over microseconds, is the suspected cause. It is open (wakeup_mismatch and main_mismatch on the pending list).
+Final frequency from another mismatch draw
+------------------------------------------
+In the first CI run on the extracted core (commit 840d9bd), every corner woke within 283.3 to 287.8 ns, but two of the five mismatch samples at tt read 732.7 and 732.3 ns. In those two the frequency at 800 to 900 ns was 0.19 and 0.13% below "final", which was read from bench macro's closed-bypass run (deck macro_final), so the settling was read only after filter_on. The switches' charge on the varactor gates was suspected, but it moves the frequency by about 0.01% (20 fC on 5.5 pF against -17.5 MHz/V a side). The cause was in the bench. Mismatch is drawn instance by instance in netlist order, and the wake-up deck places the CLK50 and EN drivers and the sequencer's four output buffers ahead of the macro, while the final-state deck had none of them, so the two runs simulated two different macros. Hand runs of the operating point at tt sample 1 put vvar at 1.1276 V with no cell ahead of the macro, 1.1240 V with the two drivers and 1.1522 V with all six, as in the wake-up deck. The final-state deck now places every kit cell of the wake-up deck, with its inputs held, in the same order, and both decks give the same operating point to the last digit. Samples 1 to 3 at tt then woke within 284.2 to 284.7 ns with READY 5.54 to 5.95 ns later (signoff sim macro at tt with three samples, extracted core, run build/mm_tt at commit eb55fb9).
 
 Phase-noise estimate misled by wiring capacitance
 -------------------------------------------------

@@ -726,6 +726,16 @@ proc pnoise::search_transient {name code tune_first tune_second density} {
     return $result
 }
 
+# A secant that reaches further than one swing past its two points runs
+# into the flat part of the varactors' curve, where it lands well off
+# target, so the search tries the next code instead.
+proc pnoise::secant_trusted {chosen first second low high swing} {
+    if {$chosen eq "" || $chosen < $low || $chosen > $high} {
+        return 0
+    }
+    return [expr {min(abs($chosen - $first), abs($chosen - $second)) <= $swing + 1e-9}]
+}
+
 # the VTUNE at which a line through two readings meets the target
 proc pnoise::secant_tune {tune_first f_first tune_second f_second target} {
     if {$f_second == $f_first} {
@@ -757,7 +767,7 @@ proc pnoise::search_frequency {} {
         lassign [search_transient search_$run $code $tune $second $density] f_first f_second
         lappend runs [list $code $tune $f_first $second $f_second]
         set chosen [secant_tune $tune $f_first $second $f_second $nominal]
-        if {$chosen ne "" && $chosen >= $low && $chosen <= $high} {
+        if {[secant_trusted $chosen $tune $second $low $high $search_swing]} {
             set tune $chosen
             set predicted $nominal
             break

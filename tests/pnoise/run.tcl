@@ -510,6 +510,25 @@ check "VTUNE from the line through two transient readings" {
     }
 }
 
+check "a secant far past its two readings is not trusted" {
+    # code 2 at tt on the extracted core: 1282.3 and 1295.7 MHz at 0.75 and
+    # 0.95 V put 1.25 GHz at 0.265 V, where the run read 1265.4 MHz
+    set chosen [pnoise::secant_tune 0.75 1282.33e6 0.95 1295.65e6 1.25e9]
+    near $chosen 0.265 0.001 "extrapolated VTUNE"
+    if {[pnoise::secant_trusted $chosen 0.75 0.95 0.2 1.4 0.2]} {
+        error "a secant 0.485 V past its nearer reading was trusted"
+    }
+    if {![pnoise::secant_trusted 0.688 0.695 0.895 0.2 1.4 0.2]} {
+        error "a secant between its readings was not trusted"
+    }
+    if {![pnoise::secant_trusted 1.15 0.75 0.95 0.2 1.4 0.2]} {
+        error "a secant one swing past its readings was not trusted"
+    }
+    if {[pnoise::secant_trusted "" 0.75 0.95 0.2 1.4 0.2] || [pnoise::secant_trusted 1.5 1.3 1.4 0.2 1.4 0.2]} {
+        error "no secant, or one outside the range, was trusted"
+    }
+}
+
 check "bank nets are the switched plates and their bias, not the varactor gates" {
     set pnoise::supplies {0 vss vdd}
     set elements [dict create \
