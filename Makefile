@@ -10,7 +10,7 @@ PLAIN_LC_L1 := 5.91n
 
 include synth/seq.mk
 
-.PHONY: all typical test unit signoff pending layout drc-klayout crossings plain-lc $(BENCHES)
+.PHONY: all typical test unit signoff pending layout drc-klayout crossings plain-lc rc $(BENCHES)
 
 all: typical
 
@@ -83,3 +83,28 @@ plain-lc: seq-cosim
 	tclsh plain_lc/plain_lc.tcl circuits/conhat_vco.spice build/plain_lc/conhat_vco.spice $(PLAIN_LC_L1)
 	signoff validate plain_lc/conhat_plain_lc.toml
 	signoff sim plain_lc/conhat_plain_lc.toml pnoise --corner tt
+
+# p, n and tail with their drawn resistance, the rest capacitance-only
+# Fingers within RC_CLUSTER_UM along a row share terminals, so the netlist
+# simulates in reasonable time. RC_GATE_SHEET is the poly sheet resistance of
+# Magic's sky130A tech file, for the gate under each pair finger.
+RC_CLUSTER_UM := 25
+RC_GATE_SHEET := 48.2
+
+rc: seq-cosim build/rc/conhat_core_rc.spice
+	signoff validate rc/conhat_rc.toml
+	signoff sim rc/conhat_rc.toml startup -j 1 --corner ss_cold --at temp=-40,100 --samples 0 --out build/rc_startup
+	signoff sim rc/conhat_rc.toml pnoise --corner tt --samples 0 --out build/rc_pnoise
+
+build/rc/conhat_core_flat.spice: build/layout/conhat_core.gds rc/extract.tcl
+	mkdir -p build/rc
+	rm -f $@
+	cd build/rc && $(MAGIC) ../../rc/extract.tcl < /dev/null > magic.log 2>&1
+	@if grep -q "^Error" build/rc/magic.log || [ ! -s $@ ]; then \
+		grep -A3 "^Error" build/rc/magic.log; rm -f $@; exit 1; fi
+
+build/rc/conhat_core_rc.spice: build/rc/conhat_core_flat.spice build/layout/conhat_core_merged.spice rc/splice.py layout/merge_fingers.tcl
+	python3 rc/splice.py build/rc/conhat_core_flat.spice build/rc/conhat_core_flat.res.ext \
+		build/extracted/conhat_core.spice build/rc/conhat_core_spliced.spice \
+		--gate-sheet $(RC_GATE_SHEET) --cluster $(RC_CLUSTER_UM)
+	tclsh layout/merge_fingers.tcl build/rc/conhat_core_spliced.spice $@ circuits/conhat_core.spice
