@@ -313,7 +313,8 @@ proc pnoise::classify {name element landing analysis} {
         }
     }
     if {$type eq "m"} {
-        set channel [lsort -unique [list [lindex $nets 0] [lindex $nets 2]]]
+        # an extraction with resistance splits a net into pieces named NET__*
+        set channel [lsort -unique [lmap net [list [lindex $nets 0] [lindex $nets 2]] {regsub {__[^.]*$} $net ""}]]
         set core [list [flat p] [flat n] [flat tail] vss]
         set inside 1
         foreach net $channel {
