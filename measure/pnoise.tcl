@@ -271,11 +271,42 @@ proc pnoise::analyse_netlist {all_elements} {
     set bank [resistor_reach $elements [lsort -unique $switched] $stops]
 
     dict set result graph $graph
+    dict set result pieces [net_pieces $elements]
     dict set result tuning [lsort $tuning]
     dict set result varying $varying
     dict set result coil_nets [lsort -unique $coil_nets]
     dict set result bank $bank
     return $result
+}
+
+# An extraction with resistance splits a net into pieces named NET__*, which
+# its wiring resistors (rw, rg) join to the net itself.
+proc pnoise::net_pieces {elements} {
+    set links [dict create]
+    dict for {name element} $elements {
+        if {[dict get $element type] eq "r" && [regexp {^r[wg]\d+$} [lindex [split $name .] end]]} {
+            lassign [dict get $element nets] x y
+            dict lappend links $x $y
+            dict lappend links $y $x
+        }
+    }
+    set owner [dict create]
+    dict for {node around} $links {
+        if {[string match *__* $node]} {
+            continue
+        }
+        set queue [list $node]
+        while {[llength $queue]} {
+            set queue [lassign $queue here]
+            foreach next [dict get $links $here] {
+                if {[string match *__* $next] && ![dict exists $owner $next]} {
+                    dict set owner $next $node
+                    lappend queue $next
+                }
+            }
+        }
+    }
+    return $owner
 }
 
 proc pnoise::resistor_reach {elements roots stops} {
@@ -313,8 +344,12 @@ proc pnoise::classify {name element landing analysis} {
         }
     }
     if {$type eq "m"} {
-        # an extraction with resistance splits a net into pieces named NET__*
-        set channel [lsort -unique [lmap net [list [lindex $nets 0] [lindex $nets 2]] {regsub {__[^.]*$} $net ""}]]
+        set pieces [dict get $analysis pieces]
+        set channel {}
+        foreach net [list [lindex $nets 0] [lindex $nets 2]] {
+            lappend channel [expr {[dict exists $pieces $net] ? [dict get $pieces $net] : $net}]
+        }
+        set channel [lsort -unique $channel]
         set core [list [flat p] [flat n] [flat tail] vss]
         set inside 1
         foreach net $channel {
