@@ -21,25 +21,168 @@ Bias and filters
 ----------------
 IREF feeds an nfet diode at L = 4 um, copied 26 times into a 520 uA pfet diode (vbpr). vvar is a copy of 1.6 mA into 725 ohm. The low source resistance is needed at wake-up, because vvar falls to 0 V in power-down and must recharge the varactor gates and the bank's off-state nodes before READY (failure log).
 
-The tail gate is filtered by 2.8 Mohm of res_high_po and 30 pF (nine 30 um MIMs and the tail's own gate), a 2 kHz corner with R C^2 near 2.5e-15 ohm F^2, which puts the resistor's own noise on the gate 20 dB below the first cut's 1 kohm. Each varactor gate is filtered by 400 kohm against its 4 pF. A transmission gate bypasses each filter from power-down until the sequencer's filter_on output rises ten CLK50 cycles after READY, so the diode slews the 30 pF directly and vvar charges the gates through 2 kohm. The varactor gates' switches drive a 16 um MIM that feeds the gate through 2 kohm, because a switch on the gate itself would see its swing of about 1 V and rectify it. Nothing leaks into the tail gate but switch junctions. Bench bypass reads the operating points with the bypasses open and closed and turns the shift of the supply current into frequency with its own K_I: 13.6 ppm at ff_hot (schematic, before the band was recentred), against the plan's 200 ppm.
+The tail gate is filtered by 2.8 Mohm of res_high_po and 30 pF (nine 30 um MIMs and the tail's own gate), a 2 kHz corner with R C^2 near 2.5e-15 ohm F^2, which puts the resistor's own noise on the gate 20 dB below the first cut's 1 kohm. Each varactor gate is filtered by 400 kohm against its 4 pF. A transmission gate bypasses each filter from power-down until the sequencer's filter_on output rises ten CLK50 cycles after READY, so the diode slews the 30 pF directly and vvar charges the gates through 2 kohm. The varactor gates' switches drive a 16 um MIM that feeds the gate through 2 kohm, because a switch on the gate itself would see its swing of about 1 V and rectify it. Their pfets sit in wells on vvar, since vvar falls to 0.93 V at ss with low resistors, where a well on vdd left the switch at 37 kohm (failure log). Nothing leaks into the tail gate but switch junctions. Bench bypass reads the operating points with the bypasses open and closed and turns the shift of the supply current into frequency with its own K_I: 13.6 ppm at ff_hot (schematic, before the band was recentred), against the plan's 200 ppm.
 
 Wake-up
 -------
-The sequencer counts 14 gated CLK50 edges from EN to buf_en (about 266 ns) and raises READY one cycle later (about 284 ns), then filter_on ten cycles after READY. Bench macro raises EN 0.3 ns after a CLK50 falling edge. The and2 that gates CLK50 with the raw EN passes the next rising edge, and the synchroniser's first flop takes that edge as its first count, so EN just after a falling edge waits half a period for its first edge. EN just after a rising edge was captured at once in a kit-cell run at tt (the first flop's output 0.46 ns after EN), because the and2's output then rises with EN while CLK50 is high. The latest capture is therefore EN just after a falling edge (finding S12). "Final" is read from a run of its own with the bypasses held closed (deck macro_final), and the frequency at the end of the wake-up run is read at least 300 ns after filter_on. In the first CI run on the extracted core (commit 840d9bd) the frequency at CKOUT settled within 0.1% of final 283.3, 286.1 and 284.5 ns after EN at ff_hot, ss_cold and tt, and READY followed 6.9, 4.2 and 5.7 ns later. Two of the five mismatch samples at tt left the 0.1% band when the bypasses opened (failure log and pending list).
+The sequencer counts 14 gated CLK50 edges from EN to buf_en (about 266 ns) and raises READY one cycle later (about 284 ns), then filter_on ten cycles after READY. Bench macro raises EN 0.3 ns after a CLK50 falling edge. The and2 that gates CLK50 with the raw EN passes the next rising edge, and the synchroniser's first flop takes that edge as its first count, so EN just after a falling edge waits half a period for its first edge. EN just after a rising edge was captured at once in a kit-cell run at tt (the first flop's output 0.46 ns after EN), because the and2's output then rises with EN while CLK50 is high. The latest capture is therefore EN just after a falling edge (finding S12). "Final" is read from a run of its own with the bypasses held closed (deck macro_final), and the frequency at the end of the wake-up run is read at least 300 ns after filter_on. The final-state deck places every kit cell of the wake-up deck in the same order, because mismatch is drawn instance by instance in netlist order, and a deck without the clock, enable and sequencer drivers simulated another macro (failure log). The figures at every corner and sample are in the README.
 
 Phase noise
 -----------
-Bench pnoise searches the code and VTUNE nearest 1.25 GHz at each corner and sample, measures the ISF at p, n, a, b (16 phases) and the tail (32 phases) from charge injections run one after another, and takes each tuning net's gain from a step on that net alone. The breakdown is printed by path: the tail current, vvar with the varactor gates, and the rest.
+Bench pnoise searches the code and VTUNE nearest 1.25 GHz at each corner and sample, measures the ISF at p, n, a, b (16 phases) and the tail (32 phases) from charge injections run one after another, and takes each tuning net's gain from a step up and then down on that net alone, read between the two levels. The vvar path is then stepped as a whole in a run of its own and must agree with the sum of its parts within 10%. Every transient starts with the filter bypasses closed and opens them at 60 ns, so the varactor gates start at vvar, as they are in the running macro. The breakdown is printed by path: the tail current, vvar with the varactor gates, and the rest.
 
-On the schematic, before the band was recentred, it read -117.74 dBc/Hz at tt, -118.67 at ss_cold and -114.22 at ff_hot (one run at each corner). At tt the paths were -124.6 (tail current), -122.5 (vvar) and -121.1 dBc/Hz (the rest). The plain LC variant (make plain-lc, the 3f0 coils shorted and L1 at 5.91 nH) read -118.82 dBc/Hz at tt at 1211.3 MHz with Gamma_rms 0.171 at p. The class-F3 tank's run at 1246.6 MHz read Gamma_rms 0.200 at p. The two runs are not at the same frequency or on the same bank, so they do not yet show a gain from the technique in Gamma_rms.
+In the CI run of commit 461bbd3 (extracted core) the estimate read:
 
-On the extracted core with the retuned tank (signoff sim at commit ead38de, one run at each corner) it read -123.1 dBc/Hz at tt (1235.4 MHz, code 101) and -116.6 at ff_hot (1248.8 MHz). At tt the paths were -130.7 (tail current), -130.6 (vvar) and -125.0 dBc/Hz (the rest), at ff_hot -121.4, -127.8 and -118.8, where K_I from the estimator's step is -37.6 MHz/mA against -9.9 at tt. These runs were made while the estimator's vvar-path check only warned; it read 0.63 to 1.27 against its 10% tolerance, fails the run again, and the phase-noise rows are pending until it holds. The search stopped 1.2% short of 1.25 GHz at tt, at the nearest setting its three transients found. The whole-run figures at every corner and sample are in the README.
+.. list-table::
+   :header-rows: 1
 
-On the schematic with K_I near -7 MHz/mA at tt, the tail's ISF gave a K_I of -4.8 MHz/mA against -7.2 from the estimator's own step, outside the 3% that finding S14 asks for, because the tail's injections were close to the null run's floor. On the extracted core the two agreed within 1.3% at tt and 3.3% at ss_cold, and differed by 6.7% at ff_hot and 21.6% in one mismatch sample (first CI run). The tail path stays 4.8 dB or more below the total.
+   * - Run
+     - f0 (MHz)
+     - Total (dBc/Hz)
+     - Tail current
+     - vvar and gates
+     - Rest
+     - K_I, step (MHz/mA)
+     - K_I, Gamma_dc (MHz/mA)
+   * - tt
+     - 1246.8
+     - -119.52
+     - -130.38
+     - -122.12
+     - -123.86
+     - -6.34
+     - -6.57
+   * - ss_cold
+     - 1251.1
+     - -119.51
+     - -132.31
+     - -121.91
+     - -123.81
+     - 16.99
+     - 12.00
+   * - ff_hot
+     - 1250.4
+     - -117.59
+     - -123.00
+     - -125.20
+     - -120.28
+     - -34.93
+     - -35.08
+   * - tt, sample 1
+     - 1246.8
+     - -119.89
+     - -130.56
+     - -122.70
+     - -123.97
+     - -6.95
+     - -6.71
+   * - tt, sample 2
+     - 1246.8
+     - -119.38
+     - -130.43
+     - -121.94
+     - -123.74
+     - -6.40
+     - -6.49
+   * - tt, sample 3
+     - 1246.8
+     - -119.05
+     - -130.45
+     - -121.44
+     - -123.60
+     - -5.85
+     - -5.64
+
+The path columns are in dBc/Hz. The vvar path check read 0.9997 to 1.009. The worst corner, ff_hot, is 0.6 dB inside the goal of -117 dBc/Hz, and tt meets the stretch row. The vvar path now carries the most noise at tt, because the search runs near VTUNE 0.72 V, where each side's varactor gates move the frequency about 47 MHz/V (VTUNE 94.6 MHz/V), against 0.6 MHz/V in the flat part of the curve where earlier runs sat (failure log). The two K_I figures agree within 3.5% except at ss_cold, where K_I changes sign near the class-F3 peak and the tail ISF reads 0.71 of the step. The estimator prints that as a warning (finding S14).
+
+The plain LC variant (``make plain-lc``, the 3f0 coils shorted, L1 at 5.08 nH to keep the small-signal resonance, extracted core, commit 461bbd3) read -120.23 dBc/Hz at tt at 1247.5 MHz, with Gamma_rms 0.189 at p, K_I of -25.4 MHz/mA and paths of -127.6 (tail current), -122.4 (vvar) and -127.0 dBc/Hz (the rest). The class-F3 tank's run at tt (above) read Gamma_rms 0.183 at p and K_I of -6.3 MHz/mA. The 3f0 network thus cuts K_I by a factor of four and Gamma_rms by 3%, but the rest is 3.1 dB worse, because the two 3f0 coils add their loss to the tank and the plain tank swings 17% more charge at p. On the whole the class-F3 tank is 0.7 dB worse than the plain LC tank at tt in this estimate.
+
+Crossings
+---------
+``make crossings`` runs benches startup, tune, push and macro on the extracted core at three corners that the sign-off corners leave out (configuration crossings/conhat_crossings.toml, outside signoff/, so CI does not run it). The table gives its figures. Start-up, tuning and pushing are from the run at commit 017998a, wake-up from the run at commit 30f3848, which has the varactor bypass pfets' wells on vvar (failure log).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff, res and cap high, 1.62 V, 100 C
+     - ss, res and cap low, 1.62 V, -40 C
+     - tt, 1.62 V, -40 C
+   * - Start-up margin
+     - at least 2
+     - 3.196
+     - 2.281
+     - 3.788
+   * - Lowest frequency (MHz)
+     - at most 1200
+     - 1149.8
+     - 1235.4
+     - 1203.6
+   * - Highest frequency (MHz)
+     - at least 1300
+     - 1302.9
+     - 1382.4
+     - 1364.5
+   * - Least overlap of adjacent codes (MHz)
+     - at least 0
+     - 18.8
+     - 20.9
+     - 28.0
+   * - Pushing (MHz/V)
+     - at most 25
+     - 11.8
+     - 27.4
+     - 12.5
+   * - Wake-up to 0.1% of final (ns)
+     - at most 300
+     - 289.0
+     - 283.0
+     - 285.6
+   * - READY after the settling (ns)
+     - at least 0
+     - 1.2
+     - 7.2
+     - 4.6
+   * - Wake-up to 90% amplitude (ns)
+     - at most 300
+     - 107.2
+     - 108.1
+     - 108.8
+   * - Power (mW)
+     - at most 13
+     - 7.74
+     - 7.40
+     - 7.42
+
+The band misses 1200 MHz at the bottom with low capacitors at -40 C, by 35.4 MHz with ss transistors and 3.6 MHz with tt. The MIM capacitors make up most of the tank's capacitance, so their corner moves the whole band, and the centres of the three crossing bands lie 83 MHz apart, while each band spans about 150 MHz. Covering 1200 to 1300 MHz at all three would take about 25% more tuning range, which means a larger bank and a lower start-up margin at ss_cold, where it is 2.087 now. Pushing at ss with low resistors reads 27.4 MHz/V, where the tail runs in triode at 1.62 V as it does at ss_cold (failure log, supply pushing). Each miss stands on the pending list under a key of its own.
 
 Layout
 ------
 layout/conhat_core.tcl draws conhat_core in Magic from the kit's device generators, with every size in one table at its top. The pair is interdigitated in a common centroid with dummies, in fingers of 5 um contacted at both ends. The tail sits in its own guard ring, the varactors and the bank are mirrored about the tank's centre line, and the wiring that carries the tank current is wide. Every port is labelled on metal in the top cell, and the inner nets that the benches probe carry their schematic names. signoff extracts the capacitance, and layout/merge_fingers.tcl merges each transistor's fingers into one kit device with nf and groups the varactor fingers 13 at a time, as the schematic writes them, which keeps the benches' run time near the schematic's.
+
+The models carry no gate resistance and signoff extracts capacitance only, so ``make rc`` builds an RC netlist of the pair (finding S13). Magic's resistance extraction of the whole core stops with a crash, so rc/extract.tcl extracts resistance on p, n and tail alone from the same GDS, and rc/splice.py puts those nets, with the devices on them, into the capacitance-only netlist, adds the poly under each finger (contacted at both ends) and joins like fingers within 25 um of one row so that it simulates in time. Removing every resistor from the spliced netlist gives the capacitance-only start-up figure exactly. The runs at commit 017998a (helper worktree runs, start-up at ss_cold, phase noise at tt with the estimator of that commit) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Capacitance only
+     - RC on p, n and tail
+   * - Start-up margin, ss_cold, -40 C
+     - 2.072
+     - 1.829
+   * - Start-up margin, ss_cold, 100 C
+     - 3.463
+     - 3.129
+   * - Phase noise at 1 MHz, tt (dBc/Hz)
+     - -123.15 at 1235.1 MHz
+     - -117.55 at 1246.0 MHz
+   * - pnoise wall time, tt
+     - 1692 s
+     - 2714 s
+
+The resistance from each port to the pair's gates is about 4.7 ohm, against 0.9 ohm to the drains and 1.2 ohm for the tail, and nearly all of it lies along the gate bars in the pair rows. It lowers the small-signal resonance by about 3.5% and the start-up margin below its limit at ss_cold and -40 C, which stands on the pending list. The phase-noise runs predate the estimator's fixes (failure log), so they compare the two netlists but not the current estimate. In the CI run of commit 461bbd3 one pnoise run on the capacitance-only core took 2551 s at tt and one macro run 555 s at ss_cold, on a machine shared with other runs.
 
 Magic's full sky130 deck flags the well taps of every cap_var_lvt finger (licon.16), which the kit's own varactor also shows after a GDS round trip. The kit's KLayout deck reports no item on the same GDS (make drc-klayout, run in CI), and the item stands on the pending list with a 'tool:' reason.
 

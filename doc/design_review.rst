@@ -116,12 +116,12 @@ Findings S1 to S15 come from a second review, of the first cut against the plan.
      - A tail filter that settles within the wake-up cannot filter at 1 MHz.
      - serious
      - A 2.8 Mohm res_high_po and 16 pF of cap_mim_m3_1 on the tail gate, bypassed by a transmission gate until the sequencer's filter_on rises ten CLK50 cycles after READY.
-     - Bench macro at every corner and mismatch sample (ready_margin_ns, with "final" from a closed-bypass run), bench bypass (shift_ppm), bench pnoise's breakdown.
+     - Bench macro at every corner and mismatch sample (ready_margin_ns, with "final" from a closed-bypass run that draws the same mismatch), bench bypass (shift_ppm), bench pnoise's breakdown.
    * - S3
      - The pair's capacitance shunted the 3f0 halves, so p-n had no peak at 3f0.
      - serious
      - 3f0 halves of 0.74 nH with 0.9 pF, tuned together with a fixed 0.4 pF across a-b and the drawn core's wiring.
-     - Bench peak (peak_found, f3_ratio, z3_ohm), run by make at tt and by hand at the other corners, since signoff runs only benches that a row uses. pnoise's h3_ratio and h3_phase_deg at every corner. The plain-LC comparison is the Makefile target plain-lc; it has not been repeated on the current tank (pending).
+     - Bench peak (peak_found, f3_ratio, z3_ohm), run by make at tt and by hand at the other corners, since signoff runs only benches that a row uses. pnoise's h3_ratio and h3_phase_deg at every corner. The plain-LC comparison (make plain-lc, one run at tt on the extracted core, figures in the design notes) shows K_I cut by four and the total 0.7 dB worse than the plain tank.
    * - S4
      - Pushing was read while the amplitude still settled.
      - serious
@@ -176,9 +176,9 @@ Findings S1 to S15 come from a second review, of the first cut against the plan.
      - The estimate's tail gain was 6% low.
      - minor
      - The tail takes 32 phases and the ISF its Fourier series, and K_I from the estimator's own step is printed beside K_I from Gamma_dc.
-     - Bench pnoise (ki_ratio). With K_I near -7 MHz/mA the two disagree by more than 3% (see the design notes).
+     - Bench pnoise (ki_ratio, a warning outside 3%) at every corner and sample. In the CI run of commit 461bbd3 the two agreed within 3.5% except at ss_cold, where the tail ISF read 0.71 of the step (see the design notes).
    * - S15
      - The tuning gains were ill-conditioned on filtered nodes.
      - serious
-     - Each net is stepped alone and read after it settles, the halves of a pair are compared, and the vvar path is stepped as a whole.
-     - The measurement test with a symmetric pair of coupled RC nodes, and bench pnoise (tuning_pair_mismatch_pct, vvar_path_ratio) at every corner.
+     - Each net is stepped up and then down alone, with a charge that settles it at once, and its gain is read between the two levels. The halves of a pair are compared, and the vvar path is stepped as a whole in a run of its own. The transients open the filter bypasses at 60 ns, so the varactor gates start at vvar.
+     - The measurement tests with a symmetric pair of coupled RC nodes and with a bent tuning law, a joined gate and an off-state plate, and bench pnoise (tuning_pair_mismatch_pct, vvar_path_ratio, a failing check outside 10%) at every corner and sample.

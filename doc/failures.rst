@@ -141,7 +141,25 @@ In the same run every pnoise breakdown on the extracted core showed no varactor-
 
 vvar path check eased and restored
 ----------------------------------
-The estimator checks the vvar path as a whole, by a step at vvar against the sum of the per-net gains, and fails the run outside 10%. It read 0.695 at tt on the schematic, and the check was turned into a warning so that the run printed its figures. That eased a check, so it fails the run again. On the extracted core the ratio is 0.63 to 1.27 (CI run of commit ea8e6ae, with the warning), so the phase-noise rows stand on the pending list until the per-net gains of the vvar path and the step at vvar agree.
+The estimator checks the vvar path as a whole, by a step at vvar against the sum of the per-net gains, and fails the run outside 10%. It read 0.695 at tt on the schematic, and the check was turned into a warning so that the run printed its figures. That eased a check, so it fails the run again. On the extracted core the ratio was 0.63 to 1.27 (CI run of commit ea8e6ae, with the warning).
+
+Tuning gains read at a drifting gate bias
+-----------------------------------------
+The vvar path check missed for three reasons, found one after another on the extracted core.
+
+- The frequency bends sharply with a varactor gate. Hand runs of single gate steps at tt read -24.1, -21.3, -19.6 and -17.7 MHz/V for steps of -20, 5, 20 and 40 mV, so the slope changes by a fifth in 20 mV. Each net was stepped up by 20 mV and left there, and the gate and its bypass node, which are one node, were stepped in turn, so the side's second reading was taken 20 mV up the curve.
+- The path step charged every net to its share, and the gate and its bypass node each carry the capacitance of both, so the gates landed at twice their share. The bank's off-state plates and their bias, joined by 5 kohm, landed at 2.5 times.
+- With those fixed (every step taken up and then down, the gain read between the two levels, and the path step in a run of its own), the check read 1.23 at tt and 0.87 at ff_hot (signoff sim pnoise at commit 7e1f533, runs build/pn3, extracted core). The path run steps at the start of its record and the single steps run for 650 ns. Behind their 400 kohm the varactor gates had followed the tank's common-mode shift during start-up to about 90 mV below vvar and crept back by about 5 mV in 100 ns, so the runs read the gates' gain at different bias. A gate step at ff_hot read 17.1 MHz/V at the start of a run and 19.2 MHz/V 470 ns later.
+
+The transients now start with the filter bypasses closed and open them at 60 ns, which puts the gates within 1 to 3 mV of vvar by 100 ns. The path step holds dc at vvar alone and weights the single steps' charges so that each net lands near its share. The check then read 1.000 at ss_cold and 0.998 at ff_hot (runs build/pn4 at commit fac53b4, extracted core). Every phase-noise figure read before this change, including those of the CI run of commit ea8e6ae, was taken with the gates 60 to 90 mV below their steady state.
+
+Search landing on the flat part of the tuning curve
+---------------------------------------------------
+In the same runs at tt and ss_cold the search chose code 010 and VTUNE 0.26 V, from a line through two transient readings at 0.75 and 0.95 V that it extended by 0.49 V. The tuning curve flattens below about 0.5 V, so the runs ran at 1265.4 and 1266.1 MHz, 1.3% above target, where the gates' gain is about 0.6 MHz/V a side and the path check read 0.79 on a shift of 25 kHz. The search now trusts such a line only up to one swing (0.2 V) past its nearer reading and else tries the next code.
+
+Varactor bypass too weak at mid-rail
+------------------------------------
+In make crossings (extracted core, commit 017998a) the wake-up read 559.9 ns with ss transistors, low resistors and capacitors, 1.62 V and -40 C. There vvar is 0.925 V, and a waveform showed the varactor gates lagging vvar by 0.1 to 0.2 V for 300 ns while the bypass was closed. With its well on vdd the bypass pfet has 0.7 V of body bias, and the transmission gate measured 37 kohm in an operating-point run at that corner, against 4.4 kohm with the well on vvar. The pfets' wells now sit on vvar, and that corner woke in 283.0 ns with READY 7.2 ns later (make crossings, extracted core, commit 30f3848).
 
 Slips found in the benches and the layout
 -----------------------------------------
