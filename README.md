@@ -33,25 +33,25 @@ The pair, tail, varactors, bank and 3f0 capacitors form conhat_core, the drawn l
 
 ## Results
 
-The tables are the specification tables that `signoff run` wrote in one CI run (`.ci/run` on a clean clone with an empty HOME, commit ea8e6ae, 2026-12-25): run conhat (build/signoff/conhat/spec/table.md) and run conhat_core (build/signoff/conhat_core/spec/table.md). Every bench simulates the extracted core (capacitance only, finger-merged) with the coils, bias, buffer, divider and sequencer as schematics, at the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low), with five mismatch samples for the wake-up rows and three for phase noise. signoff words a row "on the schematic" whenever any block of the bench is a schematic; the core in these rows is the extraction. No figure comes from the model, which is not built. Rows not met or not built are listed, with their reasons, in signoff/pending.
+The tables are the specification tables that `signoff run` wrote in one CI run (`.ci/run` on a clean clone with an empty HOME, commit 461bbd3, 2026-12-25): run conhat (build/signoff/conhat/spec/table.md) and run conhat_core (build/signoff/conhat_core/spec/table.md). Every bench simulates the extracted core (capacitance only, finger-merged) with the coils, bias, buffer, divider and sequencer as schematics, at the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low), with five mismatch samples for the wake-up rows and three for phase noise. signoff words a row "on the schematic" whenever any block of the bench is a schematic; the core in these rows is the extraction. No figure comes from the model, which is not built. Rows not met or not built are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase noise at 1 MHz offset from 1.25 GHz, ISF estimate, extracted core | at most -112 | -116.56 | dBc/Hz | ff_hot | -124.19 | -116.56 | met on the schematic |
-| Phase noise at 1 MHz offset under mismatch, typical | at most -112 | -120.74 | dBc/Hz | tt sample 1 | -123.61 | -120.74 | met on the schematic |
-| Stretch: phase noise at 1 MHz offset at typical, extracted core | at most -118 | -123.11 | dBc/Hz | tt | -123.11 | -123.11 | met on the schematic (stretch) |
-| Lowest frequency reached over codes and VTUNE, read at CKDIV | at most 1200 | 1196.4 | MHz | ff_hot | 1181.2 | 1196.4 | met on the schematic |
-| Highest frequency reached over codes and VTUNE, read at CKDIV | at least 1300 | 1312.2 | MHz | ff_hot | 1312.2 | 1369.7 | met on the schematic |
-| Least overlap of the fine-tuning ranges of adjacent bank codes | at least 0 | 19.318 | MHz | ff_hot | 19.318 | 25.037 | met on the schematic |
-| Supply pushing at mid-tune, magnitude | at most 25 | 18.45 | MHz/V | ss_cold | 7.2088 | 18.45 | met on the schematic |
+| Phase noise at 1 MHz offset from 1.25 GHz, ISF estimate, extracted core | at most -112 | -117.59 | dBc/Hz | ff_hot | -119.52 | -117.59 | met on the schematic |
+| Phase noise at 1 MHz offset under mismatch, typical | at most -112 | -119.05 | dBc/Hz | tt sample 3 | -119.89 | -119.05 | met on the schematic |
+| Stretch: phase noise at 1 MHz offset at typical, extracted core | at most -118 | -119.52 | dBc/Hz | tt | -119.52 | -119.52 | met on the schematic (stretch) |
+| Lowest frequency reached over codes and VTUNE, read at CKDIV | at most 1200 | 1196.2 | MHz | ff_hot | 1181.2 | 1196.2 | met on the schematic |
+| Highest frequency reached over codes and VTUNE, read at CKDIV | at least 1300 | 1312.3 | MHz | ff_hot | 1312.3 | 1369.7 | met on the schematic |
+| Least overlap of the fine-tuning ranges of adjacent bank codes | at least 0 | 19.4 | MHz | ff_hot | 19.4 | 25.003 | met on the schematic |
+| Supply pushing at mid-tune, magnitude | at most 25 | 18.572 | MHz/V | ss_cold | 7.2184 | 18.572 | met on the schematic |
 | Enable to 90% of final tank amplitude | at most 300 | 118.19 | ns | ss_cold | 95.145 | 118.19 | met on the schematic |
-| Enable to CKOUT frequency within 0.1% of final | at most 300 | 286.07 | ns | ss_cold | 283.27 | 286.07 | met on the schematic |
-| Enable to CKOUT frequency within 0.1% of final, under mismatch | at most 300 | 732.67 | ns | tt sample 1 | 284.31 | 732.67 | missed on the schematic |
-| Total power from VDD while running, bench reference excluded | at most 13 | 8.7456 | mW | tt | 8.7456 | 8.7456 | met on the schematic |
-| Whole circuit runs in band at mid-tune and the middle code, read at CKDIV | at least 1200, at most 1300 | 1270.6 | MHz | tt | 1270.6 | 1270.6 | met on the schematic |
-| Whole circuit wakes and READY rises only once the output is settled | at least 0 | 4.2103 | ns | ss_cold | 4.2103 | 6.8947 | met on the schematic |
-| READY rises only once the output is settled, under mismatch | at least 0 | -442.46 | ns | tt sample 1 | -442.46 | 5.89 | missed on the schematic |
-| Supply current in power-down with CLK50 running, bench reference excluded | at most 2 | 0.021362 | uA | ff_hot | 0.021362 | 0.021362 | met on the schematic |
+| Enable to CKOUT frequency within 0.1% of final | at most 300 | 286.21 | ns | ss_cold | 283.27 | 286.21 | met on the schematic |
+| Enable to CKOUT frequency within 0.1% of final, under mismatch | at most 300 | 285.49 | ns | tt sample 5 | 284.33 | 285.49 | met on the schematic |
+| Total power from VDD while running, bench reference excluded | at most 13 | 8.745 | mW | tt | 8.745 | 8.745 | met on the schematic |
+| Whole circuit runs in band at mid-tune and the middle code, read at CKDIV | at least 1200, at most 1300 | 1270.5 | MHz | tt | 1270.5 | 1270.5 | met on the schematic |
+| Whole circuit wakes and READY rises only once the output is settled | at least 0 | 4.074 | ns | ss_cold | 4.074 | 6.8948 | met on the schematic |
+| READY rises only once the output is settled, under mismatch | at least 0 | 4.7008 | ns | tt sample 5 | 4.7008 | 5.8663 | met on the schematic |
+| Supply current in power-down with CLK50 running, bench reference excluded | at most 2 | 0.021321 | uA | ff_hot | 0.021321 | 0.021321 | met on the schematic |
 | Pair negative conductance over tank loss at f0, extracted core | at least 2 | 2.0716 |  | ss_cold temp=-40 | 2.0716 | 3.4633 | met on the schematic |
 | Model against transistors, frequency at mid-tune, magnitude | at most 1 |  | % |  |  |  | not measured |
 | Self-checking sequencer bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -61,20 +61,20 @@ The tables are the specification tables that `signoff run` wrote in one CI run (
 | Routing and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | Drawn core area, reported only | no limit | 78509 | um2 | the bounding box of conhat_core | 78509 | 78509 | measured (stretch) |
 
-The phase-noise figures above were made while the estimator's check of the vvar path (a step at vvar against the sum of the per-net gains, within 10%) only warned. It read 0.63 to 1.27 in every run. The check fails the run again from the commit that restored it (failure log), so the phase-noise rows are on the pending list, and no whole CI run has finished since that change.
-
 The drawn core alone (configuration conhat_core, extracted core in the startup bench):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Pair negative conductance over tank loss at f0, drawn and extracted core | at least 2 | 2.0716 |  | ss_cold temp=-40 | 2.0716 | 3.4633 | met |
 
+Figures outside the sign-off corners (`make crossings`), on an RC extraction of the pair (`make rc`) and from the plain LC comparison (`make plain-lc`) are in doc/design.rst. Two of them miss the specification and stand on the pending list: the band and the pushing at the crossing corners with low capacitors, and the start-up margin on the RC extraction (1.829 at ss_cold and -40 C).
+
 ## Use
 
-`make` runs every bench once at the typical corner through `signoff sim`. `make layout` draws the core in Magic, extracts it through signoff and writes the finger-merged netlist that the benches simulate. `make test` runs the measurement's tests, the sequencer's netlist check and the kit's KLayout DRC deck on the core, then `signoff run` on every configuration in signoff/ (conhat for the macro, conhat_core for the drawn core alone), then prints the pending list (signoff/pending). CI runs `.ci/run`, which checks the tools and calls `make test`. `make crossings` and `make plain-lc` run the crossing corners and the plain LC comparison, outside CI.
+`make` runs every bench once at the typical corner through `signoff sim`. `make layout` draws the core in Magic, extracts it through signoff and writes the finger-merged netlist that the benches simulate. `make test` runs the measurement's tests, the sequencer's netlist check and the kit's KLayout DRC deck on the core, then `signoff run` on every configuration in signoff/ (conhat for the macro, conhat_core for the drawn core alone), then prints the pending list (signoff/pending). CI runs `.ci/run`, which checks the tools and calls `make test`. `make crossings`, `make rc` and `make plain-lc` run the crossing corners, the RC extraction of the pair and the plain LC comparison, outside CI.
 
 The sign-off tool `signoff` is required. It runs the benches at the corners, holds each figure to the specification's limits and ends with one line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Other tools used: ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout with its Python module, tclsh with tcllib, and the sky130A PDK under $PDK_ROOT.
 
-That CI run took 2139 s (36 min) on an 8-core machine and ended in SIGNOFF OPEN for both configurations. The phase-noise runs take most of it: six runs of about 25 minutes each, side by side, then the wake-up runs.
+That CI run took 3105 s (52 min) on an 8-core machine that was running other simulations beside it, and ended in SIGNOFF OPEN for both configurations. The phase-noise runs take most of it: six runs of about 40 minutes each, side by side, with the wake-up runs beside them. The earlier run of commit ea8e6ae, on an idle machine, took 2139 s (36 min).
