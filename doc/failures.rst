@@ -161,6 +161,16 @@ Varactor bypass too weak at mid-rail
 ------------------------------------
 In make crossings (extracted core, commit 017998a) the wake-up read 559.9 ns with ss transistors, low resistors and capacitors, 1.62 V and -40 C. There vvar is 0.925 V, and a waveform showed the varactor gates lagging vvar by 0.1 to 0.2 V for 300 ns while the bypass was closed. With its well on vdd the bypass pfet has 0.7 V of body bias, and the transmission gate measured 37 kohm in an operating-point run at that corner, against 4.4 kohm with the well on vvar. The pfets' wells now sit on vvar, and that corner woke in 283.0 ns with READY 7.2 ns later (make crossings, extracted core, commit 30f3848).
 
+Start-up margin lost to the pair's gate wiring
+----------------------------------------------
+On the RC extraction of p, n and tail (``make rc``, commit 017998a) the start-up margin at ss_cold and -40 C fell from 2.072 to 1.829. Magic's resistance run put about 4.7 ohm between each port and the pair's gates, against 0.9 ohm to the drains, along the gate bars, because each group of fingers was fed at one bar only and the generator contacts odd fingers at the bottom and even ones at the top. Three layouts were tried on a branch, each with LVS passing and only the known licon.16 item in DRC (start-up at ss_cold, tune at ff_hot on the capacitance-only core):
+
+- Both bars of every group fed, through metal 3 islands cut into the other net's bus and metal 4 straps, and a poly contact on every finger end: 2.6 to 3.0 ohm to the gates, RC margin 1.853 at -40 C, capacitance-only margin 2.055, top of the band 1301.8 MHz at ff_hot.
+- The same with long p and n bars on metal 3 to 5 along the rows: 1.9 to 2.1 ohm, RC margin 1.908, capacitance-only margin 2.027, top of the band 1285.7 MHz, which misses 1300.
+- The bars closer together: RC margin 1.904, top of the band 1282.1 MHz.
+
+The bars add 40 to 90 fF between p and n, which costs band and capacitance-only margin as fast as the lower resistance gains start-up margin. None of the three reached 2, so the drawn core keeps its first wiring and the miss stands on the pending list. The splice also counts the gate's own resistance twice, because Magic already splits each finger's gate into two halves, which costs about 0.05 of margin (1.904 against 1.955 with the halves cut to a third and the splice's gate resistors left out). Recovering the rest needs a pair with shorter rows, fed from the middle, and the tank capacitance trimmed to pay for its wiring.
+
 Slips found in the benches and the layout
 -----------------------------------------
 - In bench peak, ``let peak_found = f3_ac > 0`` redirected the output to a file named 0, so peak_found printed the frequency. It now compares with ``gt``.
