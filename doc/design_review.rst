@@ -171,7 +171,7 @@ Findings S1 to S15 come from a second review, of the first cut against the plan.
      - Wide fingers hide the gate resistance, which the models leave out.
      - serious
      - Pair fingers of 5 um, contacted at both ends, with a finger-merged extraction for simulation.
-     - Configuration conhat_core (DRC, LVS and start-up on the extraction). The start-up and phase-noise runs on an RC extraction of the pair have not been made.
+     - Configuration conhat_core (DRC, LVS and start-up on the extraction), and ``make rc``, the RC extraction of p, n and tail, outside CI. On it the start-up margin at ss_cold and -40 C is 1.829, below 2, which stands on the pending list with three recorded layout attempts (design notes and failure log).
    * - S14
      - The estimate's tail gain was 6% low.
      - minor
