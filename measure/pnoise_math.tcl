@@ -612,10 +612,6 @@ proc pnoise::step_sequence {events} {
     return $points
 }
 
-proc pnoise::step_points {start dc charge} {
-    return [step_sequence [list [list $start $charge $dc]]]
-}
-
 # up by a step for one dwell, down by it for the next, then back
 proc pnoise::central_events {start dwell charge dc} {
     return [list [list $start $charge $dc] \

@@ -684,8 +684,8 @@ proc pair_readings {name gains order network {precharge 1}} {
         set t [expr {$start + $dwell * $count}]
         lappend starts $t
         set charge [expr {$precharge * $step * [dict get $network $net capacitance]}]
-        append body [pnoise::pwl istep$count 0 $net [pnoise::step_points $t \
-            [expr {$step / [dict get $network $net resistance]}] $charge]]
+        append body [pnoise::pwl istep$count 0 $net [pnoise::step_sequence \
+            [list [list $t $charge [expr {$step / [dict get $network $net resistance]}]]]]]
         incr count
     }
     set t [expr {$start + $dwell * $count}]
@@ -693,7 +693,7 @@ proc pair_readings {name gains order network {precharge 1}} {
     foreach net {vvar ga gb} {
         set dc [expr {$net eq "vvar" ? $step / [dict get $network vvar resistance] : 0.0}]
         set charge [expr {$precharge * $step * [dict get $network $net share] * [dict get $network $net capacitance]}]
-        append body [pnoise::pwl ipath_$net 0 $net [pnoise::step_points $t $dc $charge]]
+        append body [pnoise::pwl ipath_$net 0 $net [pnoise::step_sequence [list [list $t $charge $dc]]]]
     }
     set stop [expr {$t + $dwell + 5e-9}]
     set control "tran 0.2n $stop 0 0.2n uic\nwrdata {dir}/NAME.txt d v(vvar) v(ga) v(gb)\n"
