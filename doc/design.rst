@@ -188,4 +188,4 @@ Magic's full sky130 deck flags the well taps of every cap_var_lvt finger (licon.
 
 Benches without rows
 --------------------
-Benches peak, bypass and admittance print design data (the 3f0 peak, the filter's leakage shift, K_I and each block's capacitance against amplitude) that no row of the specification judges, so signoff does not run them in a whole run; `make peak`, `make bypass` and `make admittance` run them at tt. At tt on the extracted core (signoff sim at commit 7ede084, runs build/peak_tt) bench peak put the 3f0 peak at 1.012 times three times the small-signal f0, with 39.1 ohm at its top and K_I of -4.80 MHz/mA, and bench bypass read a shift of 0.13 ppm when the bypasses open. Bench admittance instantiates the core's own blocks, which the extraction does not keep, so it runs only with --schematic. At tt on the schematic (run build/adm_tt, f0 1397 MHz, since the schematic tank lacks the wiring capacitance) it read the pair at -2.58 mS and 1.32 pF with 0.77 pF/V of capacitance against amplitude, and the varactors at 0.51, 0.38 and 0.16 pF (var_low, var_mid and var_high_c_pf) for VTUNE 0.2, 0.8 and 1.4 V.
+Benches peak, bypass and admittance print design data (the 3f0 peak, the filter's leakage shift, K_I and each block's capacitance against amplitude) that no row of the specification judges, so signoff does not run them in a whole run; `make peak`, `make bypass` and `make admittance` run them at tt. At tt on the extracted core (signoff sim at commit 7ede084, runs build/peak_tt) bench peak put the 3f0 peak at 1.012 times three times the small-signal f0, with 39.1 ohm at its top and K_I of -4.80 MHz/mA, and bench bypass read a shift of 0.13 ppm when the bypasses open. Bench admittance instantiates the core's own blocks, which the extraction does not keep, so it runs only with --schematic. At tt on the schematic (signoff sim at commit 7ede084, run build/adm_tt, f0 1397 MHz, since the schematic tank lacks the wiring capacitance) it read the pair at -2.58 mS and 1.32 pF with 0.77 pF/V of capacitance against amplitude, and the varactors at 0.51, 0.38 and 0.16 pF (var_low, var_mid and var_high_c_pf) for VTUNE 0.2, 0.8 and 1.4 V.

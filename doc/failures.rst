@@ -178,3 +178,4 @@ Slips found in the benches and the layout
 - The varactor bypass MIMs were first placed under the vss links, which shorted sa and sb to vss in LVS. They were moved.
 - With the 0.7 bank, two via3s of a 3f0 riser sat 0.02 um apart (via3.2). A riser within 1 um of a capacitor pin of its own net now lands on that pin.
 - Debug runs of ngspice outside signoff lacked its start-up file (ngbehavior=hsa), so they read a start-up margin of 2.35 against 2.088 and a wake-up frequency error of the wrong sign. Debug runs now set SPICE_USERINIT_DIR to a signoff run's spice folder.
+- make crossings stopped at the first bench with a missed row, so push and macro did not run. Every bench now runs and a miss fails the target at the end, and each bench writes to its own folder instead of emptying the one before.
