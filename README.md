@@ -33,7 +33,7 @@ The pair, tail, varactors, bank and 3f0 capacitors form conhat_core, the drawn l
 
 ## Results
 
-The tables are the specification tables that `signoff run` wrote in one CI run (`.ci/run` on a clean clone with an empty HOME, commit 6920ddb, 2026-12-25; the run of commit 461bbd3 gave the same tables): run conhat (build/signoff/conhat/spec/table.md) and run conhat_core (build/signoff/conhat_core/spec/table.md). Every bench simulates the extracted core (capacitance only, finger-merged) with the coils, bias, buffer, divider and sequencer as schematics, at the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low), with five mismatch samples for the wake-up rows and three for phase noise. signoff words a row "on the schematic" whenever any block of the bench is a schematic; the core in these rows is the extraction. No figure comes from the model, which is not built. Rows not met or not built are listed, with their reasons, in signoff/pending.
+The tables are the specification tables that `signoff run` wrote in one CI run (`.ci/run` on a clean clone with an empty HOME, commit d63abb0, 2026-12-25; the runs of commits 461bbd3 and 6920ddb gave the same tables): run conhat (build/signoff/conhat/spec/table.md) and run conhat_core (build/signoff/conhat_core/spec/table.md). Every bench simulates the extracted core (capacitance only, finger-merged) with the coils, bias, buffer, divider and sequencer as schematics, at the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low), with five mismatch samples for the wake-up rows and three for phase noise. signoff words a row "on the schematic" whenever any block of the bench is a schematic; the core in these rows is the extraction. No figure comes from the model, which is not built. Rows not met or not built are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -77,4 +77,4 @@ The sign-off tool `signoff` is required. It runs the benches at the corners, hol
 
 Other tools used: ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout with its Python module, tclsh with tcllib, and the sky130A PDK under $PDK_ROOT.
 
-That CI run took 2878 s (48 min) on an 8-core machine that was running other simulations beside it for most of the time, and ended in SIGNOFF OPEN for both configurations with exit status 0. The phase-noise runs take most of it: six runs of about 40 minutes each, side by side, with the wake-up runs beside them. The run of commit ea8e6ae, on an idle machine and with the shorter tuning steps of that time, took 2139 s (36 min).
+That CI run took 2562 s (43 min) on an otherwise idle 8-core machine and ended in SIGNOFF OPEN for both configurations with exit status 0. The phase-noise runs take most of it: six runs of about 40 minutes each, side by side, with the wake-up runs beside them. The run of commit ea8e6ae, before the tuning gains were taken from steps up and down, took 2139 s (36 min).
