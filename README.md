@@ -33,7 +33,7 @@ The pair, tail, varactors, bank and 3f0 capacitors form conhat_core, the drawn l
 
 ## Results
 
-The tables are the specification tables that `signoff run` wrote in one CI run (`.ci/run` on a clean clone with an empty HOME, commit d63abb0, 2026-12-25; the runs of commits 461bbd3 and 6920ddb gave the same tables): run conhat (build/signoff/conhat/spec/table.md) and run conhat_core (build/signoff/conhat_core/spec/table.md). Every bench simulates the extracted core (capacitance only, finger-merged) with the coils, bias, buffer, divider and sequencer as schematics, at the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low), with five mismatch samples for the wake-up rows and three for phase noise. signoff words a row "on the schematic" whenever any block of the bench is a schematic; the core in these rows is the extraction. No figure comes from the model, which is not built. Rows not met or not built are listed, with their reasons, in signoff/pending.
+The tables are the specification tables that `signoff run` wrote in one CI run (`.ci/run` on a clean clone, commit d63abb0, 2026-12-25; the runs of commits 461bbd3 and 6920ddb, on clean clones with an empty HOME, gave the same tables): run conhat (build/signoff/conhat/spec/table.md) and run conhat_core (build/signoff/conhat_core/spec/table.md). Every bench simulates the extracted core (capacitance only, finger-merged) with the coils, bias, buffer, divider and sequencer as schematics, at the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low), with five mismatch samples for the wake-up rows and three for phase noise. signoff words a row "on the schematic" whenever any block of the bench is a schematic; the core in these rows is the extraction. No figure comes from the model, which is not built. Rows not met or not built are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
