@@ -12,7 +12,7 @@ PLAIN_LC_L1 := 5.08n
 
 include synth/seq.mk
 
-.PHONY: all typical test unit signoff pending layout drc-klayout crossings plain-lc rc $(BENCHES)
+.PHONY: all typical test unit signoff pending layout drc-klayout crossings plain-lc rc seq $(BENCHES)
 
 all: typical
 
@@ -20,6 +20,9 @@ typical: $(BENCHES)
 
 $(BENCHES): seq-cosim layout
 	signoff sim signoff/conhat.toml $@ --corner tt
+
+seq:
+	signoff sim signoff/conhat.toml seq
 
 test: unit drc-klayout signoff pending
 
