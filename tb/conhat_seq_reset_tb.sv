@@ -17,6 +17,7 @@ module conhat_seq_reset_tb;
     int   unknown_samples = 0;
     int   ready_rises = 0;
     realtime en_rise_time;
+    string   output_names[4] = '{"filter_on", "ready", "buf_en", "pd"};
 
     conhat_seq dut (
         .clk(clk), .en(en),
@@ -35,9 +36,7 @@ module conhat_seq_reset_tb;
         for (int i = 0; i < 4; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
                 if (!unknown_seen[i])
-                    $display("unknown output %s at %0.3f ns",
-                             i == 3 ? "pd" : i == 2 ? "buf_en" : i == 1 ? "ready" : "filter_on",
-                             $realtime);
+                    $display("unknown output %s at %0.3f ns", output_names[i], $realtime);
                 unknown_seen[i] = 1'b1;
                 unknown_samples++;
             end

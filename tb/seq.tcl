@@ -26,7 +26,8 @@ proc write_text {path text} {
 
 proc run {log args} {
     if {[catch {exec timeout $::timeout_s {*}$args > $log 2>@1} message]} {
-        fail "[lindex $args 0] failed (log $log): $message"
+        set tail [lrange [split [string trim [read_text $log]] \n] end-4 end]
+        fail "[lindex $args 0] failed (log $log): $message\n[join $tail \n]"
     }
 }
 
