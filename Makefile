@@ -12,7 +12,7 @@ PLAIN_LC_L1 := 5.08n
 
 include synth/seq.mk
 
-.PHONY: all typical test unit signoff pending layout drc-klayout crossings plain-lc rc $(BENCHES)
+.PHONY: all typical test unit signoff pending layout drc-klayout crossings plain-lc rc flow $(BENCHES)
 
 all: typical
 
@@ -25,6 +25,7 @@ test: unit drc-klayout signoff pending
 
 unit: seq-check
 	tclsh tests/pnoise/run.tcl
+	tclsh tests/flow/run.tcl
 
 signoff: seq-cosim layout
 	@for config in $(CONFIGS); do \
@@ -35,6 +36,10 @@ signoff: seq-cosim layout
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	signoff sim signoff/conhat.toml flow
 
 # Magic exits 0 on a script error, so its log is checked too
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
