@@ -339,42 +339,96 @@ lassign [solution [run_model coarse_model $params +solve]] freq amplitude ratio
 
 # third harmonic of the running waveform
 # The drive's 3f0 voltages at p-n and a-b are brought to what the coils
-# return for the core's own 3f0 currents, by Newton steps on the balance at
-# p and a: I_p3 + (v_pn3 - v_ab3) / 2 Z3 = 0 and
-# I_a3 - (v_pn3 - v_ab3) / 2 Z3 + v_ab3 / Z1 = 0, with the Jacobian from the
-# element admittances at the fundamental, taken at 3f0.
-proc third_harmonic {amplitude ratio freq half elements} {
-    lassign $elements pn_g pn_c ab_g ab_c
-    lassign $half half_g half_b
-    set half_c [expr {$half_b / (2.0 * $::pi * $freq)}]
-    set w3 [expr {6.0 * $::pi * $freq}]
-    set pair [list $pn_g [expr {$w3 * $pn_c}]]
-    set tank [list $ab_g [expr {$w3 * $ab_c}]]
-    set side [list [expr {$half_g / 2.0}] [expr {$w3 * $half_c / 2.0}]]
-    set coil3 [cinv [list [expr {2.0 * $::r3}] [expr {2.0 * $w3 * $::l3}]]]
-    set coil1 [cinv [list $::r1 [expr {$w3 * $::l1}]]]
-    set j11 [cadd [cadd $pair $side] $coil3]
-    set j12 [cscale [cadd $side $coil3] -1.0]
-    set j22 [cadd [cadd [cadd $tank $side] $coil3] $coil1]
-    set det [csub [cmul $j11 $j22] [cmul $j12 $j12]]
+# return for the core's own 3f0 currents: the balance at p and a,
+# I_p3 + (v_pn3 - v_ab3) / 2 Z3 = 0 and I_a3 - (v_pn3 - v_ab3) / 2 Z3 + v_ab3 / Z1 = 0,
+# is solved by Newton steps. The core mixes a 3f0 voltage with its own
+# switching, so its 3f0 current is not a complex-linear function of the
+# voltage; the Jacobian is taken as a real 4 x 4 matrix from four runs with
+# each part of the two voltages moved by 20 mV.
+proc balance {run pn3 ab3} {
+    set coil3 [cinv [list [expr {2.0 * $::r3}] [expr {2.0 * 6.0 * $::pi * [dict get $run freq] * $::l3}]]]
+    set coil1 [cinv [list $::r1 [expr {6.0 * $::pi * [dict get $run freq] * $::l1}]]]
+    set across [cmul $coil3 [csub $pn3 $ab3]]
+    set f1 [cadd [dict get $run ip3] $across]
+    set f2 [cadd [csub [dict get $run ia3] $across] [cmul $coil1 $ab3]]
+    return [concat $f1 $f2]
+}
 
-    set pn3 {0 0}
-    set ab3 {0 0}
-    foreach iteration {1 2 3 4 5} {
-        set run [dict get [drive harmonic_$iteration [dict create h3 \
-            [case $amplitude [expr {$amplitude * $ratio}] $freq h3pn $pn3 h3ab $ab3]]] h3]
-        set across [cmul $coil3 [csub $pn3 $ab3]]
-        set f1 [cadd [dict get $run ip3] $across]
-        set f2 [cadd [csub [dict get $run ia3] $across] [cmul $coil1 $ab3]]
-        set step_pn [cmul [csub [cmul $f1 $j22] [cmul $j12 $f2]] [cinv $det]]
-        set step_ab [cmul [csub [cmul $j11 $f2] [cmul $j12 $f1]] [cinv $det]]
-        set pn3 [csub $pn3 $step_pn]
-        set ab3 [csub $ab3 $step_ab]
-        if {[cabs $step_pn] < 2e-4 * $amplitude && [cabs $step_ab] < 2e-4 * $amplitude} {
-            return [list $pn3 $ab3]
+proc harmonic_case {amplitude ratio freq x} {
+    return [case $amplitude [expr {$amplitude * $ratio}] $freq \
+        h3pn [lrange $x 0 1] h3ab [lrange $x 2 3]]
+}
+
+# Gaussian elimination with partial pivoting on a real square system
+proc solve_linear {matrix vector} {
+    set n [llength $vector]
+    for {set i 0} {$i < $n} {incr i} {
+        lset matrix $i [concat [lindex $matrix $i] [lindex $vector $i]]
+    }
+    for {set column 0} {$column < $n} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        set head [lindex $matrix $column $column]
+        if {$head == 0.0} {
+            fail "singular Jacobian in the third-harmonic balance"
+        }
+        for {set row 0} {$row < $n} {incr row} {
+            if {$row == $column} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $column] / $head}]
+            for {set k $column} {$k <= $n} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
         }
     }
-    fail "the third harmonic did not settle in five runs (last step [cabs $step_pn] V)"
+    set result {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend result [expr {[lindex $matrix $i $n] / [lindex $matrix $i $i]}]
+    }
+    return $result
+}
+
+proc third_harmonic {label amplitude ratio freq} {
+    set delta 0.02
+    set x {0.0 0.0 0.0 0.0}
+    set cases [dict create base [harmonic_case $amplitude $ratio $freq $x]]
+    foreach k {0 1 2 3} {
+        dict set cases move_$k [harmonic_case $amplitude $ratio $freq [lreplace $x $k $k $delta]]
+    }
+    set runs [drive ${label}_jacobian $cases]
+    set f0 [balance [dict get $runs base] {0 0} {0 0}]
+    set jacobian [lrepeat 4 [lrepeat 4 0.0]]
+    foreach k {0 1 2 3} {
+        set moved [lreplace $x $k $k $delta]
+        set fk [balance [dict get $runs move_$k] [lrange $moved 0 1] [lrange $moved 2 3]]
+        foreach i {0 1 2 3} {
+            lset jacobian $i $k [expr {([lindex $fk $i] - [lindex $f0 $i]) / $delta}]
+        }
+    }
+
+    set f $f0
+    foreach iteration {1 2 3} {
+        set step [solve_linear $jacobian $f]
+        set size 0.0
+        foreach i {0 1 2 3} {
+            lset x $i [expr {[lindex $x $i] - [lindex $step $i]}]
+            set size [expr {max($size, abs([lindex $step $i]))}]
+        }
+        set run [dict get [drive ${label}_$iteration [dict create h3 [harmonic_case $amplitude $ratio $freq $x]]] h3]
+        set f [balance $run [lrange $x 0 1] [lrange $x 2 3]]
+        if {$size < 1e-3 * $amplitude} {
+            return [list [lrange $x 0 1] [lrange $x 2 3]]
+        }
+    }
+    fail "the third harmonic did not settle in three Newton steps (last step $size V)"
 }
 
 # pass 2: the running amplitude and 10% either side, at the model's frequency
@@ -382,9 +436,8 @@ proc third_harmonic {amplitude ratio freq half elements} {
 set scales {0.1 0.9 1.0 1.1}
 set tail_voltage 0.002
 set vvar_voltage 0.01
-set elements [lrange [element_admittances [dict get $runs level_2] $half] 0 end]
 foreach pass {1 2} {
-    lassign [third_harmonic $amplitude $ratio $freq $half $elements] pn3 ab3
+    lassign [third_harmonic harmonic_$pass $amplitude $ratio $freq] pn3 ab3
     set cases [dict create]
     set index 0
     foreach scale $scales {
@@ -417,7 +470,6 @@ foreach pass {1 2} {
     dict set params ab_vvar_c $vvar_c
     dict set params vvar_step $vvar_voltage
     lassign [solution [run_model fine_model_$pass $params +solve]] new_freq new_amplitude new_ratio
-    set elements [element_admittances [dict get $runs level_2] $half]
     set inside [expr {$new_amplitude >= 0.9 * $amplitude && $new_amplitude <= 1.1 * $amplitude}]
     set freq $new_freq
     set amplitude $new_amplitude
