@@ -36,6 +36,8 @@ module conhat_seq_tb;
     bit      power_down_failed = 1'b0;
     bit      unknown_failed = 1'b0;
     bit      frequency_failed = 1'b0;
+    realtime settled_since = -1.0;
+    realtime settle_margin_least = 1.0e9;
 
     conhat_vco_model dut (
         .en(en), .clk50(clk50), .code(code), .vtune(vtune), .vdd(vdd),
@@ -123,6 +125,13 @@ module conhat_seq_tb;
     always @(freq_hz, freq_final_hz) begin
         #(SAMPLE_NS);
         check_frequency("frequency_while_ready");
+        if (freq_final_hz > 0.0 && freq_hz > 0.0
+                && $abs(freq_hz - freq_final_hz) <= FREQUENCY_TOLERANCE * freq_final_hz) begin
+            if (settled_since < 0.0)
+                settled_since = $realtime;
+        end else begin
+            settled_since = -1.0;
+        end
     end
 
     always @(buf_en)
@@ -167,7 +176,10 @@ module conhat_seq_tb;
                 @(posedge ready);
                 checks++;
                 wakeups_completed++;
-                $display("en rose at %0.3f ns, ready %0.3f ns later", start, $realtime - start);
+                $display("en rose at %0.3f ns, ready %0.3f ns later, frequency within 0.1%% for %0.3f ns",
+                         start, $realtime - start, settled_since < 0.0 ? -1.0 : $realtime - settled_since);
+                if (settled_since >= 0.0 && $realtime - settled_since < settle_margin_least)
+                    settle_margin_least = $realtime - settled_since;
                 if ($realtime - start > wake_slowest)
                     wake_slowest = $realtime - start;
                 if ($realtime - start < wake_fastest)
@@ -207,6 +219,7 @@ module conhat_seq_tb;
             fail("checks_made", "no check was made");
         $display("wake-ups completed %0d, cut short %0d, ready %0.3f to %0.3f ns after en",
                  wakeups_completed, wakeups_interrupted, wake_fastest, wake_slowest);
+        $display("least time within 0.1%% before ready %0.3f ns", settle_margin_least);
         $display("checks = %0d", checks);
         $display("wakeups_completed = %0d", wakeups_completed);
         $display("failures = %0d", failures);

@@ -1,6 +1,7 @@
 set root [pwd]
 set netlist build/seq/conhat_seq.v
 set model model/conhat_vco.sv
+set model_params model/typical
 set timeout_s 600
 
 proc fail {message} {
@@ -115,7 +116,7 @@ set en_high_unknown [figure $work/reset_en_high.log en_high_unknown]
 set en_high_recovered [figure $work/reset_en_high.log en_high_unknown_after_en_low]
 
 # self-checking bench around the model
-run $work/bench_compile.log iverilog -g2012 -s conhat_seq_tb -o $work/bench.vvp \
+run $work/bench_compile.log iverilog -g2012 -I $model_params -s conhat_seq_tb -o $work/bench.vvp \
     tb/conhat_seq_tb.sv $model rtl/conhat_seq.sv
 run $work/bench.log vvp -n $work/bench.vvp
 set failures [figure $work/bench.log failures]
@@ -124,9 +125,12 @@ set wakeups [figure $work/bench.log wakeups_completed]
 if {$checks == 0} {
     fail "the bench made no check (log $work/bench.log)"
 }
+if {![regexp -line {^least time within 0.1% before ready (\S+) ns$} [read_text $work/bench.log] -> margin]} {
+    fail "$work/bench.log does not print the settling margin"
+}
 
 puts "reset test: $unknown_samples unknown samples, READY rose $reset_ready times in two full wake-ups"
 puts "reset test with EN high while VDD rises: $en_high_unknown outputs unknown after 40 cycles, $en_high_recovered after one cycle of EN low"
-puts "model bench: $checks checks, $wakeups wake-ups completed"
+puts "model bench: $checks checks, $wakeups wake-ups completed, frequency within 0.1% at least $margin ns before READY"
 puts "failures = $failures"
 puts "unknown_outputs = $unknown_outputs"
