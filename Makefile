@@ -12,7 +12,7 @@ PLAIN_LC_L1 := 5.08n
 
 include synth/seq.mk
 
-.PHONY: all typical test unit signoff pending layout drc-klayout crossings plain-lc rc $(BENCHES)
+.PHONY: all typical test unit signoff pending layout drc-klayout crossings plain-lc rc plots gnuplot-check $(BENCHES)
 
 all: typical
 
@@ -111,3 +111,36 @@ build/rc/conhat_core_rc.spice: build/rc/conhat_core_flat.spice build/layout/conh
 		build/extracted/conhat_core.spice build/rc/conhat_core_spliced.spice \
 		--gate-sheet $(RC_GATE_SHEET) --cluster $(RC_CLUSTER_UM)
 	tclsh layout/merge_fingers.tcl build/rc/conhat_core_spliced.spice $@ circuits/conhat_core.spice
+
+# datasheet plots, outside CI
+# The phase-noise plot reads a whole run's pnoise report (PLOT_RUN), the
+# others run their own benches through plots/conhat_plots.toml, one at a time.
+PLOT_RUN ?= build/signoff/conhat/spec
+PLOT_CORNERS := tt ss_cold ff_hot
+TUNE_LOGS := $(foreach corner,$(PLOT_CORNERS),build/plots/tune_$(corner)/spec/tune_curve/$(corner)/run.log)
+WAKE_RUN := build/plots/wake_tt/spec/wake_wave/tt
+
+plots: doc/conhat_tune.png doc/conhat_pnoise.png doc/conhat_wakeup.png
+
+gnuplot-check:
+	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is missing (Debian package gnuplot-nox)"; exit 1; }
+
+$(TUNE_LOGS): plots/tune_curve.sp plots/conhat_plots.toml build/layout/conhat_core_merged.spice | gnuplot-check
+	signoff sim plots/conhat_plots.toml tune_curve --corner $(patsubst tune_%,%,$(word 3,$(subst /, ,$@))) \
+		--samples 0 --out build/plots/$(word 3,$(subst /, ,$@))
+
+doc/conhat_tune.png: $(TUNE_LOGS) plots/tune_plot.tcl plots/gnuplot.tcl | gnuplot-check
+	tclsh plots/tune_plot.tcl $@ build/plots
+
+$(PLOT_RUN)/pnoise/tt/pnoise.txt:
+	@echo "plots: $@ is missing; make signoff writes it, or set PLOT_RUN to a whole run's spec folder"; exit 1
+
+doc/conhat_pnoise.png: $(PLOT_RUN)/pnoise/tt/pnoise.txt plots/pnoise_plot.tcl plots/gnuplot.tcl | gnuplot-check
+	tclsh plots/pnoise_plot.tcl $@ $(PLOT_RUN)
+
+$(WAKE_RUN)/wake_envelope.txt: plots/wake_wave.tcl plots/conhat_plots.toml measure/macro.tcl benches/macro.sp \
+		benches/macro_final.sp benches/tank_noise.sp build/seq/conhat_seq.vvp build/layout/conhat_core_merged.spice | gnuplot-check
+	signoff sim plots/conhat_plots.toml wake_wave --corner tt --samples 0 --out build/plots/wake_tt
+
+doc/conhat_wakeup.png: $(WAKE_RUN)/wake_envelope.txt plots/wake_plot.tcl plots/gnuplot.tcl | gnuplot-check
+	tclsh plots/wake_plot.tcl $@ $(WAKE_RUN)
