@@ -113,14 +113,17 @@ build/rc/conhat_core_rc.spice: build/rc/conhat_core_flat.spice build/layout/conh
 	tclsh layout/merge_fingers.tcl build/rc/conhat_core_spliced.spice $@ circuits/conhat_core.spice
 
 # datasheet plots, outside CI
-# The phase-noise plot reads a whole run's pnoise report (PLOT_RUN), the
-# others run their own benches through plots/conhat_plots.toml, one at a time.
+# The phase-noise plot reads a whole run's pnoise report (PLOT_RUN). The
+# others run their own benches through plots/conhat_plots.toml, about 17
+# minutes each, one at a time even under -j.
 PLOT_RUN ?= build/signoff/conhat/spec
 PLOT_CORNERS := tt ss_cold ff_hot
 TUNE_LOGS := $(foreach corner,$(PLOT_CORNERS),build/plots/tune_$(corner)/spec/tune_curve/$(corner)/run.log)
 WAKE_RUN := build/plots/wake_tt/spec/wake_wave/tt
 
 plots: doc/conhat_tune.png doc/conhat_pnoise.png doc/conhat_wakeup.png
+
+.NOTPARALLEL: plots doc/conhat_tune.png
 
 gnuplot-check:
 	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is missing (Debian package gnuplot-nox)"; exit 1; }

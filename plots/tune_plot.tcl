@@ -36,7 +36,7 @@ foreach corner $corners {
 set commands [list \
     "set terminal pngcairo size 800,500 font ',10'" \
     "set output '$png'" \
-    {set multiplot layout 1,3 title "Frequency at CKDIV (times 2) against VTUNE, extracted core, codes 0 (top) to 7" noenhanced} \
+    {set multiplot layout 1,3 title "Frequency against VTUNE, read at CKDIV, extracted core, codes 000 (top) to 111" noenhanced} \
     {set xrange [0.2:1.4]} \
     {set yrange [1150:1400]} \
     {set xtics 0.4} \

@@ -28,13 +28,13 @@ set half [expr {[lindex $last 2] / 2.0}]
 set commands [list \
     "set terminal pngcairo size 800,500 font ',10'" \
     "set output '$png'" \
-    {set multiplot layout 3,1 title "Wake-up at tt from EN, extracted core (tank amplitude, CKOUT frequency error, logic)" noenhanced} \
+    {set multiplot layout 3,1 title "Wake-up at tt from EN, extracted core (tank amplitude, tank frequency error, logic)" noenhanced} \
     "set xrange \[-20:$stop\]" \
     {set grid} \
     {set lmargin 10} \
     {set rmargin 3} \
     {set format x ''} \
-    {set key top left} \
+    {set key bottom right} \
     {set ylabel 'amplitude (V)'} \
     {set yrange [0:1.1]} \
     "set arrow 1 from -20,$ninety to $stop,$ninety nohead dt 2 lc rgb 'red'" \
@@ -42,15 +42,16 @@ set commands [list \
     "plot '$envelope' using 1:2 with lines lw 1.5 lc rgb '#1f78b4' title 'half the p-n peak-to-peak'" \
     {unset arrow} \
     {set ylabel 'error (%)'} \
-    {set yrange [-1:1]} \
+    {set yrange [-0.5:1]} \
+    {set key top right} \
     "set arrow 1 from -20,0.1 to $stop,0.1 nohead dt 2 lc rgb 'red'" \
     "set arrow 2 from -20,-0.1 to $stop,-0.1 nohead dt 2 lc rgb 'red'" \
-    "set arrow 3 from $figure(wake_freq_ns),-1 to $figure(wake_freq_ns),1 nohead dt 2 lc rgb 'red'" \
+    "set arrow 3 from $figure(wake_freq_ns),-0.5 to $figure(wake_freq_ns),1 nohead dt 2 lc rgb 'red'" \
     "plot '$cycles' using 1:2 with lines lw 1 lc rgb '#33a02c' title 'cycle frequency of p-n against final'" \
     {unset arrow} \
     {set format x '%g'} \
     {set xlabel 'time from EN (ns)'} \
-    {set ylabel 'logic'} \
+    {unset ylabel} \
     {set yrange [-0.2:3.4]} \
     {set ytics ('EN' 0.5, 'BUF\_EN' 1.6, 'READY' 2.7)} \
     {set key off} \

@@ -1,0 +1,541 @@
+Conhat datasheet
+================
+
+Conhat is a 1.25 GHz LC VCO hard macro on SKY130 for the clock synthesizer of a gigabit network PHY. A complementary cross-coupled nfet_01v8/pfet_01v8 pair drives a class-F3 tank, in which a resonator at f0 sits in series with two resonators at 3f0. The third harmonic flattens the tank voltage and steepens its zero crossings, which lowers the pair's impulse sensitivity. Fine tuning is by MOS varactors on VTUNE and coarse tuning by a 3-bit bank of MIM capacitors on CODE[2:0]. A PMOS tail with a filtered gate takes its current from a bias mirror fed by IREF. A buffer gives CKOUT at f0, a divide-by-2 gives CKDIV at f0/2, and a sequencer clocked by CLK50 runs power-down and wake-up.
+
+The core (pair, tail, varactors, bank and 3f0 capacitors) is drawn. The coils are external to the drawn core and are supplied by the integrator. The bias, buffer, divider and sequencer are schematics in this revision.
+
+Block diagram
+-------------
+
+::
+
+   IREF -->[bias]--vbpr-->[tail: 2.8 Mohm / 30 pF gate filter with bypass, pfet tail]
+             |                              | tail
+             +--vvar--[400 kohm gate filters with bypass]   [cross-coupled pair]
+                                            p |                     | n
+   p --[L3/2 || 2*C3]-- a --[L1 || varactors, bank, C_ab]-- b --[L3/2 || 2*C3]-- n
+   p, n -->[buffer]--> CKOUT -->[divide-by-2]--> CKDIV
+   EN, CLK50 -->[sequencer]--> pd, buf_en, READY, filter_on
+
+.. figure:: conhat_core_layout.png
+
+   Drawn core (pair, tail, varactors, bank and 3f0 capacitors).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level or range
+     - Load or source
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - shared with logic, see Supply noise
+   * - IREF
+     - in
+     - 20 uA sunk into the macro, pin near 0.9 V
+     - current source from VDD
+   * - VTUNE
+     - in
+     - 0.2 to 1.4 V
+     - 1 kohm source, see Integration
+   * - CODE[2:0]
+     - in
+     - static CMOS levels, 000 gives the highest frequency
+     - 1 kohm source
+   * - EN
+     - in
+     - CMOS, asynchronous, high to run
+     - sky130_fd_sc_hd__buf_1 driver
+   * - CLK50
+     - in
+     - 50 MHz CMOS clock, may run in power-down
+     - sky130_fd_sc_hd__inv_2 driver
+   * - CKOUT
+     - out
+     - CMOS clock at f0, held low in power-down
+     - sky130_fd_sc_hd__clkbuf_8 input and 20 fF
+   * - CKDIV
+     - out
+     - CMOS clock at f0/2, held low in power-down
+     - sky130_fd_sc_hd__clkbuf_8 input and 20 fF
+   * - READY
+     - out
+     - high once CKOUT is within 0.1% of its final frequency
+     - 20 fF
+   * - P, A, B, N
+     - tank
+     - coil connections of the drawn core
+     - see Coils
+
+The loads and sources in the last column are those of the benches, and the figures in this datasheet hold for them. The IREF pin voltage is 0.893 to 0.919 V over the corners (operating point of bench tune, CI run of commit d63abb0).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage VDD
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Ambient temperature
+     - -40
+     - 27
+     - 100
+     - C
+   * - Reference current IREF
+     -
+     - 20
+     -
+     - uA
+   * - Tuning voltage VTUNE
+     - 0.2
+     -
+     - 1.4
+     - V
+   * - CLK50 frequency
+     -
+     - 50
+     -
+     - MHz
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, resistors and capacitors low).
+
+Power-up and wake-up
+--------------------
+
+EN must be held low while VDD rises and for at least one CLK50 cycle after VDD is valid. The sequencer's flops are reset only while EN is low, so EN high during the ramp leaves them in an unknown state. IREF must be present before EN rises.
+
+The sequencer gates CLK50 with the raw EN, synchronises EN in two flops and then counts gated CLK50 rising edges. It lowers pd on the third edge, which releases the bias and the tail with the filter bypasses closed. buf_en rises on the 14th edge and enables the buffer and divider, READY rises on the 15th, and filter_on rises ten edges after READY and opens the bypasses of the tail and varactor gate filters. EN falling raises pd and lowers buf_en, READY and filter_on at once, and CKOUT and CKDIV are then held low.
+
+The latest capture of EN is when EN rises just after a falling edge of CLK50, because the first gated rising edge comes half a period later. Every wake-up bench uses that phase (EN 0.3 ns after a falling edge), so READY rises 14.5 CLK50 periods after EN. EN captured at once brings every event forward by up to half a period, together with the tank's start.
+
+.. list-table:: Wake-up at the latest EN phase, extracted core, CI run of commit d63abb0
+   :header-rows: 1
+
+   * - Event, time from EN
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Tank at 90% of its final amplitude
+     - 103.8
+     - 118.2
+     - 95.1
+     - ns
+   * - Tank frequency (p-n) within 0.1% of final
+     - 271.3
+     - 271.3
+     - 210.0
+     - ns
+   * - buf_en rises
+     - 270.2
+     - 270.2
+     - 270.2
+     - ns
+   * - CKOUT frequency within 0.1% of final
+     - 285.3
+     - 286.2
+     - 283.3
+     - ns
+   * - READY rises
+     - 290.2
+     - 290.3
+     - 290.2
+     - ns
+   * - filter_on rises
+     - 490.8
+     - 491.4
+     - 490.8
+     - ns
+
+CKOUT is read from its first edge after buf_en, so its settling includes the buffer's start. In the waveform at tt the tank runs about 0.09% above its final frequency until buf_en rises, and the buffer's load then pulls it down by about 0.07%. Opening the filter bypasses at filter_on moves it by a further -0.03%. This is why the tank's own 0.1% settling at tt comes 1.1 ns after buf_en. READY follows the settled CKOUT by 4.07 ns at the least (ss_cold). "Final" is the frequency of a run of its own with the bypasses held closed. The sequencer in these runs is the RTL in Icarus (through d_cosim) with kit output buffers.
+
+.. figure:: conhat_wakeup.png
+
+   Wake-up at tt from EN, extracted core (``make plots`` on the circuit of commit d63abb0, run build/plots/wake_tt, whose wake-up figures equal those of the CI run). The amplitude is half the p-n peak-to-peak in 1 ns bins, and the frequency error is that of each cycle of p-n, between rising zero crossings, against the final-state run. The dashed lines mark 90% of the final amplitude, plus and minus 0.1%, and the bench's own times to 90% amplitude and to CKOUT settling.
+
+Electrical characteristics
+--------------------------
+
+Every figure in the table below is from the CI run of commit d63abb0 (``signoff run`` of the macro configuration, table spec/table.md and the bench logs beside it). In every bench the core is the extraction of the drawn layout (capacitance only, fingers merged), and the coils, bias, buffer and divider are schematics. The sign-off table calls such a row "met on the schematic", because some block of the bench is a schematic. Ranges under mismatch are over the fixed-seed samples at tt.
+
+.. list-table:: Electrical characteristics, CI run of commit d63abb0
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Unit
+     - Netlist
+   * - Phase noise at 1 MHz offset
+     - near 1.25 GHz, ISF estimate
+     - -119.52
+     - -119.51
+     - -117.59
+     - at most -112
+     - dBc/Hz
+     - extracted core
+   * - Phase noise at 1 MHz offset under mismatch
+     - three samples
+     - -119.89 to -119.05
+     -
+     -
+     - at most -112
+     - dBc/Hz
+     - extracted core
+   * - Lowest frequency reached
+     - code 111, VTUNE 0.2 V, at CKDIV
+     - 1194.0
+     - 1181.2
+     - 1196.2
+     - at most 1200
+     - MHz
+     - extracted core
+   * - Highest frequency reached
+     - code 000, VTUNE 1.4 V, at CKDIV
+     - 1340.5
+     - 1369.7
+     - 1312.3
+     - at least 1300
+     - MHz
+     - extracted core
+   * - Least overlap of adjacent codes
+     - VTUNE 0.2 and 1.4 V
+     - 24.0
+     - 25.0
+     - 19.4
+     - at least 0
+     - MHz
+     - extracted core
+   * - Frequency at mid-tune
+     - code 011, VTUNE 0.8 V, at CKDIV
+     - 1270.5
+     - 1271.6
+     - 1253.2
+     - 1200 to 1300 at tt
+     - MHz
+     - extracted core
+   * - Supply pushing, magnitude
+     - code 011, VTUNE 0.8 V, 50 mV step
+     - 9.58
+     - 18.57
+     - 7.22
+     - at most 25
+     - MHz/V
+     - extracted core
+   * - Tank amplitude, half the p-n peak-to-peak
+     - code 011, VTUNE 0.8 V
+     - 0.949
+     - 1.016
+     - 0.868
+     -
+     - V
+     - extracted core
+   * - EN to 90% of final amplitude
+     -
+     - 103.8
+     - 118.2
+     - 95.1
+     - at most 300
+     - ns
+     - extracted core, RTL sequencer
+   * - EN to CKOUT within 0.1% of final
+     -
+     - 285.3
+     - 286.2
+     - 283.3
+     - at most 300
+     - ns
+     - extracted core, RTL sequencer
+   * - EN to CKOUT within 0.1% of final under mismatch
+     - five samples
+     - 284.3 to 285.5
+     -
+     -
+     - at most 300
+     - ns
+     - extracted core, RTL sequencer
+   * - READY after CKOUT has settled
+     -
+     - 4.85
+     - 4.07
+     - 6.89
+     - at least 0
+     - ns
+     - extracted core, RTL sequencer
+   * - READY after CKOUT has settled under mismatch
+     - five samples
+     - 4.70 to 5.87
+     -
+     -
+     - at least 0
+     - ns
+     - extracted core, RTL sequencer
+   * - Power from VDD while running
+     - IREF excluded
+     - 8.75
+     - 7.35
+     - 10.62
+     - at most 13 at tt
+     - mW
+     - extracted core, RTL sequencer
+   * - Supply current in power-down
+     - CLK50 running, IREF excluded
+     -
+     -
+     - 0.021
+     - at most 2
+     - uA
+     - extracted core
+   * - Start-up margin, pair conductance over tank loss
+     - -40 C and 100 C
+     -
+     - 2.072 and 3.463
+     -
+     - at least 2
+     -
+     - extracted core
+   * - Core area
+     - bounding box of the drawn core
+     - 78509
+     -
+     -
+     - reported only
+     - um2
+     - drawn layout
+   * - Model against transistors, frequency at mid-tune
+     - see below
+     -
+     -
+     -
+     - at most 1
+     - %
+     - see below
+   * - Self-checking sequencer bench around the model
+     - see below
+     -
+     -
+     -
+     - no failed check
+     -
+     - see below
+   * - Sequencer reset test in Icarus
+     - see below
+     -
+     -
+     -
+     - no unknown output
+     -
+     - see below
+   * - Sequencer setup and hold slack
+     - see below
+     -
+     -
+     -
+     - at least 0
+     - ns
+     - see below
+   * - Sequencer routing and antenna violations
+     - see below
+     -
+     -
+     -
+     - none
+     -
+     - see below
+
+The mid-tune frequency, amplitude and power at ss_cold and ff_hot are printed by the same wake-up runs but are not held to a limit there. The bench reference (IREF) is excluded from the power figures.
+
+Tuning
+------
+
+.. figure:: conhat_tune.png
+
+   Frequency against VTUNE for every bank code at tt, ss_cold and ff_hot, read at CKDIV and doubled, in steps of 0.2 V, extracted core (``make plots`` on the circuit of commit d63abb0, runs build/plots/tune_tt, tune_ss_cold and tune_ff_hot). The dashed lines mark the band edges of 1.20 and 1.30 GHz.
+
+Each code spans 36.6 to 52.1 MHz over VTUNE at tt, 50.0 to 56.1 MHz at ss_cold and 34.5 to 41.5 MHz at ff_hot. The varactor curve is flat below about 0.6 V (2 to 11 MHz/V between 0.2 and 0.4 V) and steepest between 0.6 and 1.0 V (44 to 99 MHz/V over 0.2 V steps). Codes 011 and 100 give nearly the same frequency, within 1.1 MHz at every corner, so the bank has seven distinct steps. The band edges of this sweep agree with the sign-off rows within 0.2 MHz.
+
+The gain at the operating point that the phase-noise estimate chooses near 1.25 GHz is given below.
+
+.. list-table:: Operating point of the phase-noise estimate, extracted core, CI run of commit d63abb0
+   :header-rows: 1
+
+   * - Corner
+     - f0 (MHz)
+     - Code
+     - VTUNE (V)
+     - VTUNE gain (MHz/V)
+     - K_I (MHz/mA)
+   * - tt
+     - 1246.8
+     - 101
+     - 0.724
+     - 94.6
+     - -6.34
+   * - ss_cold
+     - 1251.1
+     - 101
+     - 0.789
+     - 105.8
+     - 16.99
+   * - ff_hot
+     - 1250.4
+     - 101
+     - 0.935
+     - 51.2
+     - -34.93
+
+K_I is the frequency change with the tail current, from a step of the tail current.
+
+Phase noise
+-----------
+
+The phase noise is an estimate, because ngspice has no periodic noise analysis. The impulse sensitivity function (ISF) of each tank node (p, n, a and b at 16 phases, the tail at 32) is measured from small charge injections in transient runs, and the tuning gain of every net that modulates a capacitance is measured from voltage steps. Each noise source's density comes from .noise at the operating point, at 1 MHz and at f0 to 5 f0. A thermal source adds Gamma_eff,rms squared times its density, and a flicker source adds Gamma_dc squared times its density. Sources on the tuning nets add as frequency noise, L = S_f / (2 f_m^2). The estimate runs at the code and VTUNE nearest 1.25 GHz at each corner. The method is described in the design notes (section Phase noise).
+
+.. list-table:: Phase noise at 1 MHz offset by group, tt, extracted core, CI run of commit d63abb0
+   :header-rows: 1
+
+   * - Group
+     - Sources
+     - dBc/Hz
+   * - bias
+     - reference diode, mirrors and filter resistors of the bias
+     - -123.18
+   * - pair
+     - cross-coupled pair
+     - -126.04
+   * - varbias
+     - vvar copy and varactor gate resistors
+     - -129.18
+   * - tail
+     - tail devices
+     - -130.46
+   * - harness
+     - bench resistors on VTUNE, CODE, the supply and the control pins
+     - -130.69
+   * - coil
+     - coil series resistance
+     - -131.36
+   * - bank
+     - bank switches and bias resistors
+     - -137.82
+   * - buffer
+     - buffer input stages
+     - -153.35
+   * - total
+     -
+     - -119.52
+
+The largest single sources at tt are the bias reference nfet diode (-125.72 dBc/Hz white and -127.40 dBc/Hz flicker, both through vvar and the varactor gates), each nfet of the pair (-132.1 and -132.4 dBc/Hz), the 1 kohm VTUNE source resistance of the bench (-132.25 dBc/Hz) and the resistance of the 4.6 nH coil (-132.61 dBc/Hz). By path, the tail current carries -130.38 dBc/Hz, vvar with the varactor gates -122.12 dBc/Hz and the rest -123.86 dBc/Hz.
+
+.. figure:: conhat_pnoise.png
+
+   Phase noise at tt from 10 kHz to 10 MHz by group, from the estimate at 1 MHz (pnoise report of the CI run of commit d63abb0, extracted core). Each source's contribution at 1 MHz is extrapolated as 1/f^2 for a thermal source and 1/f^3 for a flicker source (a source with flicker density and no white density). The red point marks the limit of -112 dBc/Hz at 1 MHz.
+
+Note that the extrapolation ignores the shape of the bias filters. Noise that reaches the varactor gates through their filters (about 414 kohm against 4.8 pF, a corner near 80 kHz) falls faster than 1/f^2 above that corner, so below 1 MHz its true level is higher than drawn, by roughly 18 dB at 100 kHz. This is most of the bias group, led by the reference diode. The curves therefore hold only at 1 MHz.
+
+Coils
+-----
+
+The tank takes three coils, which the integrator supplies. In simulation each coil is an inductance in series with a fixed resistance that gives Q = 8 at 1.25 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - Between
+     - L (nH)
+     - Series R (ohm)
+     - Q at 1.25 GHz
+     - Q at 3.75 GHz
+   * - L1
+     - A and B
+     - 4.6
+     - 4.52
+     - 8
+     - 24
+   * - L3/2, p side
+     - P and A
+     - 0.74
+     - 0.727
+     - 8
+     - 24
+   * - L3/2, n side
+     - B and N
+     - 0.74
+     - 0.727
+     - 8
+     - 24
+
+Because the series resistance is fixed, the model's Q grows in proportion to frequency, so it is 24 at 3f0 (3.75 GHz). The 3f0 impedance peak across p-n, and with it the ISF and K_I figures above, assume this. A coil whose Q at 3.75 GHz falls below 24 lowers the 3f0 peak and has not been simulated. The coil values allow for the drawn wiring's capacitance on the tank nets (about 4.9 pF), so any capacitance that the coils and their connections add lowers the band.
+
+Integration
+-----------
+
+The integrator must supply:
+
+- the three coils above, with at least the Q given at 1.25 GHz and at 3.75 GHz,
+- IREF of 20 uA sunk into the macro, settled before EN rises,
+- VTUNE from a source of 1 kohm or less, whose thermal noise (4.1 nV/rtHz) adds -132.25 dBc/Hz at tt, while any other noise on VTUNE at 1 MHz adds through the VTUNE gain above,
+- CODE[2:0] held static in operation, from clean levels, because the bank switches turn noise on CODE into frequency noise (the 1 kohm source of CODE2 alone adds -137.53 dBc/Hz at tt),
+- CLK50 at 50 MHz whenever EN is high, with EN low while VDD rises and for one CLK50 cycle after,
+- loads on CKOUT and CKDIV no larger than one sky130_fd_sc_hd__clkbuf_8 input and 20 fF.
+
+Supply noise
+------------
+
+The rail is shared with switching logic, and its noise at 1 MHz adds to the phase noise at 1 MHz offset through the supply pushing. A rail noise density v_n at offset f_m modulates the frequency with a density of K_push v_n, which is narrowband FM:
+
+.. math::
+
+   L(f_m) = \left( \frac{K_{push} \, v_n}{\sqrt{2} \, f_m} \right)^2
+
+The budget is the difference, as powers, between the limit of -112 dBc/Hz and the estimate without rail noise. The estimate's own supply is an ideal source through 0.1 ohm.
+
+.. list-table:: Allowed rail noise density at 1 MHz, CI run of commit d63abb0
+   :header-rows: 1
+
+   * - Case
+     - Estimate (dBc/Hz)
+     - Budget (dBc/Hz)
+     - K_push (MHz/V)
+     - Rail density (nV/rtHz)
+   * - tt
+     - -119.52
+     - -112.85
+     - 9.58
+     - 336
+   * - ss_cold
+     - -119.51
+     - -112.85
+     - 18.57
+     - 173
+   * - ff_hot
+     - -117.59
+     - -113.40
+     - 7.22
+     - 419
+   * - worst estimate with worst pushing
+     - -117.59
+     - -113.40
+     - 18.57
+     - 163
+
+The rail noise at 1 MHz offset must therefore stay below 163 nV/rtHz to hold -112 dBc/Hz at every corner. The pushing is the static figure of bench push (a 50 mV step at code 011 and VTUNE 0.8 V, bias filter bypasses closed), taken to hold at 1 MHz. The rail noise is taken to be uncorrelated with the circuit's own noise.
