@@ -370,7 +370,7 @@ Tuning
 
    Frequency against VTUNE for every bank code at tt, ss_cold and ff_hot, read at CKDIV and doubled, in steps of 0.2 V, extracted core (``make plots`` on the circuit of commit d63abb0, runs build/plots/tune_tt, tune_ss_cold and tune_ff_hot). The dashed lines mark the band edges of 1.20 and 1.30 GHz.
 
-Each code spans 36.6 to 52.1 MHz over VTUNE at tt, 50.0 to 56.1 MHz at ss_cold and 34.5 to 41.5 MHz at ff_hot. The varactor curve is flat below about 0.6 V (2 to 11 MHz/V between 0.2 and 0.4 V) and steepest between 0.6 and 1.0 V (44 to 99 MHz/V over 0.2 V steps). Codes 011 and 100 give nearly the same frequency, within 1.1 MHz at every corner, so the bank has seven distinct steps. The band edges of this sweep agree with the sign-off rows within 0.2 MHz.
+Each code spans 36.6 to 52.1 MHz over VTUNE at tt, 50.0 to 56.1 MHz at ss_cold and 34.5 to 41.5 MHz at ff_hot. The varactor curve is flat below about 0.6 V (1 to 11 MHz/V between 0.2 and 0.4 V) and steepest between 0.6 and 1.0 V (44 to 99 MHz/V over 0.2 V steps). Codes 011 and 100 give nearly the same frequency, within 1.9 MHz at every corner and VTUNE, so the bank has seven distinct steps. The band edges of this sweep agree with the sign-off rows within 0.2 MHz.
 
 The gain at the operating point that the phase-noise estimate chooses near 1.25 GHz is given below.
 
