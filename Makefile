@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := startup tune push pdown macro pnoise peak bypass admittance
+BENCHES := startup tune push pdown macro pnoise peak bypass admittance model
 CROSSINGS := startup tune push macro
 
 # L1 of the plain LC variant, which puts its small-signal resonance on the
@@ -39,6 +39,12 @@ signoff: seq-cosim layout
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# typical model parameters for the sequencer testbench, from bench model at tt
+model/typical/conhat_vco_params.svh: measure/model.tcl model/conhat_vco.sv benches/model_port.sp benches/model_settle.sp
+	signoff sim signoff/conhat.toml model --corner tt --samples 0 --out build/model_typical
+	{ echo "// copied by make from bench model at tt, run build/model_typical"; \
+		cat build/model_typical/spec/model/tt/model/conhat_vco_params.svh; } > $@
 
 # sequencer through the stock OpenROAD flow, into build/flow
 flow:

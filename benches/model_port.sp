@@ -27,7 +27,8 @@ vstep_vvar vvar_bias vvar 0
 * holds the buffer's input as well.
 vmeter_vdd vdd vdd_core 0
 xcore p_core n_core a_core b_core tail vbpr vvar vtune code2 code1 code0 filter_on vdd_core 0 conhat_core
-rbuf buf_en vdd 1k
+vbuf buf_en_src 0 {vdd}
+rbuf buf_en_src buf_en 1k
 xbuf p_core n_core ckout buf_en vdd 0 conhat_buffer
 xdiv ckout ckdiv buf_en vdd 0 conhat_div2
 xlo ckout 0 0 vdd vdd ckout_load sky130_fd_sc_hd__clkbuf_8

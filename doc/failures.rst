@@ -179,3 +179,22 @@ Slips found in the benches and the layout
 - With the 0.7 bank, two via3s of a 3f0 riser sat 0.02 um apart (via3.2). A riser within 1 um of a capacitor pin of its own net now lands on that pin.
 - Debug runs of ngspice outside signoff lacked its start-up file (ngbehavior=hsa), so they read a start-up margin of 2.35 against 2.088 and a wake-up frequency error of the wrong sign. Debug runs now set SPICE_USERINIT_DIR to a signoff run's spice folder.
 - make crossings stopped at the first bench with a missed row, so push and macro did not run. Every bench now runs and a miss fails the target at the end, and each bench writes to its own folder instead of emptying the one before.
+
+Model
+-----
+
+Model frequency 0.96% low with a pure sine drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first cut of bench model drove the core's ports with the fundamental alone. At tt it read 1260.2 MHz against 1272.5 MHz on transistors (0.96%, run build/model_tt_v1, extracted core), an amplitude of 1.029 V against 0.945 V, and K_I of -44.7 MHz/mA against the -6.3 MHz/mA that bench pnoise steps on transistors. A 7% third harmonic on p-n changed the pair's fundamental current by up to 2% with its phase. The class-F3 tank holds a third harmonic by design, and its current through the 3f0 peak is what cuts K_I, so a sine drive misses both the frequency and K_I. The block runs now drive the third harmonic that the coils return for the core's own 3f0 current, found by harmonic balance at 3f0.
+
+Newton steps of the third-harmonic balance diverged
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first balance took its Jacobian from the element admittances at the fundamental, scaled to 3f0. The 3f0 voltage then grew to 0.3 V within five steps. The switching pair mixes a 3f0 voltage with its own harmonics, so its 3f0 current is neither the large-signal admittance nor a complex-linear function of the voltage. The Jacobian is now a real 4 x 4 matrix from four runs, each moving one part of the two 3f0 voltages by 20 mV, and is updated after each step (Broyden). The balance settles in two to four steps.
+
+Model run stalled with an unreset sequencer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model bench's Icarus run took over ten minutes where it should take half a minute. A second model instance, used for the pushing figure, had EN tied low from time zero. With no falling edge of EN its sequencer was never reset, pd stayed unknown, and the model solved its network at every time step. This is the power-up rule of the macro's port table in miniature: EN must be low for a CLK50 cycle after VDD is valid. The pushing figure now comes from a task that solves the network at the stepped supply, and the second instance is gone.
+
+A count one or two edges short passes main_corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A planted fault that shortened the wake-up count from 14 to 13 gated CLK50 edges left macro.ready_margin_ns at 4.50 ns at ss_cold, and a count of 12 at 4.15 ns (signoff sim on patched copies, extracted core). The tank frequency settles within 0.1% about 170 ns after EN, and the last step before READY is the buffer's own load, which moves the frequency by about 0.07% when buf_en rises. CKOUT runs only after buf_en, so READY, one cycle after buf_en, follows a shorter count and the margin stays. This is margin in the count, not a fault of the row. The planted fault halves the count to 7, which the row catches at every corner (-65.2 ns at ss_cold and -90.1 ns at ff_hot in the same runs).

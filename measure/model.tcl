@@ -87,7 +87,7 @@ set supply_step [expr {$supply > 1.85 ? -0.05 : 0.05}]
 # A case is a dict of: apn aab freq supply vtune code tail_step vvar_step.
 proc case {apn aab freq args} {
     set defaults [dict create supply $::supply vtune 0.8 code 3 tail_step 0 vvar_step 0 \
-        h3pn {0 0} h3ab {0 0}]
+        buffer 1 h3pn {0 0} h3ab {0 0}]
     return [dict merge $defaults [dict create apn $apn aab $aab freq $freq] [dict create {*}$args]]
 }
 
@@ -108,6 +108,7 @@ proc control_lines {name case} {
     set half [expr {([dict get $case aab] - $apn) / 2.0}]
     set stop [expr {$::settle_time + $::periods / $f}]
     lappend lines "alter vdd dc = $s" "alter vref dc = $s"
+    lappend lines "alter vbuf dc = [expr {[dict get $case buffer] * $s}]"
     foreach bit {2 1 0} {
         lappend lines "alter vcode$bit dc = [expr {(($code >> $bit) & 1) * $s}]"
     }
@@ -311,6 +312,8 @@ proc base_params {freq half tables tail} {
         dict set params pn_step_$key [dict get $tables pn_$key]
         dict set params ab_alt_$key [dict get $tables ab_$key]
     }
+    dict set params pn_off_g [lindex [dict get $tables pn_g] 2]
+    dict set params pn_off_c [lindex [dict get $tables pn_c] 2]
     dict set params ab_vvar_g [lindex [dict get $tables ab_g] 2]
     dict set params ab_vvar_c [lindex [dict get $tables ab_c] 2]
     dict set params tune_vtune {0.2 0.8 1.4}
@@ -344,7 +347,7 @@ lassign [solution [run_model coarse_model $params +solve]] freq amplitude ratio
 # is solved by Newton steps. The core mixes a 3f0 voltage with its own
 # switching, so its 3f0 current is not a complex-linear function of the
 # voltage; the Jacobian is taken as a real 4 x 4 matrix from four runs with
-# each part of the two voltages moved by 20 mV.
+# each part of the two voltages moved by 20 mV, and updated after each step.
 proc balance {run pn3 ab3} {
     set coil3 [cinv [list [expr {2.0 * $::r3}] [expr {2.0 * 6.0 * $::pi * [dict get $run freq] * $::l3}]]]
     set coil1 [cinv [list $::r1 [expr {6.0 * $::pi * [dict get $run freq] * $::l1}]]]
@@ -414,8 +417,9 @@ proc third_harmonic {label amplitude ratio freq} {
         }
     }
 
+    # Newton steps, with a Broyden update of the Jacobian after each
     set f $f0
-    foreach iteration {1 2 3} {
+    foreach iteration {1 2 3 4 5 6} {
         set step [solve_linear $jacobian $f]
         set size 0.0
         foreach i {0 1 2 3} {
@@ -423,18 +427,35 @@ proc third_harmonic {label amplitude ratio freq} {
             set size [expr {max($size, abs([lindex $step $i]))}]
         }
         set run [dict get [drive ${label}_$iteration [dict create h3 [harmonic_case $amplitude $ratio $freq $x]]] h3]
+        set previous $f
         set f [balance $run [lrange $x 0 1] [lrange $x 2 3]]
         if {$size < 1e-3 * $amplitude} {
             return [list [lrange $x 0 1] [lrange $x 2 3]]
         }
+        set norm 0.0
+        foreach i {0 1 2 3} {
+            set norm [expr {$norm + [lindex $step $i] ** 2}]
+        }
+        foreach i {0 1 2 3} {
+            # dx = -step; (dF - J dx) dx^T / (dx^T dx)
+            set predicted 0.0
+            foreach k {0 1 2 3} {
+                set predicted [expr {$predicted - [lindex $jacobian $i $k] * [lindex $step $k]}]
+            }
+            set miss [expr {[lindex $f $i] - [lindex $previous $i] - $predicted}]
+            foreach k {0 1 2 3} {
+                lset jacobian $i $k [expr {[lindex $jacobian $i $k] - $miss * [lindex $step $k] / $norm}]
+            }
+        }
     }
-    fail "the third harmonic did not settle in three Newton steps (last step $size V)"
+    fail "the third harmonic did not settle in six Newton steps (last step $size V)"
 }
 
 # pass 2: the running amplitude and 10% either side, at the model's frequency
 # It repeats once if the amplitude leaves the span that was driven.
 set scales {0.1 0.9 1.0 1.1}
 set tail_voltage 0.002
+# vstep_vvar lowers the core's vvar by its value
 set vvar_voltage 0.01
 foreach pass {1 2} {
     lassign [third_harmonic harmonic_$pass $amplitude $ratio $freq] pn3 ab3
@@ -452,6 +473,8 @@ foreach pass {1 2} {
     dict set cases half [case $amplitude 0 $freq]
     dict set cases vvar [case $amplitude [expr {$amplitude * $ratio}] $freq vvar_step $vvar_voltage \
         h3pn $pn3 h3ab $ab3]
+    dict set cases buffer_off [case $amplitude [expr {$amplitude * $ratio}] $freq buffer 0 \
+        h3pn $pn3 h3ab $ab3]
     set runs [drive fine_$pass $cases]
     set half [half_admittance [dict get $runs half]]
     set tables [amplitude_tables $runs {level_0 level_1 level_2 level_3} $half]
@@ -468,7 +491,10 @@ foreach pass {1 2} {
     lassign [element_admittances [dict get $runs vvar] $half] - - vvar_g vvar_c
     dict set params ab_vvar_g $vvar_g
     dict set params ab_vvar_c $vvar_c
-    dict set params vvar_step $vvar_voltage
+    dict set params vvar_step [expr {-$vvar_voltage}]
+    lassign [element_admittances [dict get $runs buffer_off] $half] off_g off_c
+    dict set params pn_off_g $off_g
+    dict set params pn_off_c $off_c
     lassign [solution [run_model fine_model_$pass $params +solve]] new_freq new_amplitude new_ratio
     set inside [expr {$new_amplitude >= 0.9 * $amplitude && $new_amplitude <= 1.1 * $amplitude}]
     set freq $new_freq

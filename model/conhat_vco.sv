@@ -39,6 +39,9 @@ module conhat_vco_model #(
     real curve [0:11][0:LEVELS-1];
     real ab_vvar_g, ab_vvar_c;
 
+    // p-n port at the running amplitude with the buffer disabled
+    real pn_off_g, pn_off_c;
+
     // 3f0 capacitors and wiring between p and a (and b and n)
     real half_g, half_c;
 
@@ -100,6 +103,7 @@ module conhat_vco_model #(
     // which a linear gain holds.
     real op_supply, op_tail_offset, op_tail_share, op_vvar_offset, op_tune;
     int  op_bank;
+    bit  op_buffer;
 
     task automatic settle_bias(input real supply, input int bank, input real tune);
         op_supply = supply;
@@ -108,6 +112,7 @@ module conhat_vco_model #(
         op_tail_offset = 0.0;
         op_tail_share = 1.0;
         op_vvar_offset = 0.0;
+        op_buffer = 1'b1;
     endtask
 
     task automatic pair_admittance(input real amplitude, output real g, c);
@@ -125,6 +130,10 @@ module conhat_vco_model #(
               + k * (curve_at(amplitude, PN_AMP, PN_STEP_G) - curve_at(amplitude, PN_AMP, PN_G));
         c = c + s * (curve_at(amplitude, PN_AMP, PN_ALT_C) - curve_at(amplitude, PN_AMP, PN_C))
               + k * (curve_at(amplitude, PN_AMP, PN_STEP_C) - curve_at(amplitude, PN_AMP, PN_C));
+        if (!op_buffer) begin
+            g = g + pn_off_g - curve[PN_G][2];
+            c = c + pn_off_c - curve[PN_C][2];
+        end
         g = g * op_tail_share;
     endtask
 
@@ -260,9 +269,17 @@ module conhat_vco_model #(
         if (t <= settle_t[0])
             return y0;
         if (t >= settle_t[settle_count - 1])
-            return y1;
+            return vvar ? 0.0 : 1.0;
         return y0 + (t - settle_t[i]) * (y1 - y0) / (settle_t[i + 1] - settle_t[i]);
     endfunction
+
+    // settled frequency at another supply
+    task automatic frequency_at(input real supply, output real f);
+        real w, a, r;
+        settle_bias(supply, code, vtune);
+        steady(w, a, r);
+        f = w / (2.0 * PI);
+    endtask
 
     // frequency gains at the settled state
     task automatic gains(output real ki_hz_per_a, kvvar_hz_per_v);
@@ -346,7 +363,7 @@ module conhat_vco_model #(
                     amp_v = $sqrt(BOLTZMANN * temp_k / capacitance) * (1.0 + 0.5 * $abs(gaussian()));
                 end
                 elapsed = $realtime - released_at;
-                if (elapsed > settle_t[settle_count - 1]
+                if (buf_en && elapsed > settle_t[settle_count - 1]
                         && $abs(amp_v - final_amplitude) < 1e-5 * final_amplitude) begin
                     // settled: the solution no longer moves
                     amp_v = final_amplitude;
@@ -357,6 +374,7 @@ module conhat_vco_model #(
                 op_tail_share = settle_lookup(elapsed, 0);
                 op_tail_offset = (op_tail_share - 1.0) * tail_nom;
                 op_vvar_offset = settle_lookup(elapsed, 1);
+                op_buffer = buf_en;
                 loss(amp_v, w, g, slope);
                 amp_v = amp_v * $exp(-g / slope * STEP_NS * 1e-9);
                 if (amp_v > 2.0 * curve[PN_AMP][LEVELS-1])

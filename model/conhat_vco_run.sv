@@ -8,24 +8,14 @@ module conhat_vco_run;
 
     logic en, clk50;
     logic pd, buf_en, ready, filter_on, ckout, ckdiv;
-    logic alt_pd, alt_buf_en, alt_ready, alt_filter_on, alt_ckout, alt_ckdiv;
-    real supply, alt_supply;
+    real supply;
     real freq, amplitude, freq_final;
-    real alt_freq, alt_amplitude, alt_freq_final;
 
     conhat_vco_model dut (
         .en(en), .clk50(clk50), .code(3'd3), .vtune(0.8), .vdd(supply),
         .pd(pd), .buf_en(buf_en), .ready(ready), .filter_on(filter_on),
         .ckout(ckout), .ckdiv(ckdiv),
         .freq_hz(freq), .amp_v(amplitude), .freq_final_hz(freq_final)
-    );
-
-    // the supply stepped as bench push steps it
-    conhat_vco_model #(.SEED(2)) alt (
-        .en(1'b0), .clk50(1'b0), .code(3'd3), .vtune(0.8), .vdd(alt_supply),
-        .pd(alt_pd), .buf_en(alt_buf_en), .ready(alt_ready), .filter_on(alt_filter_on),
-        .ckout(alt_ckout), .ckdiv(alt_ckdiv),
-        .freq_hz(alt_freq), .amp_v(alt_amplitude), .freq_final_hz(alt_freq_final)
     );
 
     // 50 MHz clock; en rises just after a rising edge, the latest capture
@@ -84,16 +74,14 @@ module conhat_vco_run;
     endtask
 
     initial begin
-        real ki, kvvar, density, sum;
+        real ki, kvvar, density, sum, f_alt;
         int k;
         en = 1'b0;
         supply = 0.0;
-        alt_supply = 0.0;
         t_amp = 0.0;
         t_tank = 0.0;
-        wait (dut.loaded && alt.loaded);
+        wait (dut.loaded);
         supply = dut.vdd_nom;
-        alt_supply = dut.vdd_alt;
         #2;
         if ($test$plusargs("solve")) begin
             $display("f_hz = %.6e", freq_final);
@@ -102,17 +90,18 @@ module conhat_vco_run;
             $finish;
         end
 
-        #148.3;
+        #158.3;
         en = 1'b1;
         t_en = $realtime;
         wait (ready);
         #600;
 
         dut.gains(ki, kvvar);
+        dut.frequency_at(dut.vdd_alt, f_alt);
         $display("f_hz = %.6e", freq_final);
         $display("amp_v = %.6e", dut.final_amplitude);
         $display("ratio = %.6e", dut.final_ratio);
-        $display("push_mhz_per_v = %.6e", (alt_freq_final - freq_final) / (dut.vdd_alt - dut.vdd_nom) / 1e6);
+        $display("push_mhz_per_v = %.6e", (f_alt - freq_final) / (dut.vdd_alt - dut.vdd_nom) / 1e6);
         $display("ki_mhz_per_ma = %.6e", ki * 1e-9);
         $display("kvvar_mhz_per_v = %.6e", kvvar * 1e-6);
         $display("wake_amp_ns = %.6e", t_amp - t_en);
