@@ -29,6 +29,7 @@ test: unit drc-klayout signoff pending
 unit: seq-check
 	tclsh tests/pnoise/run.tcl
 	tclsh tests/flow/run.tcl
+	tclsh tests/model/run.tcl
 
 signoff: seq-cosim layout
 	@for config in $(CONFIGS); do \

@@ -178,6 +178,7 @@ Slips found in the benches and the layout
 - The varactor bypass MIMs were first placed under the vss links, which shorted sa and sb to vss in LVS. They were moved.
 - With the 0.7 bank, two via3s of a 3f0 riser sat 0.02 um apart (via3.2). A riser within 1 um of a capacitor pin of its own net now lands on that pin.
 - Debug runs of ngspice outside signoff lacked its start-up file (ngbehavior=hsa), so they read a start-up margin of 2.35 against 2.088 and a wake-up frequency error of the wrong sign. Debug runs now set SPICE_USERINIT_DIR to a signoff run's spice folder.
+- The model bench's linear solve divided integers as integers, so a test system written with whole numbers came out wrong; the bench's own Jacobians are real and were not affected. Every entry is now taken as a double.
 - make crossings stopped at the first bench with a missed row, so push and macro did not run. Every bench now runs and a miss fails the target at the end, and each bench writes to its own folder instead of emptying the one before.
 
 Model
@@ -189,7 +190,7 @@ The first cut of bench model drove the core's ports with the fundamental alone. 
 
 Newton steps of the third-harmonic balance diverged
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The first balance took its Jacobian from the element admittances at the fundamental, scaled to 3f0. The 3f0 voltage then grew to 0.3 V within five steps. The switching pair mixes a 3f0 voltage with its own harmonics, so its 3f0 current is neither the large-signal admittance nor a complex-linear function of the voltage. The Jacobian is now a real 4 x 4 matrix from four runs, each moving one part of the two 3f0 voltages by 20 mV, and is updated after each step (Broyden). The balance settles in two to four steps.
+The first balance took its Jacobian from the element admittances at the fundamental, scaled to 3f0. The 3f0 voltage then grew to 0.3 V within five steps. The switching pair mixes a 3f0 voltage with its own harmonics, so its 3f0 current is neither the large-signal admittance nor a complex-linear function of the voltage. The Jacobian is now a real 4 x 4 matrix from four runs, each moving one part of the two 3f0 voltages by 20 mV, and is updated after each step (Broyden). The balance settles in two to five steps.
 
 Model run stalled with an unreset sequencer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

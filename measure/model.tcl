@@ -9,6 +9,7 @@
 set root [pwd]
 set bench model
 source [file join $root measure bench.tcl]
+source [file join $root measure model_math.tcl]
 
 set pi 3.14159265358979
 set dir [setting SIGNOFF_DIR]
@@ -21,54 +22,16 @@ file mkdir $dir
 set settle_time 16e-9
 set periods 10
 
-proc spice_number {text} {
-    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+0-9.eE]+)(t|g|meg|k|m|u|n|p|f)?$} $text -> value suffix]} {
-        fail "cannot read the number $text"
-    }
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scale [string tolower $suffix]]}]
-    }
-    return $value
-}
-
-# complex numbers as {real imag}
-proc cadd {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
-proc csub {a b} {
-    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
-}
-
-proc cscale {a k} {
-    return [list [expr {[lindex $a 0] * $k}] [expr {[lindex $a 1] * $k}]]
-}
-
-proc cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc cinv {a} {
-    lassign $a ar ai
-    set d [expr {$ar * $ar + $ai * $ai}]
-    return [list [expr {$ar / $d}] [expr {-$ai / $d}]]
-}
-
-proc cabs {a} {
-    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
-}
-
 # coils, from the netlist that every bench simulates
 proc coil {text instance} {
     set pattern "^$instance\\s+\\S+\\s+\\S+\\s+conhat_coil\\s+l=(\\S+)\\s+q=(\\S+)\\s*$"
     if {![regexp -line -nocase $pattern $text -> inductance quality]} {
         fail "no coil $instance in circuits/conhat_vco.spice"
     }
-    set inductance [spice_number $inductance]
-    set quality [spice_number $quality]
+    if {[catch {list [spice_number $inductance] [spice_number $quality]} values]} {
+        fail $values
+    }
+    lassign $values inductance quality
     return [list $inductance [expr {2.0 * $::pi * 1.25e9 * $inductance / $quality}]]
 }
 
@@ -153,46 +116,10 @@ proc drive {label cases} {
     close $channel
     set text [run_deck $deck [file join $::dir $label.log]]
 
-    set result [dict create]
-    dict for {name case} $cases {
-        set number {([-+0-9.eE]+)}
-        if {![regexp -line "^case $name[string repeat " $number" 9]\\s*$" $text \
-                -> ps pc as ac ps3 pc3 as3 ac3 tail]} {
-            fail "no result for case $name in $label.log"
-        }
-        set k [expr {2.0 * [dict get $case freq] / $::periods}]
-        dict set result $name [dict merge $case [dict create \
-            ip [list [expr {$k * $ps}] [expr {$k * $pc}]] \
-            ia [list [expr {$k * $as}] [expr {$k * $ac}]] \
-            ip3 [list [expr {$k * $ps3}] [expr {$k * $pc3}]] \
-            ia3 [list [expr {$k * $as3}] [expr {$k * $ac3}]] \
-            tail [expr {abs($tail)}]]]
+    if {[catch {case_results $text $cases $::periods} result]} {
+        fail "$result in $label.log"
     }
     return $result
-}
-
-# element admittances from the port currents
-# I_p = Y_pn v_pn + Y_c (v_pn - v_ab) / 2 and I_a = Y_ab v_ab + Y_c (v_ab - v_pn) / 2;
-# the case with v_ab = 0 gives Y_c = -2 I_a / v_pn.
-proc half_admittance {run} {
-    lassign [dict get $run ia] real imag
-    set apn [dict get $run apn]
-    return [list [expr {-2.0 * $real / $apn}] [expr {-2.0 * $imag / $apn}]]
-}
-
-proc element_admittances {run half} {
-    lassign $half hr hi
-    set apn [dict get $run apn]
-    set aab [dict get $run aab]
-    lassign [dict get $run ip] pr pi_
-    lassign [dict get $run ia] ar ai
-    set w [expr {2.0 * $::pi * [dict get $run freq]}]
-    set d [expr {($apn - $aab) / 2.0}]
-    set pn_g [expr {($pr - $hr * $d) / $apn}]
-    set pn_c [expr {($pi_ - $hi * $d) / $apn / $w}]
-    set ab_g [expr {($ar + $hr * $d) / $aab}]
-    set ab_c [expr {($ai + $hi * $d) / $aab / $w}]
-    return [list $pn_g $pn_c $ab_g $ab_c]
 }
 
 # parameters for the model, as an include file of assignments
@@ -362,43 +289,6 @@ proc harmonic_case {amplitude ratio freq x} {
         h3pn [lrange $x 0 1] h3ab [lrange $x 2 3]]
 }
 
-# Gaussian elimination with partial pivoting on a real square system
-proc solve_linear {matrix vector} {
-    set n [llength $vector]
-    for {set i 0} {$i < $n} {incr i} {
-        lset matrix $i [concat [lindex $matrix $i] [lindex $vector $i]]
-    }
-    for {set column 0} {$column < $n} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        set swap [lindex $matrix $pivot]
-        lset matrix $pivot [lindex $matrix $column]
-        lset matrix $column $swap
-        set head [lindex $matrix $column $column]
-        if {$head == 0.0} {
-            fail "singular Jacobian in the third-harmonic balance"
-        }
-        for {set row 0} {$row < $n} {incr row} {
-            if {$row == $column} {
-                continue
-            }
-            set factor [expr {[lindex $matrix $row $column] / $head}]
-            for {set k $column} {$k <= $n} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
-            }
-        }
-    }
-    set result {}
-    for {set i 0} {$i < $n} {incr i} {
-        lappend result [expr {[lindex $matrix $i $n] / [lindex $matrix $i $i]}]
-    }
-    return $result
-}
-
 proc third_harmonic {label amplitude ratio freq} {
     set delta 0.02
     set x {0.0 0.0 0.0 0.0}
@@ -420,7 +310,9 @@ proc third_harmonic {label amplitude ratio freq} {
     # Newton steps, with a Broyden update of the Jacobian after each
     set f $f0
     foreach iteration {1 2 3 4 5 6} {
-        set step [solve_linear $jacobian $f]
+        if {[catch {solve_linear $jacobian $f} step]} {
+            fail $step
+        }
         set size 0.0
         foreach i {0 1 2 3} {
             lset x $i [expr {[lindex $x $i] - [lindex $step $i]}]

@@ -3,7 +3,7 @@
 module conhat_vco_run;
 
     localparam real PI = 3.14159265358979;
-    localparam real SEGMENT_NS = 10000.0;
+    localparam real SEGMENT_NS = 20000.0;
     localparam int SEGMENTS = 20;
 
     logic en, clk50;
@@ -25,7 +25,7 @@ module conhat_vco_run;
     end
 
     real t_en, t_amp, t_freq, t_tank, t_ready, t_buf;
-    localparam int EDGES = 20000;
+    localparam int EDGES = 40000;
     real edge_times [0:EDGES-1];
 
     always @(posedge ready)
@@ -45,11 +45,17 @@ module conhat_vco_run;
     end
 
     // phase noise of the walk at 1 MHz from ckout's rising edges
-    // Each 10 us segment loses its straight line (offset and mean period),
-    // is Hann windowed and gives S_x(1 MHz) = 2 T |sum w x e^(-jwt)|^2 / sum w^2.
+    // The periods' deviations from their mean in each 20 us segment are
+    // Hann windowed, which whitens the walk and keeps the window's leakage
+    // from its low-frequency part out of the bins. For each bin from 0.9 to
+    // 1.1 MHz, S_d(f) = 2 T |sum w d e^(-jwt)|^2 / sum w^2 and
+    // S_x = S_d / (2 sin(pi f T))^2, taken to 1 MHz as 1/f^2; the five bins
+    // are averaged, which narrows the estimate's spread to about 0.4 dB.
+    localparam int BINS = 5;
+
     task automatic walk_segment(output real density);
-        real t0, t, x, w, sr, si, ww, period, start;
-        int k, n;
+        real t, d, w, sr, si, ww, period, start, f;
+        int k, n, bin;
         n = 0;
         start = $realtime;
         while ($realtime - start < SEGMENT_NS && n < EDGES) begin
@@ -58,19 +64,23 @@ module conhat_vco_run;
             n++;
         end
         period = (edge_times[n - 1] - edge_times[0]) / (n - 1);
-        t0 = edge_times[0];
-        sr = 0.0;
-        si = 0.0;
-        ww = 0.0;
-        for (k = 0; k < n; k++) begin
-            t = t0 + k * period;
-            x = edge_times[k] - t;
-            w = 0.5 - 0.5 * $cos(2.0 * PI * k / (n - 1));
-            sr = sr + w * x * $cos(2.0 * PI * 1e6 * (t - t0));
-            si = si - w * x * $sin(2.0 * PI * 1e6 * (t - t0));
-            ww = ww + w * w;
+        density = 0.0;
+        for (bin = 0; bin < BINS; bin++) begin
+            f = 0.9e6 + bin * 0.05e6;
+            sr = 0.0;
+            si = 0.0;
+            ww = 0.0;
+            for (k = 1; k < n; k++) begin
+                t = k * period;
+                d = edge_times[k] - edge_times[k - 1] - period;
+                w = 0.5 - 0.5 * $cos(2.0 * PI * (k - 1) / (n - 2));
+                sr = sr + w * d * $cos(2.0 * PI * f * t);
+                si = si - w * d * $sin(2.0 * PI * f * t);
+                ww = ww + w * w;
+            end
+            density = density + 2.0 * period * (sr * sr + si * si) / ww
+                / (2.0 * $sin(PI * f * period)) ** 2 * (f / 1e6) ** 2 / BINS;
         end
-        density = 2.0 * period * (sr * sr + si * si) / ww;
     endtask
 
     initial begin
