@@ -186,6 +186,93 @@ The resistance from each port to the pair's gates is about 4.7 ohm, against 0.9 
 
 Magic's full sky130 deck flags the well taps of every cap_var_lvt finger (licon.16), which the kit's own varactor also shows after a GDS round trip. The kit's KLayout deck reports no item on the same GDS (make drc-klayout, run in CI), and the item stands on the pending list with a 'tool:' reason.
 
+Model
+-----
+model/conhat_vco.sv is a real-number SystemVerilog model of the VCO. It instantiates the sequencer's RTL (rtl/conhat_seq.sv) and models the analog part by its equations. The p-n port of the tank network is
+
+    Y(w, A) = Y_pn(A) + 1 / (2 Z_half + Z_ab),  Z_half = 1 / (Y_c + 1 / (R3 + j w L3)),  Z_ab = 1 / (Y_ab(A_ab) + 1 / (R1 + j w L1)),
+
+where Y_pn is the core's p-n port with the buffer on it, Y_c the 3f0 capacitors and wiring between p and a (and b and n), Y_ab the varactors, bank and wiring across a-b, and R1, R3 the coils' series resistance for a Q of 8 at 1.25 GHz. The a-b amplitude is A_ab = A |Z_ab / Z_chain|. The running frequency is the first rising zero of Im(Y) above 0.9 GHz, and the running amplitude the one at which Re(Y) at that frequency crosses zero. Pushing comes from the same solution at the supply stepped 50 mV toward mid-range, and K_I and the vvar gain from steps of the tail current and of vvar. After pd falls, the amplitude follows dA/dt = -A Re(Y) / (dIm(Y)/dw) from the tank's thermal noise, the tail current and vvar follow the settling measured after a power-down release, and the buffer's input changes Y_pn when buf_en rises. CKOUT toggles at the running frequency with a seeded phase walk, white FM with a period jitter of variance c T (c = L(fm) fm^2 / f0^2) and flicker FM from ten first-order processes, two a decade.
+
+Bench model (measure/model.tcl) takes every parameter from its own block runs at the corner it runs at, on the netlist that signoff gives it (the extracted core):
+
+1. The core, with the bias, the buffer and its loads as in the macro, is driven at p-n and a-b by sinusoids through ammeters at its four tank ports, and the fundamental currents give Y_pn, Y_ab and Y_c (a run with v_ab = 0 gives Y_c = -2 I_a / v_pn).
+2. A first pass at four amplitudes and 1.25 GHz gives the model a first frequency, amplitude and a-b share.
+3. The third harmonic that the coils return for the core's own 3f0 current is found by Newton steps on the balance at p and a (model_math.tcl), and every later drive carries it.
+4. A second pass at 0.1, 0.9, 1.0 and 1.1 times the running amplitude, at the model's frequency, gives the curves at the simulated supply, at the stepped supply and with the tail current stepped by a 2 mV shift of its gate, plus single runs with vvar lowered 10 mV and with the buffer disabled. It repeats once if the new amplitude leaves the span driven.
+5. The a-b port is driven for every code at VTUNE 0.2, 0.8 and 1.4 V.
+6. A transient of the bias and the core after pd falls gives the tail current and vvar every 5 ns.
+7. The model runs in Icarus at code 011 and VTUNE 0.8 V from EN.
+8. The whole VCO runs on transistors at code 011 and VTUNE 0.8 V (deck push), and model.freq_error_pct compares the two frequencies.
+
+No parameter is taken from the whole-VCO run. The phase walk's white and flicker densities at 1 MHz are the exception to running everything at the corner. They come from model/conhat_vco_noise.csv, typed out by model/noise_table.tcl from the pnoise reports of the CI run of commit d63abb0, because the estimator takes about 30 minutes a corner. The model reads the walk back from CKOUT's edges (walk_pn_1mhz_dbc) beside the density it was given (pn_1mhz_dbc). tests/model/run.tcl checks the arithmetic, the network on a three-element case with an exact root, the walk read back within 1 dB and the noise table, with a garbled input of each kind.
+
+At commit 479794c (signoff sim, runs build/model_tt, build/model_ss_cold and build/model_ff_hot, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Frequency, model (MHz)
+     - 1275.59
+     - 1277.72
+     - 1255.58
+   * - Frequency, transistors (MHz)
+     - 1272.46
+     - 1272.04
+     - 1253.87
+   * - Error (%)
+     - 0.25
+     - 0.45
+     - 0.14
+   * - Amplitude, model and transistors (V)
+     - 0.993 and 0.945
+     - 1.065 and 1.015
+     - 0.900 and 0.870
+   * - Third harmonic of p-n, model (ratio, phase)
+     - 0.102, 51 deg
+     - 0.106, 31 deg
+     - 0.047, 60 deg
+   * - Pushing, model and transistors (MHz/V)
+     - 9.93 and 9.58
+     - 13.98 and 18.57
+     - 8.07 and 7.22
+   * - K_I, model (MHz/mA)
+     - -19.8
+     - -17.8
+     - -31.5
+   * - vvar gain, model (MHz/V)
+     - -79.9
+     - -74.5
+     - -80.7
+   * - EN to 90% amplitude, model (ns)
+     - 101.7
+     - 62.7
+     - 92.2
+   * - EN to tank within 0.1%, model (ns)
+     - 172.2
+     - 201.7
+     - 218.2
+   * - EN to READY, model (ns)
+     - 289.7
+     - 289.7
+     - 289.7
+
+The frequency meets the specification's 1% at every corner and the 0.3% goal at tt and ff_hot. The model's amplitude is 3 to 5% high, and its K_I is three times the -6.3 MHz/mA that bench pnoise steps on transistors at tt. K_I is a small difference of the pair's capacitance against amplitude and the third harmonic's reactive current, so a few percent of error in either shows as a large relative error. The model's amplitude at ss_cold grows about twice as fast as on transistors (62.7 ns against 118.2 ns to 90%), because the pair's conductance during the tail's ramp is scaled with the tail current, which overstates it in moderate inversion. The model's READY is the RTL's and equals the transistor runs' within 0.5 ns. A first cut with a pure sine drive read 0.96% at tt (failure log).
+
+The coil fault (tests/faults/coil_quality.patch, Q of 4 on L1) moves the model's figures as follows at tt (signoff sim on a patched copy of commit 479794c, run build/model_tt2 of that copy): the amplitude from 0.993 to 0.719 V, the frequency from 1275.59 to 1288.17 MHz, the third harmonic's phase from 51 to -141 degrees and K_I from -19.8 to -4.8 MHz/mA. On transistors the amplitude falls from 0.945 to 0.788 V and the frequency rises by 2.0 MHz, so model.freq_error_pct reads 1.08% and would miss as well. In CI the fault fails startup_margin (1.273 at ss_cold and -40 C on the same copy).
+
+Sequencer
+---------
+The sequencer's RTL is checked three ways. tb/conhat_seq_tb.sv drives the model with CLK50 of 30 ps rms seeded period jitter and a duty cycle between 45 and 55%, 17 EN rises over every code and VTUNE 0.2 to 1.4 V at phases across the CLK50 period, EN dropped in mid-count and short EN pulses, and checks that pd, buf_en, READY and filter_on are inactive while EN is low, that buf_en precedes READY, that READY never falls or pulses while EN is high, that READY rises within 300 ns, and that the model's frequency is within 0.1% of its final value when READY rises and while it stays high. The reset test (tb/conhat_seq_reset_tb.sv) simulates the synthesised kit-cell netlist with the kit's Verilog models and power pins, ramps VPWR with EN low, holds EN low for one CLK50 cycle and then fails on any unknown output through two wake-ups and an EN drop. Bench seq (tb/seq.tcl) runs both and prints seq.failures and seq.unknown_outputs.
+
+With EN high while VDD rises, the reset test reads every output unknown after 40 CLK50 cycles, and one cycle of EN low makes them known. That case is outside the port table's rule (EN low while VDD rises and for one CLK50 cycle after), which the datasheet states. A throwaway RTL run from all 2048 flop states with EN high showed every state reaching the running state within 60 cycles, but 1024 of them with READY high at once, which is why the rule holds.
+
+The stock OpenROAD flow (flow/run.tcl, flow/config.mk, flow/conhat_seq.sdc) places and routes the sequencer on sky130_fd_sc_hd in an 80 x 80 um die with CORNERS = slow fast (ss_n40C_1v60 and ff_100C_1v95 Liberty), a hold margin of 0.1 ns, SKIP_CTS_REPAIR_TIMING with a post-CTS repair, and a 5% derate in the SDC. EN has no clock, so it is bounded to 10 ns to every flop's reset, data and gated clock pin instead of an input delay. Bench flow reads the worst setup and hold slack and the routing and antenna violations from the flow's own reports, and fails on a missing report or key.
+
 Benches without rows
 --------------------
 Benches peak, bypass and admittance print design data (the 3f0 peak, the filter's leakage shift, K_I and each block's capacitance against amplitude) that no row of the specification judges, so signoff does not run them in a whole run; `make peak`, `make bypass` and `make admittance` run them at tt. At tt on the extracted core (signoff sim at commit 7ede084, runs build/peak_tt) bench peak put the 3f0 peak at 1.012 times three times the small-signal f0, with 39.1 ohm at its top and K_I of -4.80 MHz/mA, and bench bypass read a shift of 0.13 ppm when the bypasses open. Bench admittance instantiates the core's own blocks, which the extraction does not keep, so it runs only with --schematic. At tt on the schematic (signoff sim at commit 7ede084, run build/adm_tt, f0 1397 MHz, since the schematic tank lacks the wiring capacitance) it read the pair at -2.58 mS and 1.32 pF with 0.77 pF/V of capacitance against amplitude, and the varactors at 0.51, 0.38 and 0.16 pF (var_low, var_mid and var_high_c_pf) for VTUNE 0.2, 0.8 and 1.4 V.

@@ -31,7 +31,7 @@ Findings R1 to R12 come from a design review of the plan, made before design wor
      - No row reads READY, and a divided ratio of 2 holds for any toggling divider, so a short count or a stuck READY would pass.
      - serious
      - main_corners and main_mismatch read macro.ready_margin_ns; tune reads its frequencies at CKDIV.
-     - Benches macro and tune. The planted fault that shortens the count is not written yet (pending).
+     - Benches macro and tune. The planted fault tests/faults/wake_count_short.patch halves the count (7 edges for 14) and fails main_corners and sequencer_bench in CI. A count one or two edges short still meets main_corners, because the frequency at CKOUT settles on the buffer's own step after buf_en (failure log).
    * - R5
      - CLK50 runs in power-down, and free-running flops and a latch clock gate leave no margin under 2 uA.
      - serious
@@ -61,7 +61,7 @@ Findings R1 to R12 come from a design review of the plan, made before design wor
      - Extracted metal, coil resistance and the placement of the 3f0 reactance each move the frequency by about 1%, beyond what sub-block benches see.
      - serious
      - The model takes the core's port admittances at the simulated amplitude and solves the network exactly.
-     - Not covered yet: the model is not built (pending).
+     - Bench model at every corner (model_frequency, at most 1%), on the extracted core with the third harmonic found by harmonic balance. The network solve is tested on a three-element network with an exact root (tests/model/run.tcl).
    * - R11
      - A bias_en output from the sequencer joined to a pd input of the core would hold the core off while enabled.
      - minor, fatal if built
@@ -86,7 +86,7 @@ Findings R1 to R12 come from a design review of the plan, made before design wor
      - With EN high as VDD rises, the flops start in arbitrary states with no reset, so READY can rise at once or pd can stay high.
      - serious
      - EN must be held low for at least one CLK50 cycle after VDD is valid (port table). Every unused state of the state machine falls to power-down and restarts the count.
-     - Not covered yet: the sequencer's reset test in Icarus is not built (pending).
+     - Bench seq: the reset test ramps VPWR with EN low on the kit-cell netlist and fails on any unknown output after the power-up sequence (sequencer_reset). With EN high during the ramp the outputs stay unknown until EN falls, which the port table's rule excludes.
    * - C4
      - With the buffer cut from vdd, CKOUT floats in power-down, and at -40 C leakage can take milliseconds to bring it to a valid level.
      - serious
@@ -111,7 +111,7 @@ Findings S1 to S15 come from a second review, of the first cut against the plan.
      - The frequency moved -73 MHz/mA with the tail current and about 35 MHz/V with each varactor gate, so the unfiltered bias chain set the phase noise through two paths.
      - fatal
      - Two-speed filters on the tail gate and on the varactor gates, and a class-F3 peak placed at the running third harmonic, which brought K_I to about -7 MHz/mA at tt.
-     - Bench pnoise prints K_I from a tail-current step and from the tail ISF, the varactor gates' gains and the breakdown by path at every corner and mismatch sample. Benches peak and bypass print K_I from a tail-current step and bench admittance each block's capacitance against amplitude; signoff runs none of the three, since no row uses them, and make runs them at tt.
+     - Bench pnoise prints K_I from a tail-current step and from the tail ISF, the varactor gates' gains and the breakdown by path at every corner and mismatch sample. Benches peak and bypass print K_I from a tail-current step and bench admittance each block's capacitance against amplitude; signoff runs none of the three, since no row uses them, and make runs them at tt. Bench model drives the extracted core's ports at every corner and prints the model's K_I and vvar gain beside its frequency.
    * - S2
      - A tail filter that settles within the wake-up cannot filter at 1 MHz.
      - serious
@@ -156,7 +156,7 @@ Findings S1 to S15 come from a second review, of the first cut against the plan.
      - A narrower pair raises K_I.
      - serious
      - The pair keeps its width, and K_I is lowered through the 3f0 peak.
-     - Benches admittance and peak (run by make at tt), bench pnoise's K_I at every corner, bench startup at ss_cold at -40 and 100 C.
+     - Benches admittance and peak (run by make at tt), bench pnoise's K_I at every corner, bench model's port admittances of the extracted core at every corner, bench startup at ss_cold at -40 and 100 C.
    * - S11
      - Withdrawn: read from a misquoted breakdown.
      - none

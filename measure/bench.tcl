@@ -20,6 +20,13 @@ proc read_text {path} {
     return $text
 }
 
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # bench body with its title line dropped, after the corner's header
 # Included files that name $ROOT are inlined, and a co-simulation image is
 # linked into the run folder: ngspice folds the case of a model line, so a

@@ -1,24 +1,5 @@
-proc fail {message} {
-    puts stderr "[file tail $::argv0]: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+set bench [file tail $::argv0]
+source [file join [file dirname [info script]] .. measure bench.tcl]
 
 # run a gnuplot script kept beside its data, and check that the picture came out
 proc gnuplot {script png} {

@@ -2,23 +2,8 @@ set root [pwd]
 set dir $env(SIGNOFF_DIR)
 set bin 1e-9
 
-proc fail {message} {
-    puts stderr "wake_wave: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+set bench wake_wave
+source [file join $root measure bench.tcl]
 
 # sign-off wake-up
 if {[catch {exec tclsh [file join $root measure macro.tcl] 2>@stderr} output]} {

@@ -4,26 +4,8 @@ set model model/conhat_vco.sv
 set model_params model/typical
 set timeout_s 600
 
-proc fail {message} {
-    puts stderr "seq: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+set bench seq
+source [file join $root measure bench.tcl]
 
 proc run {log args} {
     if {[catch {exec timeout $::timeout_s {*}$args > $log 2>@1} message]} {
