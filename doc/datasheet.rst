@@ -123,7 +123,7 @@ The sequencer gates CLK50 with the raw EN, synchronises EN in two flops and then
 
 The latest capture of EN is when EN rises just after a falling edge of CLK50, because the first gated rising edge comes half a period later. Every wake-up bench uses that phase (EN 0.3 ns after a falling edge), so READY rises 14.5 CLK50 periods after EN. EN captured at once brings every event forward by up to half a period, together with the tank's start.
 
-.. list-table:: Wake-up at the latest EN phase, extracted core, CI run of commit d63abb0
+.. list-table:: Wake-up at the latest EN phase, extracted core, CI run of commit d225cc5
    :header-rows: 1
 
    * - Event, time from EN
@@ -171,9 +171,9 @@ CKOUT is read from its first edge after buf_en, so its settling includes the buf
 Electrical characteristics
 --------------------------
 
-Every figure in the table below is from the CI run of commit d63abb0 (``signoff run`` of the macro configuration, table spec/table.md and the bench logs beside it). In every bench the core is the extraction of the drawn layout (capacitance only, fingers merged), and the coils, bias, buffer and divider are schematics. The sign-off table calls such a row "met on the schematic", because some block of the bench is a schematic. Ranges under mismatch are over the fixed-seed samples at tt.
+Every figure in the table below is from the CI run of commit d225cc5 (``signoff run`` of the macro configuration, table spec/table.md and the bench logs beside it). In every bench the core is the extraction of the drawn layout (capacitance only, fingers merged), and the coils, bias, buffer and divider are schematics. The sign-off table calls such a row "met on the schematic", because some block of the bench is a schematic. Ranges under mismatch are over the fixed-seed samples at tt.
 
-.. list-table:: Electrical characteristics, CI run of commit d63abb0
+.. list-table:: Electrical characteristics, CI run of commit d225cc5
    :header-rows: 1
 
    * - Parameter
@@ -321,45 +321,45 @@ Every figure in the table below is from the CI run of commit d63abb0 (``signoff 
      - um2
      - drawn layout
    * - Model against transistors, frequency at mid-tune
-     - see below
-     -
-     -
-     -
+     - code 011, VTUNE 0.8 V
+     - 0.25
+     - 0.45
+     - 0.14
      - at most 1
      - %
-     - see below
-   * - Self-checking sequencer bench around the model
-     - see below
+     - model against extracted core
+   * - Sequencer testbench around the model, failed checks
+     - 2488 checks, 17 EN rises
+     - 0
      -
      -
+     - 0
      -
-     - no failed check
-     -
-     - see below
-   * - Sequencer reset test in Icarus
-     - see below
-     -
+     - RTL and model
+   * - Sequencer reset test, outputs unknown after power-up
+     - EN low while VDD rises
+     - 0
      -
      -
-     - no unknown output
+     - 0
      -
-     - see below
-   * - Sequencer setup and hold slack
-     - see below
-     -
+     - kit-cell netlist
+   * - Sequencer worst setup and hold slack
+     - slow and fast Liberty, 5% derate
+     - 8.11 and 0.17
      -
      -
      - at least 0
      - ns
-     - see below
+     - routed sequencer
    * - Sequencer routing and antenna violations
-     - see below
+     - stock OpenROAD flow
+     - 0
      -
      -
+     - 0
      -
-     - none
-     -
-     - see below
+     - routed sequencer
 
 The mid-tune frequency, amplitude and power at ss_cold and ff_hot are printed by the same wake-up runs but are not held to a limit there. The bench reference (IREF) is excluded from the power figures.
 
@@ -374,7 +374,7 @@ Each code spans 36.6 to 52.1 MHz over VTUNE at tt, 50.0 to 56.1 MHz at ss_cold a
 
 The gain at the operating point that the phase-noise estimate chooses near 1.25 GHz is given below.
 
-.. list-table:: Operating point of the phase-noise estimate, extracted core, CI run of commit d63abb0
+.. list-table:: Operating point of the phase-noise estimate, extracted core, CI run of commit d225cc5
    :header-rows: 1
 
    * - Corner
@@ -409,7 +409,7 @@ Phase noise
 
 The phase noise is an estimate, because ngspice has no periodic noise analysis. The impulse sensitivity function (ISF) of each tank node (p, n, a and b at 16 phases, the tail at 32) is measured from small charge injections in transient runs, and the tuning gain of every net that modulates a capacitance is measured from voltage steps. Each noise source's density comes from .noise at the operating point, at 1 MHz and at f0 to 5 f0. A thermal source adds Gamma_eff,rms squared times its density, and a flicker source adds Gamma_dc squared times its density. Sources on the tuning nets add as frequency noise, L = S_f / (2 f_m^2). The estimate runs at the code and VTUNE nearest 1.25 GHz at each corner. The method is described in the design notes (section Phase noise).
 
-.. list-table:: Phase noise at 1 MHz offset by group, tt, extracted core, CI run of commit d63abb0
+.. list-table:: Phase noise at 1 MHz offset by group, tt, extracted core, CI run of commit d225cc5
    :header-rows: 1
 
    * - Group
@@ -450,6 +450,54 @@ The largest single sources at tt are the bias reference nfet diode (-125.72 dBc/
    Phase noise at tt from 10 kHz to 10 MHz by group, from the estimate at 1 MHz (pnoise report of the CI run of commit d63abb0, extracted core). Each source's contribution at 1 MHz is extrapolated as 1/f^2 for a thermal source and 1/f^3 for a flicker source (a source with flicker density and no white density). The red point marks the limit of -112 dBc/Hz at 1 MHz.
 
 Note that the extrapolation ignores the shape of the bias filters. Noise that reaches the varactor gates through their filters (about 414 kohm against 4.8 pF, a corner near 80 kHz) falls faster than 1/f^2 above that corner, so below 1 MHz its true level is higher than drawn, by roughly 18 dB at 100 kHz. This is most of the bias group, led by the reference diode. The curves therefore hold only at 1 MHz.
+
+Model
+-----
+
+model/conhat_vco.sv is a real-number SystemVerilog model of the macro for system simulation. Its ports are those of the macro, with VTUNE and VDD as real inputs and the tank frequency, the tank amplitude and the settled frequency as real outputs. It contains the sequencer's own RTL, so pd, buf_en, READY and filter_on follow the product logic exactly, and CKOUT and CKDIV toggle at the modelled frequency with a seeded phase walk. It compiles in Icarus Verilog (``iverilog -g2012``) with rtl/conhat_seq.sv and an include directory that holds conhat_vco_params.svh. model/typical holds the parameters at tt, and bench model writes them for each corner.
+
+The model solves the tank network from the port admittances of the extracted core, measured with the running waveform (fundamental and third harmonic), and the coils' series resistance. Frequency follows CODE, VTUNE and VDD, and the wake-up follows the sequencer's count, the measured settling of the tail current and vvar, and the tank's envelope equation. Phase noise at 1 MHz is an input to the walk, taken from the estimate's white and flicker parts at each corner.
+
+.. list-table:: Model against the extracted core at code 011 and VTUNE 0.8 V, CI run of commit d225cc5
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Frequency, model
+     - 1275.6
+     - 1277.7
+     - 1255.6
+     - MHz
+   * - Frequency, transistors
+     - 1272.5
+     - 1272.0
+     - 1253.9
+     - MHz
+   * - Pushing, model and transistors
+     - 9.9 and 9.6
+     - 14.0 and 18.6
+     - 8.1 and 7.2
+     - MHz/V
+   * - Amplitude, model and transistors
+     - 0.99 and 0.94
+     - 1.06 and 1.02
+     - 0.90 and 0.87
+     - V
+   * - EN to READY, model
+     - 289.7
+     - 289.7
+     - 289.7
+     - ns
+
+The model's amplitude is 3 to 5% high, its K_I (-18 to -31 MHz/mA) is larger than the transistors' at tt (-6.3 MHz/mA), and its amplitude rises faster than the transistors' at ss_cold. Use it for frequency, tuning, wake-up logic and READY timing, not for amplitude-dependent figures.
+
+Sequencer
+---------
+
+The sequencer (rtl/conhat_seq.sv) is synthesised to 23 sky130_fd_sc_hd cells with 11 flops. It routes in the stock OpenROAD flow in an 80 x 80 um area with 8.11 ns of setup slack and 0.17 ns of hold slack over the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty with a 5% derate, and no routing or antenna violation. EN is asynchronous and reaches every flop's reset within 10 ns. A reset test with the kit's Verilog models shows every output known once EN has been low while VDD rose and for one CLK50 cycle after. With EN high while VDD rises the flops hold unknown states, and the outputs stay unknown until EN falls.
 
 Coils
 -----
@@ -509,7 +557,7 @@ The rail is shared with switching logic, and its noise at 1 MHz adds to the phas
 
 The budget is the difference, as powers, between the limit of -112 dBc/Hz and the estimate without rail noise. The estimate's own supply is an ideal source through 0.1 ohm.
 
-.. list-table:: Allowed rail noise density at 1 MHz, CI run of commit d63abb0
+.. list-table:: Allowed rail noise density at 1 MHz, CI run of commit d225cc5
    :header-rows: 1
 
    * - Case

@@ -5,7 +5,7 @@ This is the second revision of Conhat. The core is drawn in Magic and every benc
 
 Tank
 ----
-L1 is 4.6 nH and each 3f0 half is 0.74 nH (Q = 8 at 1.25 GHz for every coil) with 0.9 pF of cap_mim_m3_1 across it. A fixed 0.4 pF across a-b completes the 3f0 network. Each half resonates above 3f0 and is inductive there, where it cancels the pair's capacitance across p-n, so |Z(p-n)| has a real peak near 3f0. On the extracted core the peak sits at 1.013, 0.992 and 1.028 times three times the small-signal f0 at tt, ss_cold and ff_hot (the AC part of bench peak, from bench peak at tt and from a copy of that part alone at ss_cold and ff_hot, extracted). The coils were cut from 5.5 and 0.8 nH, and the bank to 0.7 of its area, because the drawn wiring adds about 4.9 pF to the tank nets (failure log).
+L1 is 4.6 nH and each 3f0 half is 0.74 nH (Q = 8 at 1.25 GHz for every coil) with 0.9 pF of cap_mim_m3_1 across it. A fixed 0.4 pF across a-b completes the 3f0 network. Each half resonates above 3f0 and is inductive there, where it cancels the pair's capacitance across p-n, so the magnitude of Z(p-n) has a real peak near 3f0. On the extracted core the peak sits at 1.013, 0.992 and 1.028 times three times the small-signal f0 at tt, ss_cold and ff_hot (the AC part of bench peak, from bench peak at tt and from a copy of that part alone at ss_cold and ff_hot, extracted). The coils were cut from 5.5 and 0.8 nH, and the bank to 0.7 of its area, because the drawn wiring adds about 4.9 pF to the tank nets (failure log).
 
 The third harmonic at the running frequency then sees a nearly real impedance. A reactive third harmonic moves the frequency with the harmonic current, which is why the first cut's frequency moved -73 MHz/mA with the tail current. With the peak in place, on the schematic tank before the retune for the drawn core, K_I was +1.9, -3.3 and -28.6 MHz/mA at tt, ss_cold and ff_hot (bench peak, schematic). Bench pnoise prints K_I from its own tail-current step at every corner (ki_step_mhz_per_ma). The pair's width and the tail current are those of the first cut, since the start-up margin at ss_cold fixes the pair's width for a given port resistance (finding S10).
 
@@ -192,7 +192,7 @@ model/conhat_vco.sv is a real-number SystemVerilog model of the VCO. It instanti
 
     Y(w, A) = Y_pn(A) + 1 / (2 Z_half + Z_ab),  Z_half = 1 / (Y_c + 1 / (R3 + j w L3)),  Z_ab = 1 / (Y_ab(A_ab) + 1 / (R1 + j w L1)),
 
-where Y_pn is the core's p-n port with the buffer on it, Y_c the 3f0 capacitors and wiring between p and a (and b and n), Y_ab the varactors, bank and wiring across a-b, and R1, R3 the coils' series resistance for a Q of 8 at 1.25 GHz. The a-b amplitude is A_ab = A |Z_ab / Z_chain|. The running frequency is the first rising zero of Im(Y) above 0.9 GHz, and the running amplitude the one at which Re(Y) at that frequency crosses zero. Pushing comes from the same solution at the supply stepped 50 mV toward mid-range, and K_I and the vvar gain from steps of the tail current and of vvar. After pd falls, the amplitude follows dA/dt = -A Re(Y) / (dIm(Y)/dw) from the tank's thermal noise, the tail current and vvar follow the settling measured after a power-down release, and the buffer's input changes Y_pn when buf_en rises. CKOUT toggles at the running frequency with a seeded phase walk, white FM with a period jitter of variance c T (c = L(fm) fm^2 / f0^2) and flicker FM from ten first-order processes, two a decade.
+where Y_pn is the core's p-n port with the buffer on it, Y_c the 3f0 capacitors and wiring between p and a (and b and n), Y_ab the varactors, bank and wiring across a-b, and R1, R3 the coils' series resistance for a Q of 8 at 1.25 GHz. The a-b amplitude A_ab is A times the magnitude of Z_ab / Z_chain. The running frequency is the first rising zero of Im(Y) above 0.9 GHz, and the running amplitude the one at which Re(Y) at that frequency crosses zero. Pushing comes from the same solution at the supply stepped 50 mV toward mid-range, and K_I and the vvar gain from steps of the tail current and of vvar. After pd falls, the amplitude follows dA/dt = -A Re(Y) / (dIm(Y)/dw) from the tank's thermal noise, the tail current and vvar follow the settling measured after a power-down release, and the buffer's input changes Y_pn when buf_en rises. CKOUT toggles at the running frequency with a seeded phase walk, white FM with a period jitter of variance c T (c = L(fm) fm^2 / f0^2) and flicker FM from ten first-order processes, two a decade.
 
 Bench model (measure/model.tcl) takes every parameter from its own block runs at the corner it runs at, on the netlist that signoff gives it (the extracted core):
 
@@ -207,7 +207,7 @@ Bench model (measure/model.tcl) takes every parameter from its own block runs at
 
 No parameter is taken from the whole-VCO run. The phase walk's white and flicker densities at 1 MHz are the exception to running everything at the corner. They come from model/conhat_vco_noise.csv, typed out by model/noise_table.tcl from the pnoise reports of the CI run of commit d63abb0, because the estimator takes about 30 minutes a corner. The model reads the walk back from CKOUT's edges (walk_pn_1mhz_dbc) beside the density it was given (pn_1mhz_dbc). tests/model/run.tcl checks the arithmetic, the network on a three-element case with an exact root, the walk read back within 1 dB and the noise table, with a garbled input of each kind.
 
-At commit 479794c (signoff sim, runs build/model_tt, build/model_ss_cold and build/model_ff_hot, extracted core):
+In the CI run of commit d225cc5 (bench model, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +218,7 @@ At commit 479794c (signoff sim, runs build/model_tt, build/model_ss_cold and bui
      - ff_hot
    * - Frequency, model (MHz)
      - 1275.59
-     - 1277.72
+     - 1277.73
      - 1255.58
    * - Frequency, transistors (MHz)
      - 1272.46
@@ -237,16 +237,16 @@ At commit 479794c (signoff sim, runs build/model_tt, build/model_ss_cold and bui
      - 0.106, 31 deg
      - 0.047, 60 deg
    * - Pushing, model and transistors (MHz/V)
-     - 9.93 and 9.58
-     - 13.98 and 18.57
-     - 8.07 and 7.22
+     - 9.92 and 9.58
+     - 13.99 and 18.57
+     - 8.08 and 7.22
    * - K_I, model (MHz/mA)
      - -19.8
      - -17.8
      - -31.5
    * - vvar gain, model (MHz/V)
      - -79.9
-     - -74.5
+     - -74.6
      - -80.7
    * - EN to 90% amplitude, model (ns)
      - 101.7
@@ -260,8 +260,12 @@ At commit 479794c (signoff sim, runs build/model_tt, build/model_ss_cold and bui
      - 289.7
      - 289.7
      - 289.7
+   * - Phase noise at 1 MHz, density given and walk read back (dBc/Hz)
+     - -119.52 and -120.93
+     - -119.51 and -120.89
+     - -117.59 and -117.90
 
-The frequency meets the specification's 1% at every corner and the 0.3% goal at tt and ff_hot. The model's amplitude is 3 to 5% high, and its K_I is three times the -6.3 MHz/mA that bench pnoise steps on transistors at tt. K_I is a small difference of the pair's capacitance against amplitude and the third harmonic's reactive current, so a few percent of error in either shows as a large relative error. The model's amplitude at ss_cold grows about twice as fast as on transistors (62.7 ns against 118.2 ns to 90%), because the pair's conductance during the tail's ramp is scaled with the tail current, which overstates it in moderate inversion. The model's READY is the RTL's and equals the transistor runs' within 0.5 ns. A first cut with a pure sine drive read 0.96% at tt (failure log).
+The frequency meets the specification's 1% at every corner and the 0.3% goal at tt and ff_hot. The model's amplitude is 3 to 5% high, and its K_I is three times the -6.3 MHz/mA that bench pnoise steps on transistors at tt. K_I is a small difference of the pair's capacitance against amplitude and the third harmonic's reactive current, so a few percent of error in either shows as a large relative error. The model's amplitude at ss_cold grows about twice as fast as on transistors (62.7 ns against 118.2 ns to 90%), because the pair's conductance during the tail's ramp is scaled with the tail current, which overstates it in moderate inversion. The model's READY is the RTL's and equals the transistor runs' within 0.5 ns. The walk's reading spreads by about 1.5 dB with its seed (-120.93 and -119.27 dBc/Hz at tt for seeds 1 and 7, by hand on the CI run's parameters), because its flicker part holds long correlations that 400 us of edges sample only a few times. With white FM alone the unit test reads it back within 0.05 dB. A first cut with a pure sine drive read 0.96% at tt (failure log).
 
 The coil fault (tests/faults/coil_quality.patch, Q of 4 on L1) moves the model's figures as follows at tt (signoff sim on a patched copy of commit 479794c, run build/model_tt2 of that copy): the amplitude from 0.993 to 0.719 V, the frequency from 1275.59 to 1288.17 MHz, the third harmonic's phase from 51 to -141 degrees and K_I from -19.8 to -4.8 MHz/mA. On transistors the amplitude falls from 0.945 to 0.788 V and the frequency rises by 2.0 MHz, so model.freq_error_pct reads 1.08% and would miss as well. In CI the fault fails startup_margin (1.273 at ss_cold and -40 C on the same copy).
 

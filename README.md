@@ -2,7 +2,7 @@
 
 Conhat is a 1.25 GHz LC VCO hard macro on SKY130 for the clock synthesizer of a gigabit network PHY. A complementary cross-coupled nfet_01v8/pfet_01v8 pair drives a class-F3 tank, in which a resonator at f0 sits in series with two resonators at 3f0. Fine tuning is by MOS varactors (VTUNE 0.2 to 1.4 V) and coarse tuning by a 3-bit bank of cap_mim_m3_1 capacitors. A PMOS tail with a filtered gate takes its current from a bias mirror fed by a 20 uA reference. A buffer gives CKOUT at f0, a divide-by-2 gives CKDIV, and a sequencer clocked at 50 MHz runs power-down and wake-up. The macro runs from 1.62 to 1.98 V over -40 to 100 C.
 
-This is the second revision. The core (pair, tail, varactors, bank and 3f0 capacitors) is drawn in Magic from the kit's device generators, and every bench of the macro simulates its extraction (capacitance only). The coils, bias, buffer, divider and sequencer are schematics. The phase-noise figure is an estimate from an ISF measurement and .noise densities, because ngspice has no periodic noise analysis.
+This is the second revision. The core (pair, tail, varactors, bank and 3f0 capacitors) is drawn in Magic from the kit's device generators, and every bench of the macro simulates its extraction (capacitance only). The coils, bias, buffer, divider and sequencer are schematics. The phase-noise figure is an estimate from an ISF measurement and .noise densities, because ngspice has no periodic noise analysis. A real-number SystemVerilog model (model/conhat_vco.sv) takes its parameters from block runs on the extracted core and agrees with the transistors on frequency within 1% at every corner. The sequencer has a self-checking testbench around the model, a reset test on its kit-cell netlist, and goes through the stock OpenROAD flow on sky130_fd_sc_hd. The datasheet for the integrator is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -33,7 +33,7 @@ The pair, tail, varactors, bank and 3f0 capacitors form conhat_core, the drawn l
 
 ## Results
 
-The tables are the specification tables that `signoff run` wrote in one CI run (`.ci/run` on a clean clone, commit d63abb0, 2026-12-25; the runs of commits 461bbd3 and 6920ddb, on clean clones with an empty HOME, gave the same tables): run conhat (build/signoff/conhat/spec/table.md) and run conhat_core (build/signoff/conhat_core/spec/table.md). Every bench simulates the extracted core (capacitance only, finger-merged) with the coils, bias, buffer, divider and sequencer as schematics, at the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low), with five mismatch samples for the wake-up rows and three for phase noise. signoff words a row "on the schematic" whenever any block of the bench is a schematic; the core in these rows is the extraction. No figure comes from the model, which is not built. Rows not met or not built are listed, with their reasons, in signoff/pending.
+The tables are the specification tables that `signoff run` wrote in one CI run (`.ci/run` on a clean clone with an empty HOME, commit d225cc5, 2026-12-26): run conhat (build/signoff/conhat/spec/table.md) and run conhat_core (build/signoff/conhat_core/spec/table.md). Every bench simulates the extracted core (capacitance only, finger-merged) with the coils, bias, buffer, divider and sequencer as schematics, at the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low), with five mismatch samples for the wake-up rows and three for phase noise. signoff words a row "on the schematic" whenever any block of the bench is a schematic; the core in these rows is the extraction. The model row compares the real-number model, with parameters from block runs on the extracted core at the same corner, against the whole VCO on transistors. The sequencer rows come from logic simulation in Icarus and from the stock OpenROAD flow. The circuit is that of commit d63abb0, whose CI run gave the same figures for every row both runs have. Open items are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,12 +53,12 @@ The tables are the specification tables that `signoff run` wrote in one CI run (
 | READY rises only once the output is settled, under mismatch | at least 0 | 4.7008 | ns | tt sample 5 | 4.7008 | 5.8663 | met on the schematic |
 | Supply current in power-down with CLK50 running, bench reference excluded | at most 2 | 0.021321 | uA | ff_hot | 0.021321 | 0.021321 | met on the schematic |
 | Pair negative conductance over tank loss at f0, extracted core | at least 2 | 2.0716 |  | ss_cold temp=-40 | 2.0716 | 3.4633 | met on the schematic |
-| Model against transistors, frequency at mid-tune, magnitude | at most 1 |  | % |  |  |  | not measured |
-| Self-checking sequencer bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus, outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and antenna violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
+| Model against transistors, frequency at mid-tune, magnitude | at most 1 | 0.4476 | % | ss_cold | 0.1365 | 0.4476 | met on the schematic |
+| Self-checking sequencer bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at slow and fast, 5% derate | at least 0 | 8.1129 | ns | tt | 8.1129 | 8.1129 | met |
+| Worst hold slack at slow and fast, 5% derate | at least 0 | 0.1659 | ns | tt | 0.1659 | 0.1659 | met |
+| Routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Drawn core area, reported only | no limit | 78509 | um2 | the bounding box of conhat_core | 78509 | 78509 | measured (stretch) |
 
 The drawn core alone (configuration conhat_core, extracted core in the startup bench):
@@ -71,10 +71,12 @@ Figures outside the sign-off corners (`make crossings`), on an RC extraction of 
 
 ## Use
 
-`make` runs every bench once at the typical corner through `signoff sim`. `make layout` draws the core in Magic, extracts it through signoff and writes the finger-merged netlist that the benches simulate. `make test` runs the measurement's tests, the sequencer's netlist check and the kit's KLayout DRC deck on the core, then `signoff run` on every configuration in signoff/ (conhat for the macro, conhat_core for the drawn core alone), then prints the pending list (signoff/pending). CI runs `.ci/run`, which checks the tools and calls `make test`. `make crossings`, `make rc` and `make plain-lc` run the crossing corners, the RC extraction of the pair and the plain LC comparison, outside CI.
+`make` runs every bench once at the typical corner through `signoff sim`. `make layout` draws the core in Magic, extracts it through signoff and writes the finger-merged netlist that the benches simulate. `make test` runs the unit tests (the phase-noise measurement, the model's arithmetic, network and phase walk, the flow script's report reading, and the sequencer's netlist check), the kit's KLayout DRC deck on the core, then `signoff run` on every configuration in signoff/ (conhat for the macro, conhat_core for the drawn core alone), then prints the pending list (signoff/pending). CI runs `.ci/run`, which checks the tools and calls `make test`.
+
+`make model`, `make seq` and `make flow` run the model bench at tt, the sequencer's testbench and reset test, and the sequencer through OpenROAD-flow-scripts (in $FLOW_HOME, /opt/orfs/flow by default). `make model/typical/conhat_vco_params.svh` refreshes the typical model parameters that the sequencer's testbench uses. `make crossings`, `make rc`, `make plain-lc` and `make plots` run the crossing corners, the RC extraction of the pair, the plain LC comparison and the datasheet's plots, outside CI.
 
 The sign-off tool `signoff` is required. It runs the benches at the corners, holds each figure to the specification's limits and ends with one line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other tools used: ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout with its Python module, tclsh with tcllib, and the sky130A PDK under $PDK_ROOT.
+Other tools used: ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts, Magic, Netgen, KLayout with its Python module, tclsh with tcllib, gnuplot (plots only, Debian package gnuplot-nox), and the sky130A PDK under $PDK_ROOT.
 
-That CI run took 2562 s (43 min) on an otherwise idle 8-core machine and ended in SIGNOFF OPEN for both configurations with exit status 0. The phase-noise runs take most of it: six runs of about 40 minutes each, side by side, with the wake-up runs beside them. The run of commit ea8e6ae, before the tuning gains were taken from steps up and down, took 2139 s (36 min).
+That CI run took 4359 s (73 min) on an 8-core machine that also ran a few short model and testbench runs beside it, and ended in SIGNOFF PASS for conhat and SIGNOFF OPEN for conhat_core (its licon.16 'tool:' item), with exit status 0. Its own copy of the limits has no ../shared/lock beside it in a clean clone, so signoff's lock check reads N/A there. The phase-noise runs take about 40 minutes side by side; the model runs (about 20 minutes a corner) and the planted faults (about 17 minutes, mostly the wake-up runs of the shortened count) follow them. That is well over the 30 minutes that CI aims at, and the model and fault runs are the part that could move to a make target if the time matters more than having them gate every landing. The CI run of commit d63abb0, before the model, sequencer and flow benches, took 2562 s.
