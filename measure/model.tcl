@@ -1,8 +1,8 @@
 # real-number model against the transistors for bench model
 #
 # Block runs drive the core (with the buffer on p-n) at its p-n and a-b
-# ports by sinusoids, read the fundamental current at each port and give the
-# model the admittance of each part of the network. The model solves the
+# ports with the running waveform, read the fundamental current at each port
+# and give the model the admittance of each part of the network. The model solves the
 # network with the coils, and its frequency at mid-tune is compared with the
 # whole VCO on transistors, which the model never sees.
 
@@ -47,7 +47,8 @@ if {$l3n != $l3 || $r3n != $r3} {
 set supply_step [expr {$supply > 1.85 ? -0.05 : 0.05}]
 
 # drive cases
-# A case is a dict of: apn aab freq supply vtune code tail_step vvar_step.
+# A case is a dict of: apn aab freq supply vtune code tail_step vvar_step
+# buffer h3pn h3ab (the last two as phasors of the 3f0 drive).
 proc case {apn aab freq args} {
     set defaults [dict create supply $::supply vtune 0.8 code 3 tail_step 0 vvar_step 0 \
         buffer 1 h3pn {0 0} h3ab {0 0}]

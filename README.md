@@ -79,4 +79,4 @@ The sign-off tool `signoff` is required. It runs the benches at the corners, hol
 
 Other tools used: ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts, Magic, Netgen, KLayout with its Python module, tclsh with tcllib, gnuplot (plots only, Debian package gnuplot-nox), and the sky130A PDK under $PDK_ROOT.
 
-That CI run took 4359 s (73 min) on an 8-core machine that also ran a few short model and testbench runs beside it, and ended in SIGNOFF PASS for conhat and SIGNOFF OPEN for conhat_core (its licon.16 'tool:' item), with exit status 0. Its own copy of the limits has no ../shared/lock beside it in a clean clone, so signoff's lock check reads N/A there. The phase-noise runs take about 40 minutes side by side; the model runs (about 20 minutes a corner) and the planted faults (about 17 minutes, mostly the wake-up runs of the shortened count) follow them. That is well over the 30 minutes that CI aims at, and the model and fault runs are the part that could move to a make target if the time matters more than having them gate every landing. The CI run of commit d63abb0, before the model, sequencer and flow benches, took 2562 s.
+That CI run took 4359 s (73 min) on an 8-core machine that also ran a few short model and testbench runs beside it, and ended in SIGNOFF PASS for conhat and SIGNOFF OPEN for conhat_core (its licon.16 'tool:' item), with exit status 0. Its own copy of the limits has no ../shared/lock beside it in a clean clone, so signoff's lock check reads N/A there. The phase-noise runs take about 40 minutes side by side; the model runs (about 20 minutes a corner) and the planted faults (about 17 minutes, mostly the wake-up runs of the shortened count) follow them. That is well over the 30 minutes that CI aims at, and the model and fault runs are the part that could move to a make target if the time matters more than having them gate every landing. The CI run of commit e51723d (shared bench helpers and these documents), also on a clean clone with an empty HOME, gave the same tables and verdicts in 4543 s. The CI run of commit d63abb0, before the model, sequencer and flow benches, took 2562 s.
