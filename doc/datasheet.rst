@@ -492,12 +492,12 @@ The model solves the tank network from the port admittances of the extracted cor
      - 289.7
      - ns
 
-The model's amplitude is 3 to 5% high, its K_I (-18 to -31 MHz/mA) is larger than the transistors' at tt (-6.3 MHz/mA), and its amplitude rises faster than the transistors' at ss_cold. Use it for frequency, tuning, wake-up logic and READY timing, not for amplitude-dependent figures.
+In the same run the model's amplitude is 3 to 5% high, its K_I (-18 to -31 MHz/mA) is larger than the transistors' at tt (-6.3 MHz/mA), and its amplitude rises faster than the transistors' at ss_cold. Use it for frequency, tuning, wake-up logic and READY timing, not for amplitude-dependent figures.
 
 Sequencer
 ---------
 
-The sequencer (rtl/conhat_seq.sv) is synthesised to 23 sky130_fd_sc_hd cells with 11 flops. It routes in the stock OpenROAD flow in an 80 x 80 um area with 8.11 ns of setup slack and 0.17 ns of hold slack over the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty with a 5% derate, and no routing or antenna violation. EN is asynchronous and reaches every flop's reset within 10 ns. A reset test with the kit's Verilog models shows every output known once EN has been low while VDD rose and for one CLK50 cycle after. With EN high while VDD rises the flops hold unknown states, and the outputs stay unknown until EN falls.
+The sequencer (rtl/conhat_seq.sv) is synthesised to 23 sky130_fd_sc_hd cells with 11 flops. In the CI run of commit d225cc5 (bench flow, routed sequencer) it routes in the stock OpenROAD flow in an 80 x 80 um area with 8.11 ns of setup slack and 0.17 ns of hold slack over the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty with a 5% derate, and no routing or antenna violation. EN is asynchronous and reaches every flop's reset within 10 ns. A reset test with the kit's Verilog models shows every output known once EN has been low while VDD rose and for one CLK50 cycle after. With EN high while VDD rises the flops hold unknown states, and the outputs stay unknown until EN falls.
 
 Coils
 -----

@@ -178,6 +178,7 @@ Slips found in the benches and the layout
 - The varactor bypass MIMs were first placed under the vss links, which shorted sa and sb to vss in LVS. They were moved.
 - With the 0.7 bank, two via3s of a 3f0 riser sat 0.02 um apart (via3.2). A riser within 1 um of a capacitor pin of its own net now lands on that pin.
 - Debug runs of ngspice outside signoff lacked its start-up file (ngbehavior=hsa), so they read a start-up margin of 2.35 against 2.088 and a wake-up frequency error of the wrong sign. Debug runs now set SPICE_USERINIT_DIR to a signoff run's spice folder.
+- The model bench's vvar step lowered the core's vvar while the model's table took it as a rise, so the vvar gain came out with the wrong sign (+80 against -93 MHz/V from bench pnoise at tt). The step is now entered as negative.
 - The model bench's linear solve divided integers as integers, so a test system written with whole numbers came out wrong; the bench's own Jacobians are real and were not affected. Every entry is now taken as a double.
 - make crossings stopped at the first bench with a missed row, so push and macro did not run. Every bench now runs and a miss fails the target at the end, and each bench writes to its own folder instead of emptying the one before.
 
@@ -195,6 +196,10 @@ The first balance took its Jacobian from the element admittances at the fundamen
 Model run stalled with an unreset sequencer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The model bench's Icarus run took over ten minutes where it should take half a minute. A second model instance, used for the pushing figure, had EN tied low from time zero. With no falling edge of EN its sequencer was never reset, pd stayed unknown, and the model solved its network at every time step. This is the power-up rule of the macro's port table in miniature: EN must be low for a CLK50 cycle after VDD is valid. The pushing figure now comes from a task that solves the network at the stepped supply, and the second instance is gone.
+
+Model phase walk lost to the time grain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first model read its phase walk back at -307 dBc/Hz against the -119.5 dBc/Hz it was given. A period's white jitter is about 20 fs, and Icarus, at a time precision of 1 ps, rounded every half period and so the walk away. The model now keeps each edge as a real time, schedules it from there at 1 fs precision, and the reading uses those real edge times.
 
 A count one or two edges short passes main_corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -231,7 +231,7 @@ proc base_params {freq half tables tail} {
         tail_nom $tail tail_step [expr {$tail * 1.01}] tail_alt $tail \
         vvar_step 0.01 temp_k [expr {$::temp + 273.15}] \
         half_g $hr half_c [expr {$hi / $w}] \
-        pn_white_dbc [lindex [noise_params] 0] pn_flicker_dbc [lindex [noise_params] 1]]
+        pn_white_dbc $::pn_white pn_flicker_dbc $::pn_flicker]
     foreach key {pn_amp ab_amp pn_g pn_c ab_g ab_c} {
         dict set params $key [dict get $tables $key]
     }

@@ -15,7 +15,7 @@ proc run {log args} {
 }
 
 # one integer printed by a simulation as "NAME = VALUE", exactly once
-proc figure {log name} {
+proc log_count {log name} {
     set found [regexp -all -inline -line "^$name = (-?\\d+)\$" [read_text $log]]
     if {[llength $found] != 2} {
         fail "$log does not print $name once"
@@ -85,25 +85,25 @@ run $work/reset_compile.log iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DUSE_P
     tb/conhat_seq_reset_tb.sv $work/conhat_seq_powered.v \
     $kit_verilog/primitives.v $kit_verilog/sky130_fd_sc_hd.v
 run $work/reset.log vvp -n $work/reset.vvp
-set unknown_outputs [figure $work/reset.log unknown_outputs]
-set unknown_samples [figure $work/reset.log unknown_samples]
-set reset_ready [figure $work/reset.log ready_rises]
-if {[figure $work/reset.log samples] == 0} {
+set unknown_outputs [log_count $work/reset.log unknown_outputs]
+set unknown_samples [log_count $work/reset.log unknown_samples]
+set reset_ready [log_count $work/reset.log ready_rises]
+if {[log_count $work/reset.log samples] == 0} {
     fail "the reset test sampled no output (log $work/reset.log)"
 }
 
 # EN high while VDD rises, reported only
 run $work/reset_en_high.log vvp -n $work/reset.vvp +en_high_at_power_up
-set en_high_unknown [figure $work/reset_en_high.log en_high_unknown]
-set en_high_recovered [figure $work/reset_en_high.log en_high_unknown_after_en_low]
+set en_high_unknown [log_count $work/reset_en_high.log en_high_unknown]
+set en_high_recovered [log_count $work/reset_en_high.log en_high_unknown_after_en_low]
 
 # self-checking bench around the model
 run $work/bench_compile.log iverilog -g2012 -I $model_params -s conhat_seq_tb -o $work/bench.vvp \
     tb/conhat_seq_tb.sv $model rtl/conhat_seq.sv
 run $work/bench.log vvp -n $work/bench.vvp
-set failures [figure $work/bench.log failures]
-set checks [figure $work/bench.log checks]
-set wakeups [figure $work/bench.log wakeups_completed]
+set failures [log_count $work/bench.log failures]
+set checks [log_count $work/bench.log checks]
+set wakeups [log_count $work/bench.log wakeups_completed]
 if {$checks == 0} {
     fail "the bench made no check (log $work/bench.log)"
 }
