@@ -16,10 +16,10 @@ set var_gate      {0.35 412}
 set var_bypass    {0.35 1.8}
 set var_hold_mim  {16 16}
 set couple_mim    {25 25}
-set cap3_mim      {10.6 10.6 4}
+set cap3_mim      {10 10 4}
 set cap3_ab_mim   {10 10}
-set bank_mim      {{11.2 11.2} {17.15 17.15} {20.9 20.9}}
-set bank_switch   {8 16 40}
+set bank_mim      {{13.65 13.65} {20 20} {28.5 28.5}}
+set bank_switch   {12 24 72}
 
 # small devices, each row facing its own channel
 # mos: name type finger_w l nf d g s b
