@@ -52,8 +52,10 @@ end
 
 * tank frequency at each supply
 * Each run is read over 100 cycles that start once the amplitude, taken in
-* 5 ns windows, stays within 1% of its value over the last 40 ns. At
-* ss_cold the amplitude settles only after about 100 ns.
+* 5 ns windows from 10 ns on, stays within 1% of its value over the last
+* 40 ns. The read never starts before 10 ns, because the tank can reach its
+* amplitude within the first window, and the cycles before it run at the
+* small-signal frequency.
 let f_run = vector(2)
 let amp_run = vector(2)
 let settle_run = vector(2)
@@ -65,7 +67,7 @@ while run < 2
   tran 10p 320n 0 10p
   let port = v(xvco.p) - v(xvco.n)
   meas tran swing_final pp port from=280n to=320n
-  let t_settled = 0
+  let t_settled = 10n
   let t_window = 10n
   while t_window < 280n
     let t_end = t_window + 5n
