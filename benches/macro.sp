@@ -46,7 +46,12 @@ bstart xvco.n xvco.p i={istart}*v(random)
 
 .control
 set num_threads=1
-tran 10p 900n 0 10p
+
+* 5 ps steps, as in the final-state run
+* At 10 ps the final-state run read 0.09% low at tt against 5 and 2.5 ps,
+* and this deck, whose clock edges force shorter steps, less so, which left
+* too little of the 0.1% window.
+tran 5p 900n 0 5p
 let half = v(vdd)[0] / 2
 let f_final = v(final_f)[0] * 1e9
 meas tran t_en when v(en)=$&half rise=1

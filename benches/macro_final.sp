@@ -49,7 +49,7 @@ bstart xvco.n xvco.p i={istart}*v(random)
 
 .control
 set num_threads=1
-tran 10p 500n 0 10p
+tran 5p 500n 0 5p
 let half = v(vdd)[0] / 2
 let port = v(xvco.p) - v(xvco.n)
 meas tran swing pp port from=400n to=500n

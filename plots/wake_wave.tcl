@@ -25,7 +25,7 @@ set deck [read_text [file join $dir macro.sp]]
 set control {.control
 set num_threads=1
 save v(xvco.p) v(xvco.n) v(en) v(buf_en) v(ready)
-tran 10p 900n 0 10p
+tran 5p 900n 0 5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
