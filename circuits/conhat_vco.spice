@@ -5,7 +5,7 @@
 xcore p n a b tail vbpr vvar vtune code2 code1 code0 filter_on vdd vss conhat_core
 
 * tank coils, outside the drawn core
-* each 3f0 half is 0.74 nH with 0.9 pF of conhat_cap3 across it
+* each 3f0 half is 0.74 nH with 0.8 pF of conhat_cap3 across it
 * L1 and the 3f0 halves are set on the drawn core, whose wiring adds about
 * 0.5 pF to p and n, so that ff_hot's band, the narrowest, straddles 1200 to
 * 1300 MHz. The halves keep a slightly larger share of the total than before

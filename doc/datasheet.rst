@@ -1,7 +1,7 @@
 Conhat datasheet
 ================
 
-Conhat is a 1.25 GHz LC VCO hard macro on SKY130 for the clock synthesizer of a gigabit network PHY. A complementary cross-coupled nfet_01v8/pfet_01v8 pair drives a class-F3 tank, in which a resonator at f0 sits in series with two resonators at 3f0. The third harmonic flattens the tank voltage and steepens its zero crossings, which lowers the pair's impulse sensitivity. Fine tuning is by MOS varactors on VTUNE and coarse tuning by a 3-bit bank of MIM capacitors on CODE[2:0]. A PMOS tail with a filtered gate takes its current from a bias mirror fed by IREF. A buffer gives CKOUT at f0, a divide-by-2 gives CKDIV at f0/2, and a sequencer clocked by CLK50 runs power-down and wake-up.
+Conhat is a 1.25 GHz LC VCO hard macro on SKY130 for the clock synthesizer of a gigabit network PHY. A complementary cross-coupled nfet_01v8_lvt/pfet_01v8 pair drives a class-F3 tank, in which a resonator at f0 sits in series with two resonators at 3f0. The third harmonic flattens the tank voltage and steepens its zero crossings, which lowers the pair's impulse sensitivity. Fine tuning is by MOS varactors on VTUNE and coarse tuning by a 3-bit bank of MIM capacitors on CODE[2:0]. A PMOS tail with a filtered gate takes its current from a bias mirror fed by IREF. A buffer gives CKOUT at f0, a divide-by-2 gives CKDIV at f0/2, and a sequencer clocked by CLK50 runs power-down and wake-up.
 
 The core (pair, tail, varactors, bank and 3f0 capacitors) is drawn. The coils are external to the drawn core and are supplied by the integrator. The bias, buffer, divider and sequencer are schematics in this revision.
 
@@ -73,7 +73,7 @@ Pins
      - coil connections of the drawn core
      - see Coils
 
-The loads and sources in the last column are those of the benches, and the figures in this datasheet hold for them. The IREF pin voltage is 0.893 to 0.919 V over the corners (operating point of bench tune, CI run of commit d63abb0).
+The loads and sources in the last column are those of the benches, and the figures in this datasheet hold for them. The IREF pin voltage is 0.893 to 0.919 V over the corners (operating point of bench tune, whole signoff run of commit a2a182a).
 
 Operating conditions
 --------------------
@@ -123,7 +123,7 @@ The sequencer gates CLK50 with the raw EN, synchronises EN in two flops and then
 
 The latest capture of EN is when EN rises just after a falling edge of CLK50, because the first gated rising edge comes half a period later. Every wake-up bench uses that phase (EN 0.3 ns after a falling edge), so READY rises 14.5 CLK50 periods after EN. EN captured at once brings every event forward by up to half a period, together with the tank's start.
 
-.. list-table:: Wake-up at the latest EN phase, extracted core, CI run of commit d225cc5
+.. list-table:: Wake-up at the latest EN phase, extracted core, bench macro at commit b2e90c8 (run build/macro5)
    :header-rows: 1
 
    * - Event, time from EN
@@ -132,14 +132,14 @@ The latest capture of EN is when EN rises just after a falling edge of CLK50, be
      - ff_hot
      - Unit
    * - Tank at 90% of its final amplitude
-     - 103.8
-     - 118.2
-     - 95.1
+     - 103.2
+     - 114.5
+     - 94.5
      - ns
    * - Tank frequency (p-n) within 0.1% of final
-     - 271.3
-     - 271.3
-     - 210.0
+     - 163.9
+     - 218.1
+     - 199.8
      - ns
    * - buf_en rises
      - 270.2
@@ -147,9 +147,9 @@ The latest capture of EN is when EN rises just after a falling edge of CLK50, be
      - 270.2
      - ns
    * - CKOUT frequency within 0.1% of final
-     - 285.3
-     - 286.2
-     - 283.3
+     - 284.5
+     - 287.6
+     - 283.4
      - ns
    * - READY rises
      - 290.2
@@ -162,18 +162,18 @@ The latest capture of EN is when EN rises just after a falling edge of CLK50, be
      - 490.8
      - ns
 
-CKOUT is read from its first edge after buf_en, so its settling includes the buffer's start. In the waveform at tt the tank runs about 0.09% above its final frequency until buf_en rises, and the buffer's load then pulls it down by about 0.07%. Opening the filter bypasses at filter_on moves it by a further -0.03%. This is why the tank's own 0.1% settling at tt comes 1.1 ns after buf_en. READY follows the settled CKOUT by 4.07 ns at the least (ss_cold). "Final" is the frequency of a run of its own with the bypasses held closed. The sequencer in these runs is the RTL in Icarus (through d_cosim) with kit output buffers.
+CKOUT is read from its first edge after buf_en, so its settling includes the buffer's start. At tt the tank runs about 0.09% above its final frequency until buf_en rises, and the buffer's load then pulls it down by about 0.08%. Opening the filter bypasses at filter_on moves it by a further -0.04%. READY follows the settled CKOUT by 2.73 ns at the least (ss_cold). "Final" is the frequency of a run of its own with the bypasses held closed. The sequencer in these runs is the RTL in Icarus (through d_cosim) with kit output buffers.
 
 .. figure:: conhat_wakeup.png
 
-   Wake-up at tt from EN, extracted core (``make plots`` on the circuit of commit d63abb0, run build/plots/wake_tt, whose wake-up figures equal those of the CI run). The amplitude is half the p-n peak-to-peak in 1 ns bins, and the frequency error is that of each cycle of p-n, between rising zero crossings, against the final-state run. The dashed lines mark 90% of the final amplitude, plus and minus 0.1%, and the bench's own times to 90% amplitude and to CKOUT settling.
+   Wake-up at tt from EN, extracted core (``make plots`` at commit 2aa32e0, run build/plots/wake_tt, whose wake-up figures equal those of run build/macro5). The amplitude is half the p-n peak-to-peak in 1 ns bins, and the frequency error is that of each cycle of p-n, between rising zero crossings, against the final-state run. The dashed lines mark 90% of the final amplitude, plus and minus 0.1%, and the bench's own times to 90% amplitude and to CKOUT settling.
 
 Electrical characteristics
 --------------------------
 
-Every figure in the table below is from the CI run of commit d225cc5 (``signoff run`` of the macro configuration, table spec/table.md and the bench logs beside it). In every bench the core is the extraction of the drawn layout (capacitance only, fingers merged), and the coils, bias, buffer and divider are schematics. The sign-off table calls such a row "met on the schematic", because some block of the bench is a schematic. Ranges under mismatch are over the fixed-seed samples at tt.
+The figures in the table below come from these runs on the extracted core. The phase noise, band, power-down, start-up and core-area rows are from the whole signoff run of the macro configuration at commit a2a182a (table spec/table.md and the bench logs beside it). The pushing and model rows are from bench push and bench model at commit e6c47af, whose push deck reads from 10 ns on (run build/pm_final), and the wake-up, mid-tune, amplitude and power rows from bench macro at commit b2e90c8, with 5 ps steps (run build/macro5). The sequencer rows are from the same whole signoff run. The failure log gives the two bench fixes. In every bench the core is the extraction of the drawn layout (capacitance only, fingers merged), and the coils, bias, buffer and divider are schematics. The sign-off table calls such a row "met on the schematic", because some block of the bench is a schematic. Ranges under mismatch are over the fixed-seed samples at tt.
 
-.. list-table:: Electrical characteristics, CI run of commit d225cc5
+.. list-table:: Electrical characteristics, runs named above
    :header-rows: 1
 
    * - Parameter
@@ -186,15 +186,15 @@ Every figure in the table below is from the CI run of commit d225cc5 (``signoff 
      - Netlist
    * - Phase noise at 1 MHz offset
      - near 1.25 GHz, ISF estimate
-     - -119.52
-     - -119.51
-     - -117.59
+     - -118.00
+     - -121.14
+     - -115.71
      - at most -112
      - dBc/Hz
      - extracted core
    * - Phase noise at 1 MHz offset under mismatch
      - three samples
-     - -119.89 to -119.05
+     - -123.86 to -118.00
      -
      -
      - at most -112
@@ -202,71 +202,71 @@ Every figure in the table below is from the CI run of commit d225cc5 (``signoff 
      - extracted core
    * - Lowest frequency reached
      - code 111, VTUNE 0.2 V, at CKDIV
-     - 1194.0
-     - 1181.2
-     - 1196.2
+     - 1154.3
+     - 1148.6
+     - 1172.1
      - at most 1200
      - MHz
      - extracted core
    * - Highest frequency reached
      - code 000, VTUNE 1.4 V, at CKDIV
-     - 1340.5
-     - 1369.7
-     - 1312.3
+     - 1412.9
+     - 1413.1
+     - 1351.4
      - at least 1300
      - MHz
      - extracted core
    * - Least overlap of adjacent codes
      - VTUNE 0.2 and 1.4 V
-     - 24.0
-     - 25.0
-     - 19.4
+     - 22.1
+     - 15.2
+     - 13.1
      - at least 0
      - MHz
      - extracted core
    * - Frequency at mid-tune
      - code 011, VTUNE 0.8 V, at CKDIV
-     - 1270.5
-     - 1271.6
-     - 1253.2
+     - 1282.9
+     - 1279.8
+     - 1276.8
      - 1200 to 1300 at tt
      - MHz
      - extracted core
    * - Supply pushing, magnitude
      - code 011, VTUNE 0.8 V, 50 mV step
-     - 9.58
-     - 18.57
-     - 7.22
+     - 8.00
+     - 15.85
+     - 8.16
      - at most 25
      - MHz/V
      - extracted core
    * - Tank amplitude, half the p-n peak-to-peak
      - code 011, VTUNE 0.8 V
-     - 0.949
-     - 1.016
-     - 0.868
+     - 0.886
+     - 1.004
+     - 0.805
      -
      - V
      - extracted core
    * - EN to 90% of final amplitude
      -
-     - 103.8
-     - 118.2
-     - 95.1
+     - 103.2
+     - 114.5
+     - 94.5
      - at most 300
      - ns
      - extracted core, RTL sequencer
    * - EN to CKOUT within 0.1% of final
      -
-     - 285.3
-     - 286.2
-     - 283.3
+     - 284.5
+     - 287.6
+     - 283.4
      - at most 300
      - ns
      - extracted core, RTL sequencer
    * - EN to CKOUT within 0.1% of final under mismatch
      - five samples
-     - 284.3 to 285.5
+     - 284.2 to 285.2
      -
      -
      - at most 300
@@ -274,15 +274,15 @@ Every figure in the table below is from the CI run of commit d225cc5 (``signoff 
      - extracted core, RTL sequencer
    * - READY after CKOUT has settled
      -
-     - 4.85
-     - 4.07
-     - 6.89
+     - 5.67
+     - 2.73
+     - 6.73
      - at least 0
      - ns
      - extracted core, RTL sequencer
    * - READY after CKOUT has settled under mismatch
      - five samples
-     - 4.70 to 5.87
+     - 5.04 to 5.99
      -
      -
      - at least 0
@@ -290,9 +290,9 @@ Every figure in the table below is from the CI run of commit d225cc5 (``signoff 
      - extracted core, RTL sequencer
    * - Power from VDD while running
      - IREF excluded
-     - 8.75
+     - 8.76
      - 7.35
-     - 10.62
+     - 10.66
      - at most 13 at tt
      - mW
      - extracted core, RTL sequencer
@@ -307,14 +307,14 @@ Every figure in the table below is from the CI run of commit d225cc5 (``signoff 
    * - Start-up margin, pair conductance over tank loss
      - -40 C and 100 C
      -
-     - 2.072 and 3.463
+     - 2.804 and 3.248
      -
      - at least 2
      -
      - extracted core
    * - Core area
      - bounding box of the drawn core
-     - 78509
+     - 86718
      -
      -
      - reported only
@@ -322,14 +322,14 @@ Every figure in the table below is from the CI run of commit d225cc5 (``signoff 
      - drawn layout
    * - Model against transistors, frequency at mid-tune
      - code 011, VTUNE 0.8 V
-     - 0.25
-     - 0.45
-     - 0.14
+     - 0.54
+     - 0.35
+     - 0.10
      - at most 1
      - %
      - model against extracted core
    * - Sequencer testbench around the model, failed checks
-     - 2488 checks, 17 EN rises
+     - 17 EN rises
      - 0
      -
      -
@@ -368,13 +368,15 @@ Tuning
 
 .. figure:: conhat_tune.png
 
-   Frequency against VTUNE for every bank code at tt, ss_cold and ff_hot, read at CKDIV and doubled, in steps of 0.2 V, extracted core (``make plots`` on the circuit of commit d63abb0, runs build/plots/tune_tt, tune_ss_cold and tune_ff_hot). The dashed lines mark the band edges of 1.20 and 1.30 GHz.
+   Frequency against VTUNE for every bank code at tt, ss_cold and ff_hot, read at CKDIV and doubled, in steps of 0.2 V, extracted core (``make plots`` at commit 2aa32e0, runs build/plots/tune_tt, tune_ss_cold and tune_ff_hot). The dashed lines mark the band edges of 1.20 and 1.30 GHz.
 
-Each code spans 36.6 to 52.1 MHz over VTUNE at tt, 50.0 to 56.1 MHz at ss_cold and 34.5 to 41.5 MHz at ff_hot. The varactor curve is flat below about 0.6 V (1 to 11 MHz/V between 0.2 and 0.4 V) and steepest between 0.6 and 1.0 V (44 to 99 MHz/V over 0.2 V steps). Codes 011 and 100 give nearly the same frequency, within 1.9 MHz at every corner and VTUNE, so the bank has seven distinct steps. The band edges of this sweep agree with the sign-off rows within 0.2 MHz.
+Each code spans 48.1 to 65.7 MHz over VTUNE at tt, 35.1 to 60.3 MHz at ss_cold and 26.6 to 53.6 MHz at ff_hot. The varactor curve is flat below about 0.6 V (-10 to 15 MHz/V between 0.2 and 0.4 V) and steepest between 0.6 and 1.0 V (56 to 118 MHz/V over 0.2 V steps). Code 100 runs 22 to 36 MHz below code 011, so the codes step down in order. The band edges of this sweep equal the sign-off rows within 0.2 MHz.
+
+The band covers 1.20 to 1.30 GHz with adjacent codes overlapping at every crossing of 1.62 and 1.98 V with -40 and 100 C for tt, ss and ff transistors, with the passives paired as in the sign-off corners (design notes, section Crossings). The bottom of the band sits highest with ff transistors at -40 C (1188.5 MHz at 1.62 V) and the top lowest with ff transistors at 100 C (1351.4 MHz at ff_hot). With ss transistors and low resistors and capacitors at -40 C the lowest frequency is 1204.5 MHz, so at that crossing of the passives the bottom of the band is not reached.
 
 The gain at the operating point that the phase-noise estimate chooses near 1.25 GHz is given below.
 
-.. list-table:: Operating point of the phase-noise estimate, extracted core, CI run of commit d225cc5
+.. list-table:: Operating point of the phase-noise estimate, extracted core, whole signoff run of commit a2a182a
    :header-rows: 1
 
    * - Corner
@@ -384,23 +386,23 @@ The gain at the operating point that the phase-noise estimate chooses near 1.25 
      - VTUNE gain (MHz/V)
      - K_I (MHz/mA)
    * - tt
-     - 1246.8
-     - 101
-     - 0.724
-     - 94.6
-     - -6.34
+     - 1250.3
+     - 100
+     - 0.770
+     - 117.0
+     - 5.48
    * - ss_cold
-     - 1251.1
-     - 101
-     - 0.789
-     - 105.8
-     - 16.99
+     - 1250.0
+     - 100
+     - 0.844
+     - 90.9
+     - 6.68
    * - ff_hot
-     - 1250.4
+     - 1249.3
      - 101
-     - 0.935
-     - 51.2
-     - -34.93
+     - 0.944
+     - 93.6
+     - 8.55
 
 K_I is the frequency change with the tail current, from a step of the tail current.
 
@@ -409,7 +411,7 @@ Phase noise
 
 The phase noise is an estimate, because ngspice has no periodic noise analysis. The impulse sensitivity function (ISF) of each tank node (p, n, a and b at 16 phases, the tail at 32) is measured from small charge injections in transient runs, and the tuning gain of every net that modulates a capacitance is measured from voltage steps. Each noise source's density comes from .noise at the operating point, at 1 MHz and at f0 to 5 f0. A thermal source adds Gamma_eff,rms squared times its density, and a flicker source adds Gamma_dc squared times its density. Sources on the tuning nets add as frequency noise, L = S_f / (2 f_m^2). The estimate runs at the code and VTUNE nearest 1.25 GHz at each corner. The method is described in the design notes (section Phase noise).
 
-.. list-table:: Phase noise at 1 MHz offset by group, tt, extracted core, CI run of commit d225cc5
+.. list-table:: Phase noise at 1 MHz offset by group, tt, extracted core, whole signoff run of commit a2a182a
    :header-rows: 1
 
    * - Group
@@ -417,39 +419,39 @@ The phase noise is an estimate, because ngspice has no periodic noise analysis. 
      - dBc/Hz
    * - bias
      - reference diode, mirrors and filter resistors of the bias
-     - -123.18
+     - -121.21
    * - pair
      - cross-coupled pair
-     - -126.04
+     - -125.34
    * - varbias
      - vvar copy and varactor gate resistors
-     - -129.18
-   * - tail
-     - tail devices
-     - -130.46
+     - -127.20
    * - harness
      - bench resistors on VTUNE, CODE, the supply and the control pins
-     - -130.69
+     - -128.80
+   * - tail
+     - tail devices
+     - -129.95
    * - coil
      - coil series resistance
-     - -131.36
+     - -130.78
    * - bank
      - bank switches and bias resistors
-     - -137.82
+     - -135.56
    * - buffer
      - buffer input stages
-     - -153.35
+     - -152.33
    * - total
      -
-     - -119.52
+     - -118.00
 
-The largest single sources at tt are the bias reference nfet diode (-125.72 dBc/Hz white and -127.40 dBc/Hz flicker, both through vvar and the varactor gates), each nfet of the pair (-132.1 and -132.4 dBc/Hz), the 1 kohm VTUNE source resistance of the bench (-132.25 dBc/Hz) and the resistance of the 4.6 nH coil (-132.61 dBc/Hz). By path, the tail current carries -130.38 dBc/Hz, vvar with the varactor gates -122.12 dBc/Hz and the rest -123.86 dBc/Hz.
+The largest single sources at tt are the bias reference nfet diode (-123.74 dBc/Hz white and -125.43 dBc/Hz flicker, both through vvar and the varactor gates), the 1 kohm VTUNE source resistance of the bench (-130.41 dBc/Hz), each nfet of the pair (-130.76 and -130.90 dBc/Hz) and the resistance of the 4.6 nH coil (-132.16 dBc/Hz). By path, the tail current carries -129.91 dBc/Hz, vvar with the varactor gates -120.22 dBc/Hz and the rest -122.74 dBc/Hz. The estimate runs on code 100 near VTUNE 0.77 V at tt, where the varactors are steep, so the vvar path leads.
 
 .. figure:: conhat_pnoise.png
 
-   Phase noise at tt from 10 kHz to 10 MHz by group, from the estimate at 1 MHz (pnoise report of the CI run of commit d63abb0, extracted core). Each source's contribution at 1 MHz is extrapolated as 1/f^2 for a thermal source and 1/f^3 for a flicker source (a source with flicker density and no white density). The red point marks the limit of -112 dBc/Hz at 1 MHz.
+   Phase noise at tt from 10 kHz to 10 MHz by group, from the estimate at 1 MHz (pnoise report of the whole signoff run of commit a2a182a, extracted core). Each source's contribution at 1 MHz is extrapolated as 1/f^2 for a thermal source and 1/f^3 for a flicker source (a source with flicker density and no white density). The red point marks the limit of -112 dBc/Hz at 1 MHz.
 
-Note that the extrapolation ignores the shape of the bias filters. Noise that reaches the varactor gates through their filters (about 414 kohm against 4.8 pF, a corner near 80 kHz) falls faster than 1/f^2 above that corner, so below 1 MHz its true level is higher than drawn, by roughly 18 dB at 100 kHz. This is most of the bias group, led by the reference diode. The curves therefore hold only at 1 MHz.
+Note that the extrapolation ignores the shape of the bias filters. Noise that reaches the varactor gates through their filters (about 414 kohm against 4.7 pF, a corner near 80 kHz) falls faster than 1/f^2 above that corner, so below 1 MHz its true level is higher than drawn, by roughly 18 dB at 100 kHz. This is most of the bias group, led by the reference diode. The curves therefore hold only at 1 MHz.
 
 Model
 -----
@@ -458,7 +460,7 @@ model/conhat_vco.sv is a real-number SystemVerilog model of the macro for system
 
 The model solves the tank network from the port admittances of the extracted core, measured with the running waveform (fundamental and third harmonic), and the coils' series resistance. Frequency follows CODE, VTUNE and VDD, and the wake-up follows the sequencer's count, the measured settling of the tail current and vvar, and the tank's envelope equation. Phase noise at 1 MHz is an input to the walk, taken from the estimate's white and flicker parts at each corner.
 
-.. list-table:: Model against the extracted core at code 011 and VTUNE 0.8 V, CI run of commit d225cc5
+.. list-table:: Model against the extracted core at code 011 and VTUNE 0.8 V, bench model at commit e6c47af (run build/pm_final)
    :header-rows: 1
 
    * - Figure
@@ -467,24 +469,24 @@ The model solves the tank network from the port admittances of the extracted cor
      - ff_hot
      - Unit
    * - Frequency, model
-     - 1275.6
-     - 1277.7
-     - 1255.6
+     - 1290.8
+     - 1284.3
+     - 1278.2
      - MHz
    * - Frequency, transistors
-     - 1272.5
-     - 1272.0
-     - 1253.9
+     - 1283.9
+     - 1279.8
+     - 1279.4
      - MHz
    * - Pushing, model and transistors
-     - 9.9 and 9.6
-     - 14.0 and 18.6
-     - 8.1 and 7.2
+     - 9.7 and 8.0
+     - 13.6 and 15.9
+     - 8.3 and 8.2
      - MHz/V
    * - Amplitude, model and transistors
-     - 0.99 and 0.94
-     - 1.06 and 1.02
-     - 0.90 and 0.87
+     - 0.94 and 0.88
+     - 1.01 and 0.99
+     - 0.85 and 0.80
      - V
    * - EN to READY, model
      - 289.7
@@ -492,12 +494,12 @@ The model solves the tank network from the port admittances of the extracted cor
      - 289.7
      - ns
 
-In the same run the model's amplitude is 3 to 5% high, its K_I (-18 to -31 MHz/mA) is larger than the transistors' at tt (-6.3 MHz/mA), and its amplitude rises faster than the transistors' at ss_cold. Use it for frequency, tuning, wake-up logic and READY timing, not for amplitude-dependent figures.
+In the same run the model's amplitude is 2 to 7% high, and its K_I (-9.7 to -25.4 MHz/mA) differs from the transistors' (5.5 to 8.5 MHz/mA in the phase-noise estimate near 1.25 GHz), so the model is meant for frequency, tuning, wake-up logic and READY timing, not for amplitude-dependent figures.
 
 Sequencer
 ---------
 
-The sequencer (rtl/conhat_seq.sv) is synthesised to 23 sky130_fd_sc_hd cells with 11 flops. In the CI run of commit d225cc5 (bench flow, routed sequencer) it routes in the stock OpenROAD flow in an 80 x 80 um area with 8.11 ns of setup slack and 0.17 ns of hold slack over the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty with a 5% derate, and no routing or antenna violation. EN is asynchronous and reaches every flop's reset within 10 ns. A reset test with the kit's Verilog models shows every output known once EN has been low while VDD rose and for one CLK50 cycle after. With EN high while VDD rises the flops hold unknown states, and the outputs stay unknown until EN falls.
+The sequencer (rtl/conhat_seq.sv) is synthesised to 23 sky130_fd_sc_hd cells with 11 flops. In the whole signoff run of commit a2a182a (bench flow, routed sequencer) it routes in the stock OpenROAD flow in an 80 x 80 um area with 8.11 ns of setup slack and 0.17 ns of hold slack over the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty with a 5% derate, and no routing or antenna violation. EN is asynchronous and reaches every flop's reset within 10 ns. A reset test with the kit's Verilog models shows every output known once EN has been low while VDD rose and for one CLK50 cycle after. With EN high while VDD rises the flops hold unknown states, and the outputs stay unknown until EN falls.
 
 Coils
 -----
@@ -541,8 +543,8 @@ The integrator must supply:
 
 - the three coils above, with at least the Q given at 1.25 GHz and at 3.75 GHz,
 - IREF of 20 uA sunk into the macro, settled before EN rises,
-- VTUNE from a source of 1 kohm or less, whose thermal noise (4.1 nV/rtHz) adds -132.25 dBc/Hz at tt, while any other noise on VTUNE at 1 MHz adds through the VTUNE gain above,
-- CODE[2:0] held static in operation, from clean levels, because the bank switches turn noise on CODE into frequency noise (the 1 kohm source of CODE2 alone adds -137.53 dBc/Hz at tt),
+- VTUNE from a source of 1 kohm or less, whose thermal noise (4.1 nV/rtHz) adds -130.41 dBc/Hz at tt, while any other noise on VTUNE at 1 MHz adds through the VTUNE gain above,
+- CODE[2:0] held static in operation, from clean levels, because the bank switches turn noise on CODE into frequency noise (the 1 kohm source of CODE2 alone adds -135.19 dBc/Hz at tt),
 - CLK50 at 50 MHz whenever EN is high, with EN low while VDD rises and for one CLK50 cycle after,
 - loads on CKOUT and CKDIV no larger than one sky130_fd_sc_hd__clkbuf_8 input and 20 fF.
 
@@ -557,7 +559,7 @@ The rail is shared with switching logic, and its noise at 1 MHz adds to the phas
 
 The budget is the difference, as powers, between the limit of -112 dBc/Hz and the estimate without rail noise. The estimate's own supply is an ideal source through 0.1 ohm.
 
-.. list-table:: Allowed rail noise density at 1 MHz, CI run of commit d225cc5
+.. list-table:: Allowed rail noise density at 1 MHz, whole signoff run of commit a2a182a (estimate) and bench push at commit e6c47af
    :header-rows: 1
 
    * - Case
@@ -566,24 +568,24 @@ The budget is the difference, as powers, between the limit of -112 dBc/Hz and th
      - K_push (MHz/V)
      - Rail density (nV/rtHz)
    * - tt
-     - -119.52
-     - -112.85
-     - 9.58
-     - 336
+     - -118.00
+     - -113.26
+     - 8.00
+     - 384
    * - ss_cold
-     - -119.51
-     - -112.85
-     - 18.57
-     - 173
+     - -121.14
+     - -112.56
+     - 15.85
+     - 210
    * - ff_hot
-     - -117.59
-     - -113.40
-     - 7.22
-     - 419
+     - -115.71
+     - -114.41
+     - 8.16
+     - 330
    * - worst estimate with worst pushing
-     - -117.59
-     - -113.40
-     - 18.57
-     - 163
+     - -115.71
+     - -114.41
+     - 15.85
+     - 170
 
-The rail noise at 1 MHz offset must therefore stay below 163 nV/rtHz to hold -112 dBc/Hz at every corner. The pushing is the static figure of bench push (a 50 mV step at code 011 and VTUNE 0.8 V, bias filter bypasses closed), taken to hold at 1 MHz. The rail noise is taken to be uncorrelated with the circuit's own noise.
+The rail noise at 1 MHz offset must therefore stay below 170 nV/rtHz to hold -112 dBc/Hz at every corner. The pushing is the static figure of bench push (a 50 mV step at code 011 and VTUNE 0.8 V, bias filter bypasses closed), taken to hold at 1 MHz. The rail noise is taken to be uncorrelated with the circuit's own noise.

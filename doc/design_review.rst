@@ -15,13 +15,13 @@ Findings R1 to R12 come from a design review of the plan, made before design wor
    * - R1
      - At ss, 1.62 V, -40 C the pair starts in moderate inversion; on a 226 ohm tank the start-up margin is 1.5, and widening the pair to reach 2 leaves too little capacitance for the top of the band.
      - fatal
-     - L1 of 6.8 nH (port resistance near 320 ohm), pair of 500 um nfet and 1000 um pfet.
-     - Bench startup at ss_cold, -40 and 100 C, every code at VTUNE 0.2 and 1.4 V (lowest ratio 2.35 at -40 C, code 111, VTUNE 0.2 V, run conhat, schematic). Bench tune at every corner.
+     - L1 of 6.8 nH (port resistance near 320 ohm), pair of 500 um nfet and 1000 um pfet. Found in design: with the drawn core's wiring the margin fell to 2.07, and the nfet half is now 350 um of nfet_01v8_lvt.
+     - Bench startup at ss_cold, -40 and 100 C, every code at VTUNE 0.2 and 1.4 V (lowest ratio 2.804 at -40 C, code 111, VTUNE 0.2 V, whole signoff run at commit a2a182a, extracted core). Bench tune at every corner.
    * - R2
      - With the tail in triode at ss_cold, vdd moves the tank's common mode, and varactor gates on a and b turn that into 12 to 20 MHz/V of pushing.
      - fatal
      - Varactors AC-coupled through MIM, gates and bank off-state biased from vvar. Found in design: the tail current and vvar also followed vdd through the mirror's channel-length modulation (see the failure log), so the mirror is L = 4 um.
-     - Bench push at every corner. The tt, 1.62 V, -40 C crossing has not been run.
+     - Bench push at every corner, and at every crossing of make crossings (at most 23.40 MHz/V, commit e6c47af, extracted core).
    * - R3
      - The tail's gate capacitance sets the filter's time constant, and a 20 uA diode slews it too slowly for the wake-up with slow passives.
      - serious
@@ -120,7 +120,7 @@ Findings S1 to S15 come from a second review, of the first cut against the plan.
    * - S3
      - The pair's capacitance shunted the 3f0 halves, so p-n had no peak at 3f0.
      - serious
-     - 3f0 halves of 0.74 nH with 0.9 pF, tuned together with a fixed 0.4 pF across a-b and the drawn core's wiring.
+     - 3f0 halves of 0.74 nH with 0.8 pF, tuned together with a fixed 0.4 pF across a-b and the drawn core's wiring.
      - Bench peak (peak_found, f3_ratio, z3_ohm), run by make at tt and by hand at the other corners, since signoff runs only benches that a row uses. pnoise's h3_ratio and h3_phase_deg at every corner. The plain-LC comparison (make plain-lc, one run at tt on the extracted core, figures in the design notes) shows K_I cut by four and the total 0.7 dB worse than the plain tank.
    * - S4
      - Pushing was read while the amplitude still settled.
@@ -155,7 +155,7 @@ Findings S1 to S15 come from a second review, of the first cut against the plan.
    * - S10
      - A narrower pair raises K_I.
      - serious
-     - The pair keeps its width, and K_I is lowered through the 3f0 peak.
+     - K_I is lowered through the 3f0 peak. The nfet half was later narrowed to 350 um of low-threshold devices, which keeps the start-up margin, and the 3f0 capacitors were resized to hold K_I near -6 MHz/mA at tt.
      - Benches admittance and peak (run by make at tt), bench pnoise's K_I at every corner, bench model's port admittances of the extracted core at every corner, bench startup at ss_cold at -40 and 100 C.
    * - S11
      - Withdrawn: read from a misquoted breakdown.
@@ -171,7 +171,7 @@ Findings S1 to S15 come from a second review, of the first cut against the plan.
      - Wide fingers hide the gate resistance, which the models leave out.
      - serious
      - Pair fingers of 5 um, contacted at both ends, with a finger-merged extraction for simulation.
-     - Configuration conhat_core (DRC, LVS and start-up on the extraction), and ``make rc``, the RC extraction of p, n and tail, outside CI. On it the start-up margin at ss_cold and -40 C is 1.829, below 2, which stands on the pending list with three recorded layout attempts (design notes and failure log).
+     - Configuration conhat_core (DRC, LVS and start-up on the extraction), and ``make rc``, the RC extraction of p, n and tail, outside CI. On it the start-up margin at ss_cold and -40 C is 2.518 with the low-threshold pair (commit a2a182a), against 1.829 with the regular-threshold pair and three recorded layout attempts (design notes and failure log).
    * - S14
      - The estimate's tail gain was 6% low.
      - minor
@@ -182,3 +182,21 @@ Findings S1 to S15 come from a second review, of the first cut against the plan.
      - serious
      - Each net is stepped up and then down alone, with a charge that settles it at once, and its gain is read between the two levels. The halves of a pair are compared, and the vvar path is stepped as a whole in a run of its own. The transients open the filter bypasses at 60 ns, so the varactor gates start at vvar.
      - The measurement tests with a symmetric pair of coupled RC nodes and with a bent tuning law, a joined gate and an off-state plate, and bench pnoise (tuning_pair_mismatch_pct, vvar_path_ratio, a failing check outside 10%) at every corner and sample.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The sign-off corners pair ff with 100 C only, and at -40 C the band's bottom sat at 1222 MHz.
+     - minor
+     - Low-threshold pair nfets and a near-binary bank.
+     - Bench tune at every crossing in make crossings.

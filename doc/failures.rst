@@ -171,6 +171,24 @@ On the RC extraction of p, n and tail (``make rc``, commit 017998a) the start-up
 
 The bars add 40 to 90 fF between p and n, which costs band and capacitance-only margin as fast as the lower resistance gains start-up margin. None of the three reached 2, so the drawn core keeps its first wiring and the miss stands on the pending list. The splice also counts the gate's own resistance twice, because Magic already splits each finger's gate into two halves, which costs about 0.05 of margin (1.904 against 1.955 with the halves cut to a third and the splice's gate resistors left out). Recovering the rest needs a pair with shorter rows, fed from the middle, and the tank capacitance trimmed to pay for its wiring.
 
+The low-threshold pair of the band fix below raised the RC margin to 2.518 at -40 C and 2.983 at 100 C (``signoff sim rc/conhat_rc.toml startup`` at commit a2a182a, run build/rc_startup), so the miss is closed.
+
+Band above 1200 MHz at -40 C with fast transistors
+--------------------------------------------------
+The sign-off corners pair ff transistors with 100 C only, and the crossing configuration ran ff only at 100 C with high capacitors. Bench tune at the crossings of 1.62 and 1.98 V with -40 and 100 C, with the passives paired as in the sign-off corners, read the lowest frequency at 1222.4 and 1221.3 MHz with ff transistors at -40 C and at 1203.9 and 1203.0 MHz with tt at -40 C, all above 1200 (crossing configuration at commit e8da7ad, run build/x0_tune, extracted core). From -40 to 100 C the running band fell by about 45 MHz at the top and 25 MHz at the bottom, while bench startup's small-signal resonance moved by under 3 MHz, so the drift is large-signal. The top at 100 C over the bottom at -40 C was 1.074 with ff transistors, and the band needs 1.083. A larger bank alone had no room, because the start-up margin at ss, 1.62 V and -40 C follows the capacitance at code 111. Probe runs on edited copies of the extracted netlist read:
+
+- bit 2 at 23.5 um: margin 2.005, bottom at ff, 1.62 V, -40 C 1207.4 MHz;
+- varactors at m=16: margin 2.043;
+- nfet_01v8_lvt pair nfets at 500 um: margin 3.40, but the top at ff_hot fell to 1298.3 MHz;
+- nfet_01v8_lvt at 350 um: margin 3.21, with the whole band 3% higher;
+- the same with the bank 1.22 times larger on each side and m=16: margin 2.79, band 1176.1 to 1347.8 MHz at ff_hot, bottom 1193.0 MHz at ff, 1.62 V, -40 C, least overlap 12.8 MHz.
+
+The regular-threshold pair needed about 1.58 V at its balanced point at ss, 1.62 V and -40 C, which left the tail in triode. The fix is the 350 um low-threshold nfet half, whose margin pays for a near-binary bank (13.65, 20 and 28.5 um, with the switches scaled to each bit). The 011-to-100 step had overlapped by about 50 MHz, and bit 2 now spends that on the bottom of the band. The smaller pair moved the running third harmonic off the 3f0 peak, and bench peak at tt read K_I of -17.4 MHz/mA with 10.5 um 3f0 capacitors and -19.5 with 10.6 um. 10 um capacitors brought it to -6.1 (-1.6 at ff_hot). At commit a2a182a bench tune reads every crossing of 1.62 and 1.98 V with -40 and 100 C above 1300 MHz at the top and below 1200 MHz at the bottom, with 1188.5 MHz at ff, 1.62 V and -40 C, and the start-up margin at ss_cold and -40 C is 2.804 (figures in the design notes). The cost is in the phase-noise estimate, which went from -119.52 to -118.00 dBc/Hz at tt, at the stretch row's limit, and from -117.59 to -115.71 dBc/Hz at ff_hot, because the search near 1.25 GHz now lands where the varactors are steep.
+
+Final-state frequency read low at 10 ps steps
+---------------------------------------------
+In the whole signoff run of commit a2a182a, two of the five mismatch samples at tt missed wakeup_mismatch (318.8 and 490.0 ns) and main_mismatch. From buf_en to filter_on their CKOUT ran about 0.073% above the final-state frequency, and so did the nominal runs at tt and ss_cold, which left only about 0.03% of the 0.1% window for the spread of the 4-cycle windows. The final-state deck of that run read 1282.24 MHz at tt with 10 ps steps, 1283.37 MHz with 5 ps and 1283.43 MHz with 2.5 ps (hand runs of the run's own deck), so the reference was 0.09% low from the time step alone. The wake-up deck was less so, because its clock edges force shorter steps. Both decks now step at 5 ps at most.
+
 Slips found in the benches and the layout
 -----------------------------------------
 - In bench peak, ``let peak_found = f3_ac > 0`` redirected the output to a file named 0, so peak_found printed the frequency. It now compares with ``gt``.
@@ -181,6 +199,7 @@ Slips found in the benches and the layout
 - The model bench's vvar step lowered the core's vvar while the model's table took it as a rise, so the vvar gain came out with the wrong sign (+80 against -93 MHz/V from bench pnoise at tt). The step is now entered as negative.
 - The model bench's linear solve divided integers as integers, so a test system written with whole numbers came out wrong; the bench's own Jacobians are real and were not affected. Every entry is now taken as a double.
 - make crossings stopped at the first bench with a missed row, so push and macro did not run. Every bench now runs and a miss fails the target at the end, and each bench writes to its own folder instead of emptying the one before.
+- With the low-threshold pair the tank reached its amplitude at ss_cold within bench push's first 5 ns window, so no window lay outside 1% and the read started at 0 ns, over the start-up cycles. The whole run of commit a2a182a read 1004.6 MHz/V there. The read now starts at 10 ns at the earliest, and the same corner reads 15.85 MHz/V (run build/push_fix). The model bench takes its transistor frequency from the same deck.
 
 Model
 -----

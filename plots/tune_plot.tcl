@@ -38,7 +38,7 @@ set commands [list \
     "set output '$png'" \
     {set multiplot layout 1,3 title "Frequency against VTUNE, read at CKDIV, extracted core, codes 000 (top) to 111" noenhanced} \
     {set xrange [0.2:1.4]} \
-    {set yrange [1150:1400]} \
+    {set yrange [1100:1450]} \
     {set xtics 0.4} \
     {set xlabel 'VTUNE (V)'} \
     {set grid} \
