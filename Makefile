@@ -42,7 +42,8 @@ pending:
 	@cat signoff/pending
 
 # typical model parameters for the sequencer testbench, from bench model at tt
-model/typical/conhat_vco_params.svh: measure/model.tcl model/conhat_vco.sv benches/model_port.sp benches/model_settle.sp
+model/typical/conhat_vco_params.svh: measure/model.tcl model/conhat_vco.sv benches/model_port.sp benches/model_settle.sp \
+		model/conhat_vco_noise.csv build/layout/conhat_core_merged.spice
 	signoff sim signoff/conhat.toml model --corner tt --samples 0 --out build/model_typical
 	{ echo "// copied by make from bench model at tt, run build/model_typical"; \
 		cat build/model_typical/spec/model/tt/model/conhat_vco_params.svh; } > $@

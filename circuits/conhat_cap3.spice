@@ -6,8 +6,8 @@
 * With its 0.74 nH coil the half resonates near 6 GHz and is inductive at 3f0,
 * where it cancels the pair's capacitance across p-n and puts the class-F3
 * peak near 3f0. The size sets where the running third harmonic meets the
-* peak, and with it the tail-current gain K_I. 10 um sides gave -6.1 MHz/mA
-* at tt and -1.6 at ff_hot in bench peak on the drawn core, against -17.4 and
+* peak, and with it the tail-current gain K_I. 10 um sides give -5.5 MHz/mA
+* at tt and -1.4 at ff_hot in bench peak on the drawn core, against -17.4 and
 * -11.3 with 10.5 um.
 xcpa1 p a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcpa2 p a sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -183,7 +183,7 @@ The sign-off corners pair ff transistors with 100 C only, and the crossing confi
 - nfet_01v8_lvt at 350 um: margin 3.21, with the whole band 3% higher;
 - the same with the bank 1.22 times larger on each side and m=16: margin 2.79, band 1176.1 to 1347.8 MHz at ff_hot, bottom 1193.0 MHz at ff, 1.62 V, -40 C, least overlap 12.8 MHz.
 
-The regular-threshold pair needed about 1.58 V at its balanced point at ss, 1.62 V and -40 C, which left the tail in triode. The fix is the 350 um low-threshold nfet half, whose margin pays for a near-binary bank (13.65, 20 and 28.5 um, with the switches scaled to each bit). The 011-to-100 step had overlapped by about 50 MHz, and bit 2 now spends that on the bottom of the band. The smaller pair moved the running third harmonic off the 3f0 peak, and bench peak at tt read K_I of -17.4 MHz/mA with 10.5 um 3f0 capacitors and -19.5 with 10.6 um. 10 um capacitors brought it to -6.1 (-1.6 at ff_hot). At commit a2a182a bench tune reads every crossing of 1.62 and 1.98 V with -40 and 100 C above 1300 MHz at the top and below 1200 MHz at the bottom, with 1188.5 MHz at ff, 1.62 V and -40 C, and the start-up margin at ss_cold and -40 C is 2.804 (figures in the design notes). The cost is in the phase-noise estimate, which went from -119.52 to -118.00 dBc/Hz at tt, at the stretch row's limit, and from -117.59 to -115.71 dBc/Hz at ff_hot, because the search near 1.25 GHz now lands where the varactors are steep.
+The regular-threshold pair needed about 1.58 V at its balanced point at ss, 1.62 V and -40 C, which left the tail in triode. The fix is the 350 um low-threshold nfet half, whose margin pays for a near-binary bank (13.65, 20 and 28.5 um, with the switches scaled to each bit). The 011-to-100 step had overlapped by about 50 MHz, and bit 2 now spends that on the bottom of the band. The smaller pair moved the running third harmonic off the 3f0 peak, and bench peak at tt read K_I of -17.4 MHz/mA with 10.5 um 3f0 capacitors and -19.5 with 10.6 um. 10 um capacitors brought it to -6.1 (-1.6 at ff_hot) in a probe run on an edited netlist, and to -5.5 (-1.4 at ff_hot) on the drawn core (run build/peak_final). At commit a2a182a bench tune reads every crossing of 1.62 and 1.98 V with -40 and 100 C above 1300 MHz at the top and below 1200 MHz at the bottom, with 1188.5 MHz at ff, 1.62 V and -40 C, and the start-up margin at ss_cold and -40 C is 2.804 (figures in the design notes). The cost is in the phase-noise estimate, which went from -119.52 to -118.00 dBc/Hz at tt, at the stretch row's limit, and from -117.59 to -115.71 dBc/Hz at ff_hot, because the search near 1.25 GHz now lands where the varactors are steep.
 
 Final-state frequency read low at 10 ps steps
 ---------------------------------------------
@@ -200,6 +200,8 @@ Slips found in the benches and the layout
 - The model bench's linear solve divided integers as integers, so a test system written with whole numbers came out wrong; the bench's own Jacobians are real and were not affected. Every entry is now taken as a double.
 - make crossings stopped at the first bench with a missed row, so push and macro did not run. Every bench now runs and a miss fails the target at the end, and each bench writes to its own folder instead of emptying the one before.
 - With the low-threshold pair the tank reached its amplitude at ss_cold within bench push's first 5 ns window, so no window lay outside 1% and the read started at 0 ns, over the start-up cycles. The whole run of commit a2a182a read 1004.6 MHz/V there. The read now starts at 10 ns at the earliest, and the same corner reads 15.85 MHz/V (run build/push_fix). The model bench takes its transistor frequency from the same deck.
+- The rule for model/typical/conhat_vco_params.svh did not name the noise table or the extracted core, so make called it up to date after both had changed and had to be forced. Both are now prerequisites.
+- The tune plot's frequency axis stopped at 1150 and 1400 MHz and cut off the wider band's top and bottom codes. It now spans 1100 to 1450 MHz.
 
 Model
 -----

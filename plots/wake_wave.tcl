@@ -22,15 +22,18 @@ if {![regexp -line {^amp_final\s*=\s*(\S+)} [read_text [file join $dir macro_fin
 # swapped for a waveform dump, so the plot shows the same circuit, seed and
 # start current as the figures printed above.
 set deck [read_text [file join $dir macro.sp]]
-set control {.control
+if {![regexp -line {^tran .*$} $deck tran]} {
+    fail "no tran line in macro.sp"
+}
+set control ".control
 set num_threads=1
 save v(xvco.p) v(xvco.n) v(en) v(buf_en) v(ready)
-tran 5p 900n 0 5p
+$tran
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wave.txt v(xvco.p) v(xvco.n) v(en) v(buf_en) v(ready)
-.endc}
+.endc"
 if {[regsub {\.control\n.*\.endc} $deck $control deck] != 1} {
     fail "no control block in macro.sp"
 }

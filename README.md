@@ -79,4 +79,4 @@ The sign-off tool `signoff` is required. It runs the benches at the corners, hol
 
 Other tools used: ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts, Magic, Netgen, KLayout with its Python module, tclsh with tcllib, gnuplot (plots only, Debian package gnuplot-nox), and the sky130A PDK under $PDK_ROOT.
 
-The whole signoff run of commit a2a182a took 3692 s (62 min) in a work tree on an 8-core machine that ran the crossing benches beside it, and its planted faults were all caught. The phase-noise runs take about 40 minutes side by side, and the model runs (about 20 minutes a corner) and the planted faults (about 14 minutes) follow them. Since then bench macro steps at 5 ps, which about doubles each of its runs. The CI run of commit e8da7ad, on the regular-threshold pair with bench macro at 10 ps, took 4434 s on a clean clone. CI is therefore well over the 30 minutes that it aims at, and the model and fault runs are the part that could move to a make target if the time matters more than having them gate every landing. A clean clone's copy of the limits has no ../shared/lock beside it, so signoff's lock check reads N/A there.
+The whole signoff run of commit a2a182a took 3692 s (62 min) in a work tree on an 8-core machine that ran the crossing benches beside it, and its planted faults were all caught. The phase-noise runs take about 40 minutes side by side, and the model runs (about 20 minutes a corner) and the planted faults (about 14 minutes) follow them. Since then bench macro steps at 5 ps, which about doubles each of its runs. The CI run of commit b01e620 (this circuit and these benches, on a clean clone with an empty HOME) ended in SIGNOFF PASS for conhat and SIGNOFF OPEN for conhat_core (its licon.16 'tool:' item) in 3720 s, and its table equals the one above row for row. The CI run of commit e8da7ad, on the regular-threshold pair with bench macro at 10 ps, took 4434 s. CI is therefore well over the 30 minutes that it aims at, and the model and fault runs are the part that could move to a make target if the time matters more than having them gate every landing. A clean clone's copy of the limits has no ../shared/lock beside it, so signoff's lock check reads N/A there.
