@@ -66,7 +66,7 @@ Pins
      - sky130_fd_sc_hd__clkbuf_8 input and 20 fF
    * - READY
      - out
-     - high once CKOUT is within 0.1% of its final frequency
+     - high one CLK50 cycle after buf_en, when CKOUT is close to its final frequency: within 0.1% at tt and ff_hot, while at ss_cold READY and the 0.1% settling coincide within the resolution of the simulation (Power-up and wake-up)
      - 20 fF
    * - P, A, B, N
      - tank
@@ -162,7 +162,7 @@ The latest capture of EN is when EN rises just after a falling edge of CLK50, be
      - 490.8
      - ns
 
-CKOUT is read from its first edge after buf_en, so its settling includes the buffer's start. At tt the tank runs about 0.09% above its final frequency until buf_en rises, and the buffer's load then pulls it down by about 0.08%. Opening the filter bypasses at filter_on moves it by a further -0.04%. READY follows the settled CKOUT by 2.73 ns at the least (ss_cold). "Final" is the frequency of a run of its own with the bypasses held closed. The sequencer in these runs is the RTL in Icarus (through d_cosim) with kit output buffers.
+CKOUT is read from its first edge after buf_en, so its settling includes the buffer's start. At tt the tank runs about 0.09% above its final frequency until buf_en rises, and the buffer's load then pulls it down by about 0.08%. Opening the filter bypasses at filter_on moves it by a further -0.04%. At tt and ff_hot READY follows the settled CKOUT by 5.67 and 6.73 ns. At ss_cold CKOUT is still climbing toward its final frequency, by about 0.026% a nanosecond, when READY rises: the bench reads it within 0.1% 2.73 ns before READY, and its last 4-cycle window before READY reads 0.05% below final (both read from the CKOUT edges that the same run logs). An error of 0.07% in the simulated frequency moves that crossing past READY, and the final-state deck of the same bench read 0.09% low at 10 ps steps against 5 ps (failure log). At ss_cold READY and the 0.1% settling of CKOUT therefore coincide within the resolution of the simulation. "Final" is the frequency of a run of its own with the bypasses held closed. It lies 0.04, 0.02 and 0.04% above the frequency at the end of the wake-up run, after filter_on, at tt, ss_cold and ff_hot, so the 0.1% figures are read against a reference slightly above the frequency the macro ends at. The sequencer in these runs is the RTL in Icarus (through d_cosim) with kit output buffers.
 
 .. figure:: conhat_wakeup.png
 

@@ -25,7 +25,7 @@ The tail gate is filtered by 2.8 Mohm of res_high_po and 30 pF (nine 30 um MIMs 
 
 Wake-up
 -------
-The sequencer counts 14 gated CLK50 edges from EN to buf_en (about 266 ns) and raises READY one cycle later (about 284 ns), then filter_on ten cycles after READY. Bench macro raises EN 0.3 ns after a CLK50 falling edge. The and2 that gates CLK50 with the raw EN passes the next rising edge, and the synchroniser's first flop takes that edge as its first count, so EN just after a falling edge waits half a period for its first edge. EN just after a rising edge was captured at once in a kit-cell run at tt (the first flop's output 0.46 ns after EN), because the and2's output then rises with EN while CLK50 is high. The latest capture is therefore EN just after a falling edge (finding S12). "Final" is read from a run of its own with the bypasses held closed (deck macro_final), and the frequency at the end of the wake-up run is read at least 300 ns after filter_on. Both decks step at 5 ps at most, because at 10 ps the final-state run read 0.09% low at tt (failure log). The final-state deck places every kit cell of the wake-up deck in the same order, because mismatch is drawn instance by instance in netlist order, and a deck without the clock, enable and sequencer drivers simulated another macro (failure log). The figures at every corner and sample are in the README.
+The sequencer counts 14 gated CLK50 edges from EN to buf_en and raises READY one cycle later, then filter_on ten cycles after READY. Bench macro raises EN 0.3 ns after a CLK50 falling edge, which puts buf_en at 270.2 ns and READY at 290.2 to 290.3 ns (extracted core, bench macro at commit b2e90c8, run build/macro5). The and2 that gates CLK50 with the raw EN passes the next rising edge, and the synchroniser's first flop takes that edge as its first count, so EN just after a falling edge waits half a period for its first edge. EN just after a rising edge was captured at once in a kit-cell run at tt (the first flop's output 0.46 ns after EN), because the and2's output then rises with EN while CLK50 is high. The latest capture is therefore EN just after a falling edge (finding S12). "Final" is read from a run of its own with the bypasses held closed (deck macro_final), and the frequency at the end of the wake-up run is read at least 300 ns after filter_on. Both decks step at 5 ps at most, because at 10 ps the final-state run read 0.09% low at tt (failure log). The final-state deck places every kit cell of the wake-up deck in the same order, because mismatch is drawn instance by instance in netlist order, and a deck without the clock, enable and sequencer drivers simulated another macro (failure log). The figures at every corner and sample are in the README.
 
 Phase noise
 -----------

@@ -200,3 +200,8 @@ Later findings
      - minor
      - Low-threshold pair nfets and a near-binary bank.
      - Bench tune at every crossing in make crossings.
+   * - L2
+     - The port tables said READY rises once CKOUT is within 0.1%; at ss_cold the two coincide within the simulation's resolution.
+     - minor
+     - The tables and the datasheet now say so.
+     - Bench macro's READY margin rows.

@@ -29,7 +29,7 @@ The pair, tail, varactors, bank and 3f0 capacitors form conhat_core, the drawn l
 | EN | in | asynchronous, high to run; must be held low for at least one CLK50 cycle after VDD is valid |
 | CLK50 | in | 50 MHz CMOS clock, may run in power-down |
 | CKOUT, CKDIV | out | CMOS clocks at f0 and f0/2, each for a sky130_fd_sc_hd__clkbuf_8 input and 20 fF; held low in power-down |
-| READY | out | high once CKOUT is within 0.1% of its final frequency |
+| READY | out | high one CLK50 cycle after buf_en, when CKOUT is close to its final frequency: within 0.1% at tt and ff_hot, while at ss_cold READY and the 0.1% settling coincide within the resolution of the simulation (Conhat datasheet, Power-up and wake-up) |
 
 ## Results
 
