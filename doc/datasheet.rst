@@ -494,7 +494,7 @@ The model solves the tank network from the port admittances of the extracted cor
      - 289.7
      - ns
 
-In the same run the model's amplitude is 2 to 7% high, and its K_I (-9.7 to -25.4 MHz/mA) differs from the transistors' (5.5 to 8.5 MHz/mA in the phase-noise estimate near 1.25 GHz), so the model is meant for frequency, tuning, wake-up logic and READY timing, not for amplitude-dependent figures.
+In the same run the model's amplitude is 2 to 7% high, and its K_I (-9.7 to -25.4 MHz/mA) differs from the transistors' (5.5 to 8.5 MHz/mA in the phase-noise estimate near 1.25 GHz, whole signoff run of commit a2a182a, extracted core), so the model is meant for frequency, tuning, wake-up logic and READY timing, not for amplitude-dependent figures.
 
 Sequencer
 ---------

@@ -294,7 +294,7 @@ Bench model at commit 2aa32e0, with the noise table above (``signoff sim`` at tt
      - -121.14 and -122.34
      - -115.71 and -117.03
 
-The frequency meets the specification's 1% at every corner and the 0.3% goal at ff_hot only. The model's amplitude is 2 to 7% high, and its K_I of -9.7 to -25.4 MHz/mA stands against +5.5 to +8.5 MHz/mA that bench pnoise steps on transistors near 1.25 GHz (code 100 or 101). K_I is a small difference of the pair's capacitance against amplitude and the third harmonic's reactive current, so a few percent of error in either shows as a large relative error, and the sign can differ. The model's amplitude at ss_cold reaches 90% in 107.2 ns against 114.5 ns on transistors (bench macro, run build/macro5). The model's READY is the RTL's and equals the transistor runs' within 0.6 ns. The walk's reading spreads by about 1.5 dB with its seed (-120.93 and -119.27 dBc/Hz at tt for seeds 1 and 7, by hand on the parameters of the CI run of commit d225cc5), because its flicker part holds long correlations that 400 us of edges sample only a few times. With white FM alone the unit test reads it back within 0.05 dB. A first cut with a pure sine drive read 0.96% at tt (failure log).
+The frequency meets the specification's 1% at every corner and the 0.3% goal at ff_hot only. The model's amplitude is 2 to 7% high, and its K_I of -9.7 to -25.4 MHz/mA stands against +5.5 to +8.5 MHz/mA that bench pnoise steps on transistors near 1.25 GHz (code 100 or 101, whole signoff run of commit a2a182a, extracted core). K_I is a small difference of the pair's capacitance against amplitude and the third harmonic's reactive current, so a few percent of error in either shows as a large relative error, and the sign can differ. The model's amplitude at ss_cold reaches 90% in 107.2 ns against 114.5 ns on transistors (bench macro, run build/macro5). The model's READY is the RTL's and equals the transistor runs' within 0.6 ns. The walk's reading spreads by about 1.5 dB with its seed (-120.93 and -119.27 dBc/Hz at tt for seeds 1 and 7, by hand on the parameters of the CI run of commit d225cc5), because its flicker part holds long correlations that 400 us of edges sample only a few times. With white FM alone the unit test reads it back within 0.05 dB. A first cut with a pure sine drive read 0.96% at tt (failure log).
 
 The coil fault (tests/faults/coil_quality.patch, Q of 4 on L1) moves the model's figures as follows at tt (signoff sim on a patched copy of commit 479794c, run build/model_tt2 of that copy): the amplitude from 0.993 to 0.719 V, the frequency from 1275.59 to 1288.17 MHz, the third harmonic's phase from 51 to -141 degrees and K_I from -19.8 to -4.8 MHz/mA. On transistors the amplitude falls from 0.945 to 0.788 V and the frequency rises by 2.0 MHz, so model.freq_error_pct reads 1.08% and would miss as well. In CI the fault fails startup_margin (1.273 at ss_cold and -40 C on the same copy).
 

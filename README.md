@@ -46,7 +46,7 @@ The tables are specification tables that `signoff run` wrote in the whole run of
 | Supply pushing at mid-tune, magnitude | at most 25 | 15.851 | MHz/V | ss_cold | 7.9984 | 15.851 | met on the schematic |
 | Enable to 90% of final tank amplitude | at most 300 | 114.53 | ns | ss_cold | 94.519 | 114.53 | met on the schematic |
 | Enable to CKOUT frequency within 0.1% of final | at most 300 | 287.55 | ns | ss_cold | 283.44 | 287.55 | met on the schematic |
-| Enable to CKOUT frequency within 0.1% of final, under mismatch | at most 300 | 285.15 | ns | tt sample 3 | 284.20 | 285.15 | met on the schematic |
+| Enable to CKOUT frequency within 0.1% of final, under mismatch | at most 300 | 285.15 | ns | tt sample 3 | 284.2 | 285.15 | met on the schematic |
 | Total power from VDD while running, bench reference excluded | at most 13 | 8.7608 | mW | tt | 8.7608 | 8.7608 | met on the schematic |
 | Whole circuit runs in band at mid-tune and the middle code, read at CKDIV | at least 1200, at most 1300 | 1282.9 | MHz | tt | 1282.9 | 1282.9 | met on the schematic |
 | Whole circuit wakes and READY rises only once the output is settled | at least 0 | 2.73 | ns | ss_cold | 2.73 | 6.7316 | met on the schematic |
@@ -79,4 +79,4 @@ The sign-off tool `signoff` is required. It runs the benches at the corners, hol
 
 Other tools used: ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts, Magic, Netgen, KLayout with its Python module, tclsh with tcllib, gnuplot (plots only, Debian package gnuplot-nox), and the sky130A PDK under $PDK_ROOT.
 
-The whole signoff run of commit a2a182a took 3692 s (62 min) in a work tree on an 8-core machine that ran the crossing benches beside it, and its planted faults were all caught. The phase-noise runs take about 40 minutes side by side, and the model runs (about 20 minutes a corner) and the planted faults (about 14 minutes) follow them. Since then bench macro steps at 5 ps, which about doubles each of its runs. The CI run of commit b01e620 (this circuit and these benches, on a clean clone with an empty HOME) ended in SIGNOFF PASS for conhat and SIGNOFF OPEN for conhat_core (its licon.16 'tool:' item) in 3720 s, and its table equals the one above row for row. The CI run of commit e8da7ad, on the regular-threshold pair with bench macro at 10 ps, took 4434 s. CI is therefore well over the 30 minutes that it aims at, and the model and fault runs are the part that could move to a make target if the time matters more than having them gate every landing. A clean clone's copy of the limits has no ../shared/lock beside it, so signoff's lock check reads N/A there.
+The whole signoff run of commit a2a182a took 3692 s (62 min) in a work tree on an 8-core machine that ran the crossing benches beside it, and its planted faults were all caught. The phase-noise runs take about 40 minutes side by side, and the model runs (about 20 minutes a corner) and the planted faults (about 14 minutes) follow them. Since then bench macro steps at 5 ps, which about doubles each of its runs. The CI run of commit b01e620 (this circuit and these benches, on a clean clone with an empty HOME) ended in SIGNOFF PASS for conhat and SIGNOFF OPEN for conhat_core (its licon.16 'tool:' item) in 3720 s, and its table equals the one above row for row. The CI run of commit 8546ccf, which changed documents only, ended the same way with exit status 0 in 3606 s, and its table again equals the one above. The CI run of commit e8da7ad, on the regular-threshold pair with bench macro at 10 ps, took 4434 s. CI is therefore well over the 30 minutes that it aims at, and the model and fault runs are the part that could move to a make target if the time matters more than having them gate every landing. A clean clone's copy of the limits has no ../shared/lock beside it, so signoff's lock check reads N/A there.
