@@ -12,7 +12,7 @@ PLAIN_LC_L1 := 5.08n
 
 include synth/seq.mk
 
-.PHONY: all typical test unit signoff pending layout drc-klayout crossings plain-lc rc flow seq plots gnuplot-check $(BENCHES)
+.PHONY: all typical test unit pair-devices signoff pending layout drc-klayout crossings plain-lc rc flow seq plots gnuplot-check $(BENCHES)
 
 all: typical
 
@@ -24,12 +24,21 @@ $(BENCHES): seq-cosim layout
 seq:
 	signoff sim signoff/conhat.toml seq
 
-test: unit drc-klayout signoff pending
+test: unit pair-devices drc-klayout signoff pending
 
 unit: seq-check
 	tclsh tests/pnoise/run.tcl
 	tclsh tests/flow/run.tcl
 	tclsh tests/model/run.tcl
+	tclsh tests/devices/run.tcl
+
+# The specification's pair is nfet_01v8/pfet_01v8: the schematic, the
+# netlist that the benches simulate and signoff's extraction, read without
+# simulating them
+pair-devices: layout
+	tclsh measure/pair_devices.tcl circuits/conhat_pair.spice conhat_pair \
+		build/layout/conhat_core_merged.spice conhat_core \
+		build/extracted/conhat_core.spice conhat_core
 
 signoff: seq-cosim layout
 	@for config in $(CONFIGS); do \

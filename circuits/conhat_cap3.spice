@@ -2,23 +2,22 @@
 
 .subckt conhat_cap3 p a b n
 
-* 2*C3 across p-a, 0.8 pF (4 MIM 10x10)
+* 2*C3 across p-a, 0.9 pF (4 MIM 10.6x10.6)
 * With its 0.74 nH coil the half resonates near 6 GHz and is inductive at 3f0,
-* where it cancels the pair's capacitance across p-n and puts the class-F3
-* peak near 3f0. The size sets where the running third harmonic meets the
-* peak, and with it the tail-current gain K_I. 10 um sides give -5.5 MHz/mA
-* at tt and -1.4 at ff_hot in bench peak on the drawn core, against -17.4 and
-* -11.3 with 10.5 um.
-xcpa1 p a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcpa2 p a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcpa3 p a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcpa4 p a sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* where it cancels the pair's 1.4 pF across p-n and puts the class-F3 peak
+* near 3.75 GHz. 10.6 rather than 10 um sides move the peak down about 1.5%,
+* so that its ratio to 3 f0 stays inside 0.95 to 1.05 at every corner (on
+* the drawn core 0.992 at ss_cold, 1.013 at tt and 1.028 at ff_hot).
+xcpa1 p a sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xcpa2 p a sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xcpa3 p a sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xcpa4 p a sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 
 * 2*C3 across b-n
-xcbn1 b n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcbn2 b n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcbn3 b n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcbn4 b n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcbn1 b n sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xcbn2 b n sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xcbn3 b n sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xcbn4 b n sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 
 * fixed 0.4 pF across a-b
 * At 3f0 the varactors' well resistance makes a-b lossy. A lossless

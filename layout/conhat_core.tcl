@@ -5,9 +5,9 @@ set out build/layout
 file mkdir $out
 
 # device sizes, as in circuits/ (w is the finger width, mims are w l count,
-# bank switches are counts of 5 um fingers, vt names a threshold flavour)
-set pair_nfet     {w 5 l 0.15 nf 70 vt lvt}
-set pair_pfet     {w 5 l 0.15 nf 200}
+# bank switches are counts of 5 um fingers)
+set pair_nfet     {w 7 l 0.15 nf 72}
+set pair_pfet     {w 4.5 l 0.15 nf 220}
 set tail_pfet     {w 5 l 1 nf 170}
 set tail_filter   {0.35 1440}
 set tail_mim      {30 30 9}
@@ -16,10 +16,10 @@ set var_gate      {0.35 412}
 set var_bypass    {0.35 1.8}
 set var_hold_mim  {16 16}
 set couple_mim    {25 25}
-set cap3_mim      {10 10 4}
+set cap3_mim      {10.6 10.6 4}
 set cap3_ab_mim   {10 10}
-set bank_mim      {{13.65 13.65} {20 20} {28.5 28.5}}
-set bank_switch   {12 24 72}
+set bank_mim      {{11.2 11.2} {17.15 17.15} {26.5 26.5}}
+set bank_switch   {8 16 40}
 
 # small devices, each row facing its own channel
 # mos: name type finger_w l nf d g s b
@@ -96,12 +96,7 @@ proc tag {name layer x1 y1 x2 y2} {
 # Fingers under 0.26 um are contacted at alternate ends, so bars of poly,
 # li and metal 1 join every finger at both ends.
 proc mos {inst type x y w l nf args} {
-    set device sky130_fd_pr__${type}fet_01v8
-    if {[dict exists $args vt]} {
-        append device _[dict get $args vt]
-        dict unset args vt
-    }
-    place $inst $device $x $y w $w l $l nf $nf viagl 100 viagr 100 {*}$args
+    place $inst sky130_fd_pr__${type}fet_01v8 $x $y w $w l $l nf $nf viagl 100 viagr 100 {*}$args
     if {$nf == 1} {
         set pitch [expr {ceil(($l + 0.29) * 100 - 1e-6) / 100.0}]
     } else {
@@ -200,14 +195,13 @@ proc pair_row {prefix type y size} {
     set w [dict get $size w]
     set l [dict get $size l]
     set nf [expr {[dict get $size nf] / 2}]
-    set flavour [dict filter $size key vt]
     set pitch [expr {ceil((max($l, 0.185) + 0.29) * 100 - 1e-6) / 100.0}]
     set width [expr {2 * (1.14 + 2 * $pitch) + 4 * (1.14 + $nf * $pitch)}]
     set x [expr {-$width / 2.0}]
     set groups {}
     foreach {role count} [list dummy 2 a $nf b $nf b $nf a $nf dummy 2] {
         set inst ${prefix}_${role}[llength $groups]
-        set d [mos $inst $type $x $y $w $l $count {*}$flavour {*}$::half_metal]
+        set d [mos $inst $type $x $y $w $l $count {*}$::half_metal]
         dict set d role $role
         lappend groups $d
         set x [expr {$x + [dict get $d span]}]
