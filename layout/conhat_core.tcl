@@ -119,8 +119,10 @@ proc mos {inst type x y w l nf args} {
         dict set d low [list [expr {$y + $bottom + 0.1}] [expr {$y + $bottom + 0.36}]]
         dict set d high [list [expr {$y + $bottom + $w - 0.36}] [expr {$y + $bottom + $w - 0.1}]]
     } else {
-        dict set d low [list [expr {$y + $bottom + 0.25}] [expr {$y + $bottom + $w / 2.0 - 0.18}]]
-        dict set d high [list [expr {$y + $bottom + $w / 2.0 + 0.18}] [expr {$y + $bottom + $w - 0.25}]]
+        # straps over 3 um wide need 0.28 um to the next strap on metal 2
+        set gap [expr {$w / 2.0 - 0.43 > 2.9 ? 0.2 : 0.18}]
+        dict set d low [list [expr {$y + $bottom + 0.25}] [expr {$y + $bottom + $w / 2.0 - $gap}]]
+        dict set d high [list [expr {$y + $bottom + $w / 2.0 + $gap}] [expr {$y + $bottom + $w - 0.25}]]
     }
     gate_bars $d
     return $d
