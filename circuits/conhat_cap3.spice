@@ -7,7 +7,7 @@
 * where it cancels the pair's 1.4 pF across p-n and puts the class-F3 peak
 * near 3.75 GHz. 10.6 rather than 10 um sides move the peak down about 1.5%,
 * so that its ratio to 3 f0 stays inside 0.95 to 1.05 at every corner (on
-* the drawn core 0.992 at ss_cold, 1.013 at tt and 1.028 at ff_hot).
+* the drawn core 0.991 at ss_cold, 1.011 at tt and 1.027 at ff_hot).
 xcpa1 p a sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 xcpa2 p a sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 xcpa3 p a sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6

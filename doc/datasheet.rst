@@ -1,7 +1,7 @@
 Conhat datasheet
 ================
 
-Conhat is a 1.25 GHz LC VCO hard macro on SKY130 for the clock synthesizer of a gigabit network PHY. A complementary cross-coupled nfet_01v8_lvt/pfet_01v8 pair drives a class-F3 tank, in which a resonator at f0 sits in series with two resonators at 3f0. The third harmonic flattens the tank voltage and steepens its zero crossings, which lowers the pair's impulse sensitivity. Fine tuning is by MOS varactors on VTUNE and coarse tuning by a 3-bit bank of MIM capacitors on CODE[2:0]. A PMOS tail with a filtered gate takes its current from a bias mirror fed by IREF. A buffer gives CKOUT at f0, a divide-by-2 gives CKDIV at f0/2, and a sequencer clocked by CLK50 runs power-down and wake-up.
+Conhat is a 1.25 GHz LC VCO hard macro on SKY130 for the clock synthesizer of a gigabit network PHY. A complementary cross-coupled nfet_01v8/pfet_01v8 pair drives a class-F3 tank, in which a resonator at f0 sits in series with two resonators at 3f0. The third harmonic flattens the tank voltage and steepens its zero crossings, which lowers the pair's impulse sensitivity. Fine tuning is by MOS varactors on VTUNE and coarse tuning by a 3-bit bank of MIM capacitors on CODE[2:0]. A PMOS tail with a filtered gate takes its current from a bias mirror fed by IREF. A buffer gives CKOUT at f0, a divide-by-2 gives CKDIV at f0/2, and a sequencer clocked by CLK50 runs power-down and wake-up.
 
 The core (pair, tail, varactors, bank and 3f0 capacitors) is drawn. The coils are external to the drawn core and are supplied by the integrator. The bias, buffer, divider and sequencer are schematics in this revision.
 
@@ -73,7 +73,7 @@ Pins
      - coil connections of the drawn core
      - see Coils
 
-The loads and sources in the last column are those of the benches, and the figures in this datasheet hold for them. The IREF pin voltage is 0.893 to 0.919 V over the corners (operating point of bench tune, whole signoff run of commit a2a182a).
+The loads and sources in the last column are those of the benches, and the figures in this datasheet hold for them. The IREF pin voltage is 0.893 to 0.919 V over the corners (operating point of bench tune, whole signoff run of commit 66f6872).
 
 Operating conditions
 --------------------
@@ -123,7 +123,7 @@ The sequencer gates CLK50 with the raw EN, synchronises EN in two flops and then
 
 The latest capture of EN is when EN rises just after a falling edge of CLK50, because the first gated rising edge comes half a period later. Every wake-up bench uses that phase (EN 0.3 ns after a falling edge), so READY rises 14.5 CLK50 periods after EN. EN captured at once brings every event forward by up to half a period, together with the tank's start.
 
-.. list-table:: Wake-up at the latest EN phase, extracted core, bench macro at commit b2e90c8 (run build/macro5)
+.. list-table:: Wake-up at the latest EN phase, extracted core, whole signoff run of commit 66f6872 (bench macro)
    :header-rows: 1
 
    * - Event, time from EN
@@ -132,14 +132,14 @@ The latest capture of EN is when EN rises just after a falling edge of CLK50, be
      - ff_hot
      - Unit
    * - Tank at 90% of its final amplitude
-     - 103.2
-     - 114.5
-     - 94.5
+     - 103.7
+     - 116.7
+     - 94.3
      - ns
    * - Tank frequency (p-n) within 0.1% of final
-     - 163.9
-     - 218.1
-     - 199.8
+     - 164.2
+     - 222.4
+     - 208.9
      - ns
    * - buf_en rises
      - 270.2
@@ -147,9 +147,9 @@ The latest capture of EN is when EN rises just after a falling edge of CLK50, be
      - 270.2
      - ns
    * - CKOUT frequency within 0.1% of final
-     - 284.5
+     - 285.0
      - 287.6
-     - 283.4
+     - 283.6
      - ns
    * - READY rises
      - 290.2
@@ -162,18 +162,18 @@ The latest capture of EN is when EN rises just after a falling edge of CLK50, be
      - 490.8
      - ns
 
-CKOUT is read from its first edge after buf_en, so its settling includes the buffer's start. At tt the tank runs about 0.09% above its final frequency until buf_en rises, and the buffer's load then pulls it down by about 0.08%. Opening the filter bypasses at filter_on moves it by a further -0.04%. At tt and ff_hot READY follows the settled CKOUT by 5.67 and 6.73 ns. At ss_cold CKOUT is still climbing toward its final frequency, by about 0.026% a nanosecond, when READY rises: the bench reads it within 0.1% 2.73 ns before READY, and its last 4-cycle window before READY reads 0.05% below final (both read from the CKOUT edges that the same run logs). An error of 0.07% in the simulated frequency moves that crossing past READY, and the final-state deck of the same bench read 0.09% low at 10 ps steps against 5 ps (failure log). At ss_cold READY and the 0.1% settling of CKOUT therefore coincide within the resolution of the simulation. "Final" is the frequency of a run of its own with the bypasses held closed. It lies 0.04, 0.02 and 0.04% above the frequency at the end of the wake-up run, after filter_on, at tt, ss_cold and ff_hot, so the 0.1% figures are read against a reference slightly above the frequency the macro ends at. The sequencer in these runs is the RTL in Icarus (through d_cosim) with kit output buffers.
+CKOUT is read from its first edge after buf_en, so its settling includes the buffer's start. At tt the tank runs about 0.09% above its final frequency until buf_en rises, and the buffer's load then pulls it down to its final frequency. Opening the filter bypasses at filter_on moves it by a further -0.03%. At tt and ff_hot READY follows the settled CKOUT by 5.21 and 6.60 ns. At ss_cold the bench reads CKOUT within 0.1% 2.70 ns before READY, and its last 4-cycle window before READY reads 0.05% below final (read from the CKOUT edges that the same run logs). An error of 0.05% in the simulated frequency moves that crossing past READY, and the final-state deck of the same bench read 0.09% low at 10 ps steps against 5 ps (failure log). At ss_cold READY and the 0.1% settling of CKOUT therefore coincide within the resolution of the simulation. "Final" is the frequency of a run of its own with the bypasses held closed. It lies 0.03 and 0.02% above the frequency at the end of the wake-up run, after filter_on, at tt and ss_cold, and 0.01% below it at ff_hot. The sequencer in these runs is the RTL in Icarus (through d_cosim) with kit output buffers.
 
 .. figure:: conhat_wakeup.png
 
-   Wake-up at tt from EN, extracted core (``make plots`` at commit 2aa32e0, run build/plots/wake_tt, whose wake-up figures equal those of run build/macro5). The amplitude is half the p-n peak-to-peak in 1 ns bins, and the frequency error is that of each cycle of p-n, between rising zero crossings, against the final-state run. The dashed lines mark 90% of the final amplitude, plus and minus 0.1%, and the bench's own times to 90% amplitude and to CKOUT settling.
+   Wake-up at tt from EN, extracted core (``signoff sim plots/conhat_plots.toml wake_wave`` at commit 66f6872, as ``make plots`` runs it, run build/plots/wake_tt, whose wake-up figures equal those of bench macro at tt in the whole signoff run of the same commit). The amplitude is half the p-n peak-to-peak in 1 ns bins, and the frequency error is that of each cycle of p-n, between rising zero crossings, against the final-state run. The dashed lines mark 90% of the final amplitude, plus and minus 0.1%, and the bench's own times to 90% amplitude and to CKOUT settling.
 
 Electrical characteristics
 --------------------------
 
-The figures in the table below come from these runs on the extracted core. The phase noise, band, power-down, start-up and core-area rows are from the whole signoff run of the macro configuration at commit a2a182a (table spec/table.md and the bench logs beside it). The pushing and model rows are from bench push and bench model at commit e6c47af, whose push deck reads from 10 ns on (run build/pm_final), and the wake-up, mid-tune, amplitude and power rows from bench macro at commit b2e90c8, with 5 ps steps (run build/macro5). The sequencer rows are from the same whole signoff run. The failure log gives the two bench fixes. In every bench the core is the extraction of the drawn layout (capacitance only, fingers merged), and the coils, bias, buffer and divider are schematics. The sign-off table calls such a row "met on the schematic", because some block of the bench is a schematic. Ranges under mismatch are over the fixed-seed samples at tt.
+The figures in the table below come from the whole signoff run of the macro configuration at commit 66f6872 (table spec/table.md and the bench logs beside it). In every bench the core is the extraction of the drawn layout (capacitance only, fingers merged), and the coils, bias, buffer and divider are schematics. The sign-off table calls such a row "met on the schematic", because some block of the bench is a schematic. Ranges under mismatch are over the fixed-seed samples at tt.
 
-.. list-table:: Electrical characteristics, runs named above
+.. list-table:: Electrical characteristics, whole signoff run of commit 66f6872
    :header-rows: 1
 
    * - Parameter
@@ -186,15 +186,15 @@ The figures in the table below come from these runs on the extracted core. The p
      - Netlist
    * - Phase noise at 1 MHz offset
      - near 1.25 GHz, ISF estimate
-     - -118.00
-     - -121.14
-     - -115.71
+     - -121.19
+     - -125.31
+     - -117.27
      - at most -112
      - dBc/Hz
      - extracted core
    * - Phase noise at 1 MHz offset under mismatch
      - three samples
-     - -123.86 to -118.00
+     - -121.53 to -121.13
      -
      -
      - at most -112
@@ -202,71 +202,71 @@ The figures in the table below come from these runs on the extracted core. The p
      - extracted core
    * - Lowest frequency reached
      - code 111, VTUNE 0.2 V, at CKDIV
-     - 1154.3
-     - 1148.6
-     - 1172.1
+     - 1159.2
+     - 1144.0
+     - 1170.1
      - at most 1200
      - MHz
      - extracted core
    * - Highest frequency reached
      - code 000, VTUNE 1.4 V, at CKDIV
-     - 1412.9
-     - 1413.1
-     - 1351.4
+     - 1342.9
+     - 1370.3
+     - 1314.1
      - at least 1300
      - MHz
      - extracted core
    * - Least overlap of adjacent codes
      - VTUNE 0.2 and 1.4 V
-     - 22.1
-     - 15.2
-     - 13.1
+     - 11.5
+     - 5.7
+     - 12.7
      - at least 0
      - MHz
      - extracted core
    * - Frequency at mid-tune
      - code 011, VTUNE 0.8 V, at CKDIV
-     - 1282.9
-     - 1279.8
-     - 1276.8
+     - 1272.8
+     - 1272.5
+     - 1256.7
      - 1200 to 1300 at tt
      - MHz
      - extracted core
    * - Supply pushing, magnitude
      - code 011, VTUNE 0.8 V, 50 mV step
-     - 8.00
-     - 15.85
-     - 8.16
+     - 9.67
+     - 17.82
+     - 7.42
      - at most 25
      - MHz/V
      - extracted core
    * - Tank amplitude, half the p-n peak-to-peak
      - code 011, VTUNE 0.8 V
-     - 0.886
-     - 1.004
-     - 0.805
+     - 0.942
+     - 1.013
+     - 0.856
      -
      - V
      - extracted core
    * - EN to 90% of final amplitude
      -
-     - 103.2
-     - 114.5
-     - 94.5
+     - 103.7
+     - 116.7
+     - 94.3
      - at most 300
      - ns
      - extracted core, RTL sequencer
    * - EN to CKOUT within 0.1% of final
      -
-     - 284.5
+     - 285.0
      - 287.6
-     - 283.4
+     - 283.6
      - at most 300
      - ns
      - extracted core, RTL sequencer
    * - EN to CKOUT within 0.1% of final under mismatch
      - five samples
-     - 284.2 to 285.2
+     - 285.0 to 285.7
      -
      -
      - at most 300
@@ -274,15 +274,15 @@ The figures in the table below come from these runs on the extracted core. The p
      - extracted core, RTL sequencer
    * - READY after CKOUT has settled
      -
-     - 5.67
-     - 2.73
-     - 6.73
+     - 5.21
+     - 2.70
+     - 6.60
      - at least 0
      - ns
      - extracted core, RTL sequencer
    * - READY after CKOUT has settled under mismatch
      - five samples
-     - 5.04 to 5.99
+     - 4.54 to 5.22
      -
      -
      - at least 0
@@ -290,9 +290,9 @@ The figures in the table below come from these runs on the extracted core. The p
      - extracted core, RTL sequencer
    * - Power from VDD while running
      - IREF excluded
-     - 8.76
+     - 8.75
      - 7.35
-     - 10.66
+     - 10.63
      - at most 13 at tt
      - mW
      - extracted core, RTL sequencer
@@ -307,14 +307,14 @@ The figures in the table below come from these runs on the extracted core. The p
    * - Start-up margin, pair conductance over tank loss
      - -40 C and 100 C
      -
-     - 2.804 and 3.248
+     - 2.098 and 3.287
      -
      - at least 2
      -
      - extracted core
    * - Core area
      - bounding box of the drawn core
-     - 86718
+     - 82199
      -
      -
      - reported only
@@ -322,9 +322,9 @@ The figures in the table below come from these runs on the extracted core. The p
      - drawn layout
    * - Model against transistors, frequency at mid-tune
      - code 011, VTUNE 0.8 V
-     - 0.54
-     - 0.35
-     - 0.10
+     - 0.23
+     - 0.45
+     - 0.04
      - at most 1
      - %
      - model against extracted core
@@ -368,15 +368,15 @@ Tuning
 
 .. figure:: conhat_tune.png
 
-   Frequency against VTUNE for every bank code at tt, ss_cold and ff_hot, read at CKDIV and doubled, in steps of 0.2 V, extracted core (``make plots`` at commit 2aa32e0, runs build/plots/tune_tt, tune_ss_cold and tune_ff_hot). The dashed lines mark the band edges of 1.20 and 1.30 GHz.
+   Frequency against VTUNE for every bank code at tt, ss_cold and ff_hot, read at CKDIV and doubled, in steps of 0.2 V, extracted core (``signoff sim plots/conhat_plots.toml tune_curve`` at commit 66f6872, as ``make plots`` runs it, runs build/plots/tune_tt, tune_ss_cold and tune_ff_hot). The dashed lines mark the band edges of 1.20 and 1.30 GHz.
 
-Each code spans 48.1 to 65.7 MHz over VTUNE at tt, 35.1 to 60.3 MHz at ss_cold and 26.6 to 53.6 MHz at ff_hot. The varactor curve is flat below about 0.6 V (-10 to 15 MHz/V between 0.2 and 0.4 V) and steepest between 0.6 and 1.0 V (56 to 118 MHz/V over 0.2 V steps). Code 100 runs 22 to 36 MHz below code 011, so the codes step down in order. The band edges of this sweep equal the sign-off rows within 0.2 MHz.
+Each code spans 36.6 to 52.2 MHz over VTUNE at tt, 42.8 to 56.5 MHz at ss_cold and 32.3 to 44.0 MHz at ff_hot. The varactor curve is flat below about 0.6 V (-1 to 10 MHz/V between 0.2 and 0.4 V) and steepest between 0.6 and 1.0 V (38 to 98 MHz/V over 0.2 V steps). Code 100 runs 22 to 49 MHz below code 011, so the codes step down in order. The band edges of this sweep equal the sign-off rows within 0.3 MHz.
 
-The band covers 1.20 to 1.30 GHz with adjacent codes overlapping at every crossing of 1.62 and 1.98 V with -40 and 100 C for tt, ss and ff transistors, with the passives paired as in the sign-off corners (design notes, section Crossings). The bottom of the band sits highest with ff transistors at -40 C (1188.5 MHz at 1.62 V) and the top lowest with ff transistors at 100 C (1351.4 MHz at ff_hot). With ss transistors and low resistors and capacitors at -40 C the lowest frequency is 1204.5 MHz, so at that crossing of the passives the bottom of the band is not reached.
+The band covers 1.20 to 1.30 GHz with adjacent codes overlapping at every crossing of 1.62 and 1.98 V with -40 and 100 C for tt, ss and ff transistors, with the passives paired as in the sign-off corners (design notes, section Crossings). The bottom of the band sits highest with ff transistors at -40 C (1188.8 MHz at 1.62 V) and the top lowest with ff transistors at 100 C (1314.1 MHz at ff_hot). With ss transistors and low resistors and capacitors at -40 C the lowest frequency is 1201.5 MHz, so at that crossing of the passives the bottom of the band is not reached.
 
 The gain at the operating point that the phase-noise estimate chooses near 1.25 GHz is given below.
 
-.. list-table:: Operating point of the phase-noise estimate, extracted core, whole signoff run of commit a2a182a
+.. list-table:: Operating point of the phase-noise estimate, extracted core, whole signoff run of commit 66f6872
    :header-rows: 1
 
    * - Corner
@@ -386,23 +386,23 @@ The gain at the operating point that the phase-noise estimate chooses near 1.25 
      - VTUNE gain (MHz/V)
      - K_I (MHz/mA)
    * - tt
-     - 1250.3
-     - 100
-     - 0.770
-     - 117.0
-     - 5.48
-   * - ss_cold
      - 1250.0
      - 100
-     - 0.844
-     - 90.9
-     - 6.68
+     - 1.022
+     - 54.2
+     - -10.33
+   * - ss_cold
+     - 1248.3
+     - 100
+     - 1.146
+     - 39.3
+     - -4.65
    * - ff_hot
-     - 1249.3
-     - 101
-     - 0.944
-     - 93.6
-     - 8.55
+     - 1254.9
+     - 011
+     - 0.781
+     - 82.2
+     - -33.64
 
 K_I is the frequency change with the tail current, from a step of the tail current.
 
@@ -411,7 +411,7 @@ Phase noise
 
 The phase noise is an estimate, because ngspice has no periodic noise analysis. The impulse sensitivity function (ISF) of each tank node (p, n, a and b at 16 phases, the tail at 32) is measured from small charge injections in transient runs, and the tuning gain of every net that modulates a capacitance is measured from voltage steps. Each noise source's density comes from .noise at the operating point, at 1 MHz and at f0 to 5 f0. A thermal source adds Gamma_eff,rms squared times its density, and a flicker source adds Gamma_dc squared times its density. Sources on the tuning nets add as frequency noise, L = S_f / (2 f_m^2). The estimate runs at the code and VTUNE nearest 1.25 GHz at each corner. The method is described in the design notes (section Phase noise).
 
-.. list-table:: Phase noise at 1 MHz offset by group, tt, extracted core, whole signoff run of commit a2a182a
+.. list-table:: Phase noise at 1 MHz offset by group, tt, extracted core, whole signoff run of commit 66f6872
    :header-rows: 1
 
    * - Group
@@ -419,37 +419,37 @@ The phase noise is an estimate, because ngspice has no periodic noise analysis. 
      - dBc/Hz
    * - bias
      - reference diode, mirrors and filter resistors of the bias
-     - -121.21
+     - -126.06
    * - pair
      - cross-coupled pair
-     - -125.34
-   * - varbias
-     - vvar copy and varactor gate resistors
-     - -127.20
-   * - harness
-     - bench resistors on VTUNE, CODE, the supply and the control pins
-     - -128.80
+     - -126.64
    * - tail
      - tail devices
-     - -129.95
+     - -130.54
    * - coil
      - coil series resistance
-     - -130.78
+     - -131.50
+   * - varbias
+     - vvar copy and varactor gate resistors
+     - -132.24
+   * - harness
+     - bench resistors on VTUNE, CODE, the supply and the control pins
+     - -132.27
    * - bank
      - bank switches and bias resistors
-     - -135.56
+     - -137.68
    * - buffer
      - buffer input stages
-     - -152.33
+     - -153.98
    * - total
      -
-     - -118.00
+     - -121.19
 
-The largest single sources at tt are the bias reference nfet diode (-123.74 dBc/Hz white and -125.43 dBc/Hz flicker, both through vvar and the varactor gates), the 1 kohm VTUNE source resistance of the bench (-130.41 dBc/Hz), each nfet of the pair (-130.76 and -130.90 dBc/Hz) and the resistance of the 4.6 nH coil (-132.16 dBc/Hz). By path, the tail current carries -129.91 dBc/Hz, vvar with the varactor gates -120.22 dBc/Hz and the rest -122.74 dBc/Hz. The estimate runs on code 100 near VTUNE 0.77 V at tt, where the varactors are steep, so the vvar path leads.
+The largest single sources at tt are the bias reference nfet diode (-128.68 dBc/Hz white and -130.36 dBc/Hz flicker, both through vvar and the varactor gates), each nfet of the pair (-132.77 and -132.87 dBc/Hz), the resistance of the 4.6 nH coil (-132.78 dBc/Hz), each tail pfet (-133.91 dBc/Hz) and the 1 kohm VTUNE source resistance of the bench (-134.51 dBc/Hz). By path, the tail current carries -130.30 dBc/Hz, vvar with the varactor gates -125.10 dBc/Hz and the rest -124.46 dBc/Hz. The estimate runs on code 100 near VTUNE 1.02 V at tt, above the steepest part of the varactor curve.
 
 .. figure:: conhat_pnoise.png
 
-   Phase noise at tt from 10 kHz to 10 MHz by group, from the estimate at 1 MHz (pnoise report of the whole signoff run of commit a2a182a, extracted core). Each source's contribution at 1 MHz is extrapolated as 1/f^2 for a thermal source and 1/f^3 for a flicker source (a source with flicker density and no white density). The red point marks the limit of -112 dBc/Hz at 1 MHz.
+   Phase noise at tt from 10 kHz to 10 MHz by group, from the estimate at 1 MHz (pnoise report of the whole signoff run of commit 66f6872, extracted core). Each source's contribution at 1 MHz is extrapolated as 1/f^2 for a thermal source and 1/f^3 for a flicker source (a source with flicker density and no white density). The red point marks the limit of -112 dBc/Hz at 1 MHz.
 
 Note that the extrapolation ignores the shape of the bias filters. Noise that reaches the varactor gates through their filters (about 414 kohm against 4.7 pF, a corner near 80 kHz) falls faster than 1/f^2 above that corner, so below 1 MHz its true level is higher than drawn, by roughly 18 dB at 100 kHz. This is most of the bias group, led by the reference diode. The curves therefore hold only at 1 MHz.
 
@@ -460,7 +460,7 @@ model/conhat_vco.sv is a real-number SystemVerilog model of the macro for system
 
 The model solves the tank network from the port admittances of the extracted core, measured with the running waveform (fundamental and third harmonic), and the coils' series resistance. Frequency follows CODE, VTUNE and VDD, and the wake-up follows the sequencer's count, the measured settling of the tail current and vvar, and the tank's envelope equation. Phase noise at 1 MHz is an input to the walk, taken from the estimate's white and flicker parts at each corner.
 
-.. list-table:: Model against the extracted core at code 011 and VTUNE 0.8 V, bench model at commit e6c47af (run build/pm_final)
+.. list-table:: Model against the extracted core at code 011 and VTUNE 0.8 V, bench model at commit 66f6872 (runs build/model_typical and build/model_sf)
    :header-rows: 1
 
    * - Figure
@@ -469,24 +469,24 @@ The model solves the tank network from the port admittances of the extracted cor
      - ff_hot
      - Unit
    * - Frequency, model
-     - 1290.8
-     - 1284.3
-     - 1278.2
+     - 1277.7
+     - 1278.1
+     - 1259.0
      - MHz
    * - Frequency, transistors
-     - 1283.9
-     - 1279.8
-     - 1279.4
+     - 1274.7
+     - 1272.4
+     - 1258.5
      - MHz
    * - Pushing, model and transistors
-     - 9.7 and 8.0
-     - 13.6 and 15.9
-     - 8.3 and 8.2
+     - 10.0 and 9.7
+     - 13.8 and 17.8
+     - 8.3 and 7.4
      - MHz/V
    * - Amplitude, model and transistors
-     - 0.94 and 0.88
-     - 1.01 and 0.99
-     - 0.85 and 0.80
+     - 0.98 and 0.93
+     - 1.06 and 1.01
+     - 0.89 and 0.85
      - V
    * - EN to READY, model
      - 289.7
@@ -494,12 +494,12 @@ The model solves the tank network from the port admittances of the extracted cor
      - 289.7
      - ns
 
-In the same run the model's amplitude is 2 to 7% high, and its K_I (-9.7 to -25.4 MHz/mA) differs from the transistors' (5.5 to 8.5 MHz/mA in the phase-noise estimate near 1.25 GHz, whole signoff run of commit a2a182a, extracted core), so the model is meant for frequency, tuning, wake-up logic and READY timing, not for amplitude-dependent figures.
+In the same runs the model's amplitude is 4 to 6% high, and its K_I (-18.3 to -33.6 MHz/mA at code 011 and VTUNE 0.8 V) differs from the transistors' (-4.7 to -33.6 MHz/mA in the phase-noise estimate near 1.25 GHz, whole signoff run of commit 66f6872, extracted core), so the model is meant for frequency, tuning, wake-up logic and READY timing, not for amplitude-dependent figures.
 
 Sequencer
 ---------
 
-The sequencer (rtl/conhat_seq.sv) is synthesised to 23 sky130_fd_sc_hd cells with 11 flops. In the whole signoff run of commit a2a182a (bench flow, routed sequencer) it routes in the stock OpenROAD flow in an 80 x 80 um area with 8.11 ns of setup slack and 0.17 ns of hold slack over the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty with a 5% derate, and no routing or antenna violation. EN is asynchronous and reaches every flop's reset within 10 ns. A reset test with the kit's Verilog models shows every output known once EN has been low while VDD rose and for one CLK50 cycle after. With EN high while VDD rises the flops hold unknown states, and the outputs stay unknown until EN falls.
+The sequencer (rtl/conhat_seq.sv) is synthesised to 23 sky130_fd_sc_hd cells with 11 flops. In the whole signoff run of commit 66f6872 (bench flow, routed sequencer) it routes in the stock OpenROAD flow in an 80 x 80 um area with 8.11 ns of setup slack and 0.17 ns of hold slack over the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty with a 5% derate, and no routing or antenna violation. EN is asynchronous and reaches every flop's reset within 10 ns. A reset test with the kit's Verilog models shows every output known once EN has been low while VDD rose and for one CLK50 cycle after. With EN high while VDD rises the flops hold unknown states, and the outputs stay unknown until EN falls.
 
 Coils
 -----
@@ -543,8 +543,8 @@ The integrator must supply:
 
 - the three coils above, with at least the Q given at 1.25 GHz and at 3.75 GHz,
 - IREF of 20 uA sunk into the macro, settled before EN rises,
-- VTUNE from a source of 1 kohm or less, whose thermal noise (4.1 nV/rtHz) adds -130.41 dBc/Hz at tt, while any other noise on VTUNE at 1 MHz adds through the VTUNE gain above,
-- CODE[2:0] held static in operation, from clean levels, because the bank switches turn noise on CODE into frequency noise (the 1 kohm source of CODE2 alone adds -135.19 dBc/Hz at tt),
+- VTUNE from a source of 1 kohm or less, whose thermal noise (4.1 nV/rtHz) adds -134.51 dBc/Hz at tt, while any other noise on VTUNE at 1 MHz adds through the VTUNE gain above,
+- CODE[2:0] held static in operation, from clean levels, because the bank switches turn noise on CODE into frequency noise (the 1 kohm source of CODE2 alone adds -137.20 dBc/Hz at tt),
 - CLK50 at 50 MHz whenever EN is high, with EN low while VDD rises and for one CLK50 cycle after,
 - loads on CKOUT and CKDIV no larger than one sky130_fd_sc_hd__clkbuf_8 input and 20 fF.
 
@@ -559,7 +559,7 @@ The rail is shared with switching logic, and its noise at 1 MHz adds to the phas
 
 The budget is the difference, as powers, between the limit of -112 dBc/Hz and the estimate without rail noise. The estimate's own supply is an ideal source through 0.1 ohm.
 
-.. list-table:: Allowed rail noise density at 1 MHz, whole signoff run of commit a2a182a (estimate) and bench push at commit e6c47af
+.. list-table:: Allowed rail noise density at 1 MHz, whole signoff run of commit 66f6872 (estimate and bench push)
    :header-rows: 1
 
    * - Case
@@ -568,24 +568,24 @@ The budget is the difference, as powers, between the limit of -112 dBc/Hz and th
      - K_push (MHz/V)
      - Rail density (nV/rtHz)
    * - tt
-     - -118.00
-     - -113.26
-     - 8.00
-     - 384
-   * - ss_cold
-     - -121.14
+     - -121.19
      - -112.56
-     - 15.85
-     - 210
+     - 9.67
+     - 344
+   * - ss_cold
+     - -125.31
+     - -112.21
+     - 17.82
+     - 195
    * - ff_hot
-     - -115.71
-     - -114.41
-     - 8.16
-     - 330
+     - -117.27
+     - -113.53
+     - 7.42
+     - 402
    * - worst estimate with worst pushing
-     - -115.71
-     - -114.41
-     - 15.85
-     - 170
+     - -117.27
+     - -113.53
+     - 17.82
+     - 167
 
-The rail noise at 1 MHz offset must therefore stay below 170 nV/rtHz to hold -112 dBc/Hz at every corner. The pushing is the static figure of bench push (a 50 mV step at code 011 and VTUNE 0.8 V, bias filter bypasses closed), taken to hold at 1 MHz. The rail noise is taken to be uncorrelated with the circuit's own noise.
+The rail noise at 1 MHz offset must therefore stay below 167 nV/rtHz to hold -112 dBc/Hz at every corner. The pushing is the static figure of bench push (a 50 mV step at code 011 and VTUNE 0.8 V, bias filter bypasses closed), taken to hold at 1 MHz. The rail noise is taken to be uncorrelated with the circuit's own noise.

@@ -5,17 +5,17 @@ This is the second revision of Conhat. The core is drawn in Magic and every benc
 
 Tank
 ----
-L1 is 4.6 nH and each 3f0 half is 0.74 nH (Q = 8 at 1.25 GHz for every coil) with 0.8 pF of cap_mim_m3_1 across it. A fixed 0.4 pF across a-b completes the 3f0 network. Each half resonates above 3f0 and is inductive there, where it cancels the pair's capacitance across p-n, so the magnitude of Z(p-n) has a real peak near 3f0. On the extracted core the peak sits at 1.022, 1.004 and 1.039 times three times the small-signal f0 at tt, ss_cold and ff_hot (bench peak, signoff sim at commit e6c47af, run build/peak_final, extracted). The coils were cut from 5.5 and 0.8 nH because the drawn wiring adds about 4.9 pF to the tank nets (failure log).
+L1 is 4.6 nH and each 3f0 half is 0.74 nH (Q = 8 at 1.25 GHz for every coil) with 0.8 pF of cap_mim_m3_1 across it. A fixed 0.4 pF across a-b completes the 3f0 network. Each half resonates above 3f0 and is inductive there, where it cancels the pair's capacitance across p-n, so the magnitude of Z(p-n) has a real peak near 3f0. On the extracted core the peak sits at 1.011, 0.991 and 1.027 times three times the small-signal f0 at tt, ss_cold and ff_hot (bench peak, signoff sim at commit 55057da, run build/peak_rvt, extracted). The coils were cut from 5.5 and 0.8 nH because the drawn wiring adds about 4.9 pF to the tank nets (failure log).
 
-The third harmonic at the running frequency then sees a nearly real impedance. A reactive third harmonic moves the frequency with the harmonic current, which is why the first cut's frequency moved -73 MHz/mA with the tail current. In the same peak runs K_I is -5.5, +6.2 and -1.4 MHz/mA at tt, ss_cold and ff_hot. The size of the 3f0 capacitors sets where the running third harmonic meets the peak, and 10.5 um sides read -17.4 and -11.3 MHz/mA at tt and ff_hot (failure log). Bench pnoise prints K_I from its own tail-current step at every corner (ki_step_mhz_per_ma). The tail current is that of the first cut.
+The third harmonic at the running frequency then sees a nearly real impedance. A reactive third harmonic moves the frequency with the harmonic current, which is why the first cut's frequency moved -73 MHz/mA with the tail current. In the same peak runs K_I is -5.4, -2.8 and -24.2 MHz/mA at tt, ss_cold and ff_hot, at code 011 and VTUNE 0.8 V. The size of the 3f0 capacitors (10.6 um sides) sets where the running third harmonic meets the peak; at ff_hot the running third harmonic lies 2.8% above it. Bench pnoise prints K_I from its own tail-current step at every corner (ki_step_mhz_per_ma). The tail current is that of the first cut.
 
 Pair and tail
 -------------
-The pair is 350 um of nfet_01v8_lvt and 1000 um of pfet_01v8 at L = 0.15 um in fingers of 5 um, contacted at both ends, with the pfet wells on the tail. At ss, 1.62 V and -40 C a regular-threshold pair needs about 1.58 V at its balanced point, which leaves the tail in triode, and the low-threshold nfets give that headroom back. The start-up margin at ss_cold and -40 C is 2.804 (the whole signoff run at commit a2a182a), against 2.072 with 500 um of nfet_01v8 (CI run of commit d225cc5), and the narrower half leaves room for the bank that the band needs at -40 C with fast transistors (failure log). Tying the wells to vdd raised K_I to -91.8 MHz/mA (failure log). The tail is two 850 um pfets at L = 1 um carrying 2.1 mA.
+The pair is 504 um of nfet_01v8 in fingers of 7 um and 990 um of pfet_01v8 in fingers of 4.5 um, both at L = 0.15 um and contacted at both ends, with the pfet wells on the tail. At ss, 1.62 V and -40 C the two thresholds (0.777 V for the nfet and 0.919 V for the pfet in an operating point of the earlier 5 um fingers) add up to more than the supply leaves the pair, so the pair starts in weak inversion, its current is set by the voltage it gets, and its gm follows that current: the tail then sits 35 mV below vdd carrying 0.71 mA of its 2.1 mA. In the kit's models, at that corner and the same gate voltage, 7 um nfet fingers carry about a third more current per um than 5 um ones and 4.5 um pfet fingers about 5% more, so the finger widths raise the start-up margin at no cost in capacitance, though the longer nfet fingers add gate resistance (section Layout), and the margin pays for the larger bit 2 that the band needs at -40 C with fast transistors (failure log). 4 um pfet fingers carry more still, but over 1000 um their row is wider than the tail rows, whose spines run beside it. The start-up margin at ss_cold is 2.098 at -40 C and 3.287 at 100 C (the whole signoff run of commit 66f6872). Tying the wells to vdd raised K_I to -91.8 MHz/mA (failure log). The tail is two 850 um pfets at L = 1 um carrying 2.1 mA.
 
 Tuning
 ------
-Each varactor side is six kit varactors of ``w=5 l=0.5`` with ``m=13``, with the wells on VTUNE and the gates coupled through 2.5 pF. The kit's own multiplier vm would scale their mismatch correctly, but signoff's LVS does not count it, and 78 single instances a side simulate about ten times slower, so m is used and the mismatch samples overstate the varactors' mismatch by the square root of 13. The bank has 1-2.1-4.4 pairs of cap_mim_m3_1 (13.65, 20 and 28.5 um) with centre nfet switches of 60, 120 and 360 um, each sized to its bit's capacitance. Bit 2 is close to binary, so that codes 011 and 100 overlap about as much as the other neighbours. An off bit's nodes are biased at vvar through 5 kohm, an on bit's at vss.
+Each varactor side is six kit varactors of ``w=5 l=0.5`` with ``m=13``, with the wells on VTUNE and the gates coupled through 2.5 pF. The kit's own multiplier vm would scale their mismatch correctly, but signoff's LVS does not count it, and 78 single instances a side simulate about ten times slower, so m is used and the mismatch samples overstate the varactors' mismatch by the square root of 13. The bank has 1-2.3-5.6 pairs of cap_mim_m3_1 (11.2, 17.15 and 26.5 um) with centre nfet switches of 40, 80 and 200 um. Bit 2 exceeds bits 0 and 1 together by about 1.7 times bit 0, a step that the fine range of codes 011 and 100 still covers, so that code 111 reaches below 1200 MHz at -40 C with fast transistors; code 111 is also the start-up's worst case at ss_cold, which bounds bit 2 from above. An off bit's nodes are biased at vvar through 5 kohm, an on bit's at vss.
 
 Bias and filters
 ----------------
@@ -25,13 +25,13 @@ The tail gate is filtered by 2.8 Mohm of res_high_po and 30 pF (nine 30 um MIMs 
 
 Wake-up
 -------
-The sequencer counts 14 gated CLK50 edges from EN to buf_en and raises READY one cycle later, then filter_on ten cycles after READY. Bench macro raises EN 0.3 ns after a CLK50 falling edge, which puts buf_en at 270.2 ns and READY at 290.2 to 290.3 ns (extracted core, bench macro at commit b2e90c8, run build/macro5). The and2 that gates CLK50 with the raw EN passes the next rising edge, and the synchroniser's first flop takes that edge as its first count, so EN just after a falling edge waits half a period for its first edge. EN just after a rising edge was captured at once in a kit-cell run at tt (the first flop's output 0.46 ns after EN), because the and2's output then rises with EN while CLK50 is high. The latest capture is therefore EN just after a falling edge (finding S12). "Final" is read from a run of its own with the bypasses held closed (deck macro_final), and the frequency at the end of the wake-up run is read at least 300 ns after filter_on. Both decks step at 5 ps at most, because at 10 ps the final-state run read 0.09% low at tt (failure log). The final-state deck places every kit cell of the wake-up deck in the same order, because mismatch is drawn instance by instance in netlist order, and a deck without the clock, enable and sequencer drivers simulated another macro (failure log). The figures at every corner and sample are in the README.
+The sequencer counts 14 gated CLK50 edges from EN to buf_en and raises READY one cycle later, then filter_on ten cycles after READY. Bench macro raises EN 0.3 ns after a CLK50 falling edge, which puts buf_en at 270.2 ns and READY at 290.2 to 290.3 ns (extracted core, bench macro in the whole signoff run of commit 66f6872). The and2 that gates CLK50 with the raw EN passes the next rising edge, and the synchroniser's first flop takes that edge as its first count, so EN just after a falling edge waits half a period for its first edge. EN just after a rising edge was captured at once in a kit-cell run at tt (the first flop's output 0.46 ns after EN), because the and2's output then rises with EN while CLK50 is high. The latest capture is therefore EN just after a falling edge (finding S12). "Final" is read from a run of its own with the bypasses held closed (deck macro_final), and the frequency at the end of the wake-up run is read at least 300 ns after filter_on. Both decks step at 5 ps at most, because at 10 ps the final-state run read 0.09% low at tt (failure log). The final-state deck places every kit cell of the wake-up deck in the same order, because mismatch is drawn instance by instance in netlist order, and a deck without the clock, enable and sequencer drivers simulated another macro (failure log). The figures at every corner and sample are in the README.
 
 Phase noise
 -----------
 Bench pnoise searches the code and VTUNE nearest 1.25 GHz at each corner and sample, measures the ISF at p, n, a, b (16 phases) and the tail (32 phases) from charge injections run one after another, and takes each tuning net's gain from a step up and then down on that net alone, read between the two levels. The vvar path is then stepped as a whole in a run of its own and must agree with the sum of its parts within 10%. Every transient starts with the filter bypasses closed and opens them at 60 ns, so the varactor gates start at vvar, as they are in the running macro. The breakdown is printed by path: the tail current, vvar with the varactor gates, and the rest.
 
-In the whole signoff run of the macro at commit a2a182a (extracted core) the estimate read:
+In the whole signoff run of the macro at commit 66f6872 (extracted core) the estimate read:
 
 .. list-table::
    :header-rows: 1
@@ -46,67 +46,67 @@ In the whole signoff run of the macro at commit a2a182a (extracted core) the est
      - K_I, step (MHz/mA)
      - K_I, Gamma_dc (MHz/mA)
    * - tt
-     - 1250.3
-     - 4, 0.770
-     - -118.00
-     - -129.92
-     - -120.22
-     - -122.75
-     - 5.48
-     - 5.36
-   * - ss_cold
      - 1250.0
-     - 4, 0.844
-     - -121.14
-     - -133.73
-     - -123.10
-     - -126.25
-     - 6.68
-     - 5.73
+     - 4, 1.022
+     - -121.19
+     - -130.30
+     - -125.10
+     - -124.46
+     - -10.33
+     - -10.63
+   * - ss_cold
+     - 1248.3
+     - 4, 1.146
+     - -125.31
+     - -135.50
+     - -129.36
+     - -128.23
+     - -4.65
+     - -4.46
    * - ff_hot
-     - 1249.3
-     - 5, 0.944
-     - -115.71
-     - -125.73
-     - -120.13
-     - -118.39
-     - 8.55
-     - 8.95
+     - 1254.9
+     - 3, 0.781
+     - -117.27
+     - -123.41
+     - -122.52
+     - -120.65
+     - -33.64
+     - -33.60
    * - tt, sample 1
-     - 1250.6
-     - 4, 0.766
-     - -118.15
-     - -130.22
-     - -120.44
-     - -122.75
-     - 5.48
-     - 5.32
+     - 1250.0
+     - 4, 1.006
+     - -121.19
+     - -130.46
+     - -125.06
+     - -124.46
+     - -10.21
+     - -10.19
    * - tt, sample 2
-     - 1249.8
-     - 4, 0.777
-     - -118.00
-     - -130.06
-     - -120.28
-     - -122.60
-     - 4.69
-     - 4.66
+     - 1250.0
+     - 4, 1.019
+     - -121.13
+     - -130.35
+     - -124.94
+     - -124.46
+     - -10.29
+     - -10.46
    * - tt, sample 3
-     - 1256.3
-     - 3, 0.456
-     - -123.86
-     - -132.14
-     - -138.41
-     - -124.74
-     - -4.69
-     - -4.59
+     - 1250.0
+     - 4, 1.028
+     - -121.54
+     - -130.27
+     - -125.72
+     - -124.68
+     - -11.50
+     - -11.49
 
-The path columns are in dBc/Hz. The vvar path check read 1.0003 to 1.0089. The worst corner, ff_hot, is 3.7 dB inside the limit, and tt meets the stretch row at -118.00 dBc/Hz with no margin. The vvar path carries the most noise at tt, because the search lands on code 100 near VTUNE 0.77 V, where the varactors are steep (the vvar path's gain is -113.7 MHz/V). Sample 3 lands on code 011 at 0.46 V, in the flat part of the curve, and reads 5.9 dB lower. At ff_hot the rest, mostly the pair and the coils, is the largest path. The two K_I figures agree within 5% except at ss_cold (14%), which the estimator prints as a warning (finding S14).
+The path columns are in dBc/Hz. The vvar path check read 0.9996 to 1.0060. The worst corner, ff_hot, is 5.3 dB inside the limit, and tt meets the stretch row at -121.19 dBc/Hz, 3.2 dB inside. At tt the search lands on code 100 near VTUNE 1.02 V, above the varactors' steepest part, and the rest (mostly the pair, the coils and the tail devices' own noise at the tank) and the vvar path carry about equal noise. At ff_hot it lands on code 011 at 0.78 V and at 1254.9 MHz, 0.4% above 1.25 GHz, and every path is larger: there the running third harmonic lies 2.8% above the 3f0 peak (bench peak in section Tank), so K_I is -33.6 MHz/mA and the tail current path reaches -123.41 dBc/Hz. The two K_I figures agree within 3% except at ss_cold (4.1%), which the estimator prints as a warning (finding S14).
 
-The plain LC variant (``make plain-lc``, the 3f0 coils shorted, L1 at 5.08 nH to keep the small-signal resonance, extracted core, commit 461bbd3) read -120.23 dBc/Hz at tt at 1247.5 MHz, with Gamma_rms 0.189 at p, K_I of -25.4 MHz/mA and paths of -127.6 (tail current), -122.4 (vvar) and -127.0 dBc/Hz (the rest). The class-F3 tank's run at tt in the CI run of the same commit, with the regular-threshold pair, read Gamma_rms 0.183 at p and K_I of -6.3 MHz/mA. The 3f0 network thus cuts K_I by a factor of four and Gamma_rms by 3%, but the rest is 3.1 dB worse, because the two 3f0 coils add their loss to the tank and the plain tank swings 17% more charge at p. On the whole the class-F3 tank was 0.7 dB worse than the plain LC tank at tt in this estimate. The comparison has not been run on the low-threshold pair.
+The plain LC variant (``make plain-lc``, the 3f0 coils shorted, L1 at 5.08 nH to keep the small-signal resonance, extracted core, commit 461bbd3) read -120.23 dBc/Hz at tt at 1247.5 MHz, with Gamma_rms 0.189 at p, K_I of -25.4 MHz/mA and paths of -127.6 (tail current), -122.4 (vvar) and -127.0 dBc/Hz (the rest). The class-F3 tank's run at tt in the CI run of the same commit, with the pair of 5 um fingers, read Gamma_rms 0.183 at p and K_I of -6.3 MHz/mA. The 3f0 network thus cuts K_I by a factor of four and Gamma_rms by 3%, but the rest is 3.1 dB worse, because the two 3f0 coils add their loss to the tank and the plain tank swings 17% more charge at p. On the whole the class-F3 tank was 0.7 dB worse than the plain LC tank at tt in this estimate. The comparison has not been run on the present pair.
 
 Crossings
 ---------
-``make crossings`` runs benches startup, tune, push and macro on the extracted core at corners that the sign-off corners leave out (configuration crossings/conhat_crossings.toml, outside signoff/, so CI does not run it). These are every crossing of 1.62 and 1.98 V with -40 and 100 C for tt, ss and ff transistors, with the passives paired as the sign-off corners pair them (ss with resistors and capacitors high, ff with low), and two corners with the passives crossed. ss, 1.62 V, -40 C and ff, 1.98 V, 100 C are the sign-off corners ss_cold and ff_hot, whose figures are in the README. The table gives bench tune from ``signoff sim`` of that configuration at commit a2a182a (run build/xtune), and benches startup and push from the same at commit e6c47af (runs build/crossings/startup and build/crossings/push), extracted core. Bench macro has not been run at the crossings on the low-threshold pair.
+``make crossings`` runs benches startup, tune, push and macro on the extracted core at corners that the sign-off corners leave out (configuration crossings/conhat_crossings.toml, outside signoff/, so CI does not run it). These are every crossing of 1.62 and 1.98 V with -40 and 100 C for tt, ss and ff transistors, with the passives paired as the sign-off corners pair them (ss with resistors and capacitors high, ff with low), and two corners with the passives crossed. ss, 1.62 V, -40 C and ff, 1.98 V, 100 C are the sign-off corners ss_cold and ff_hot, whose figures are in the README. The table gives benches startup and tune from ``make crossings`` at commit 55057da (runs build/crossings/startup and build/crossings/tune) and bench push from the same at commit 66f6872 (run build/crossings/push), extracted core; the two cores differ only by the metal 2 strap gap in the nfet row, which takes 0.3 and 0.4 fF off p and n. Bench macro was stopped at its start and has not been run at the crossings on this pair.
 
 .. list-table::
    :header-rows: 1
@@ -118,85 +118,85 @@ Crossings
      - Start-up margin (at least 2)
      - Pushing (MHz/V, at most 25)
    * - tt, 1.62 V, -40 C
-     - 1165.5
-     - 1430.5
-     - 21.4
-     - 4.352
-     - 14.41
+     - 1167.5
+     - 1366.0
+     - 11.0
+     - 3.406
+     - 13.05
    * - tt, 1.98 V, -40 C
-     - 1163.4
-     - 1428.5
-     - 21.7
-     - 5.095
-     - 7.95
+     - 1166.5
+     - 1361.2
+     - 10.9
+     - 4.703
+     - 2.89
    * - tt, 1.62 V, 100 C
-     - 1144.7
-     - 1381.2
-     - 20.8
-     - 3.420
-     - 16.02
+     - 1149.5
+     - 1319.5
+     - 11.6
+     - 3.408
+     - 12.72
    * - tt, 1.98 V, 100 C
-     - 1145.1
-     - 1377.6
-     - 19.8
-     - 3.536
-     - 9.51
+     - 1149.6
+     - 1315.6
+     - 11.6
+     - 3.524
+     - 6.79
    * - ss, 1.98 V, -40 C
-     - 1144.5
-     - 1408.9
-     - 15.4
-     - 4.900
-     - 9.96
+     - 1143.3
+     - 1366.9
+     - 5.5
+     - 4.600
+     - 6.91
    * - ss, 1.62 V, 100 C
-     - 1120.5
-     - 1377.2
-     - 16.1
-     - 3.248
-     - 23.40
+     - 1128.3
+     - 1330.0
+     - 6.7
+     - 3.287
+     - 19.46
    * - ss, 1.98 V, 100 C
-     - 1119.9
-     - 1373.5
-     - 14.9
-     - 3.384
-     - 3.16
+     - 1127.8
+     - 1325.9
+     - 5.4
+     - 3.432
+     - 16.06
    * - ff, 1.62 V, -40 C
-     - 1188.5
-     - 1418.7
-     - 25.4
-     - 4.955
-     - 15.59
+     - 1188.8
+     - 1368.3
+     - 16.3
+     - 4.621
+     - 22.51
    * - ff, 1.98 V, -40 C
-     - 1187.0
-     - 1413.7
-     - 26.1
-     - 5.216
-     - 7.31
+     - 1187.6
+     - 1363.1
+     - 16.0
+     - 5.011
+     - 8.63
    * - ff, 1.62 V, 100 C
-     - 1171.6
-     - 1356.2
-     - 15.2
-     - 3.527
-     - 11.22
+     - 1170.1
+     - 1318.0
+     - 12.9
+     - 3.383
+     - 16.51
    * - ss, res and cap low, 1.62 V, -40 C
-     - 1204.5
-     - 1436.8
-     - 20.0
-     - 3.174
-     - 6.19
+     - 1201.5
+     - 1382.9
+     - 9.2
+     - 2.339
+     - 22.45
    * - ff, res and cap high, 1.62 V, 100 C
-     - 1109.1
-     - 1351.0
-     - 13.2
-     - 3.063
-     - 11.23
+     - 1118.0
+     - 1308.0
+     - 6.0
+     - 2.980
+     - 12.18
 
-Every crossing with paired passives covers 1200 to 1300 MHz with adjacent codes overlapping. From -40 to 100 C the running band falls by about 45 MHz at the top and 25 MHz at the bottom, while the small-signal resonance moves by under 3 MHz, so the bottom of the band sits highest with ff transistors at -40 C, 11.5 MHz inside the limit at 1.62 V. Bench tune steps at 10 ps, which reads about 0.09% low against 5 ps (the final-state deck at tt, failure log), about 1.1 MHz at the bottom of the band. The band misses 1200 MHz only with ss transistors and low resistors and capacitors at -40 C (1204.5 MHz), where the MIM corner raises the whole band, and that miss stands on the pending list. Pushing meets its limit at every crossing, with the least margin with ss transistors at 1.62 V and 100 C (23.40 MHz/V).
+Every crossing with paired passives covers 1200 to 1300 MHz with adjacent codes overlapping. The bottom of the band sits highest with ff transistors at -40 C, 11.2 MHz inside the limit at 1.62 V, and the top lowest with tt transistors at 1.98 V and 100 C, 15.6 MHz inside. Bench tune steps at 10 ps, which reads about 0.09% low against 5 ps (the final-state deck at tt, failure log), about 1.1 MHz at the bottom of the band. The band misses 1200 MHz only with ss transistors and low resistors and capacitors at -40 C (1201.5 MHz), where the MIM corner raises the whole band, and that miss stands on the pending list. The least overlap, 5.4 MHz, is between codes 011 and 100 with ss transistors at 100 C. Pushing meets its limit at every crossing as bench push reads it, with the least margin with ff transistors at 1.62 V and -40 C (22.51 MHz/V).
 
 Layout
 ------
-layout/conhat_core.tcl draws conhat_core in Magic from the kit's device generators, with every size in one table at its top. The pair is interdigitated in a common centroid with dummies, in fingers of 5 um contacted at both ends. The tail sits in its own guard ring, the varactors and the bank are mirrored about the tank's centre line, and the wiring that carries the tank current is wide. Every port is labelled on metal in the top cell, and the inner nets that the benches probe carry their schematic names. signoff extracts the capacitance, and layout/merge_fingers.tcl merges each transistor's fingers into one kit device with nf and groups the varactor fingers 13 at a time, as the schematic writes them, which keeps the benches' run time near the schematic's.
+layout/conhat_core.tcl draws conhat_core in Magic from the kit's device generators, with every size in one table at its top. The pair is interdigitated in a common centroid with dummies, in fingers of 7 um (nfet) and 4.5 um (pfet) contacted at both ends. The tail sits in its own guard ring, the varactors and the bank are mirrored about the tank's centre line, and the wiring that carries the tank current is wide. Every port is labelled on metal in the top cell, and the inner nets that the benches probe carry their schematic names. signoff extracts the capacitance, and layout/merge_fingers.tcl merges each transistor's fingers into one kit device with nf and groups the varactor fingers 13 at a time, as the schematic writes them, which keeps the benches' run time near the schematic's.
 
-The models carry no gate resistance and signoff extracts capacitance only, so ``make rc`` builds an RC netlist of the pair (finding S13). Magic's resistance extraction of the whole core stops with a crash, so rc/extract.tcl extracts resistance on p, n and tail alone from the same GDS, and rc/splice.py puts those nets, with the devices on them, into the capacitance-only netlist, adds the poly under each finger (contacted at both ends) and joins like fingers within 25 um of one row so that it simulates in time. Removing every resistor from the spliced netlist gives the capacitance-only start-up figure exactly. Start-up at ss_cold reads (capacitance only from the whole signoff run at commit a2a182a, RC from ``signoff sim rc/conhat_rc.toml startup`` at the same commit, run build/rc_startup):
+The models carry no gate resistance and signoff extracts capacitance only, so ``make rc`` builds an RC netlist of the pair (finding S13). Magic's resistance extraction of the whole core stops with a crash, so rc/extract.tcl extracts resistance on p, n and tail alone from the same GDS, and rc/splice.py puts those nets, with the devices on them, into the capacitance-only netlist, adds the poly under each finger (contacted at both ends) and joins like fingers within 25 um of one row so that it simulates in time. Removing every resistor from the spliced netlist gives the capacitance-only start-up figure exactly. Start-up at ss_cold reads (capacitance only from the whole signoff run of commit 66f6872, RC from ``signoff sim rc/conhat_rc.toml startup`` at commit 66f6872, run build/rc_startup):
 
 .. list-table::
    :header-rows: 1
@@ -205,13 +205,13 @@ The models carry no gate resistance and signoff extracts capacitance only, so ``
      - Capacitance only
      - RC on p, n and tail
    * - Start-up margin, ss_cold, -40 C
-     - 2.804
-     - 2.518
+     - 2.098
+     - 1.799
    * - Start-up margin, ss_cold, 100 C
-     - 3.248
-     - 2.983
+     - 3.287
+     - 2.900
 
-On the regular-threshold pair (commit 017998a) the resistance from each port to the pair's gates was about 4.7 ohm, against 0.9 ohm to the drains and 1.2 ohm for the tail, nearly all of it along the gate bars in the pair rows. It lowered the small-signal resonance by about 3.5% and the start-up margin at ss_cold and -40 C from 2.072 to 1.829, and the phase noise at tt read -117.55 dBc/Hz on the RC netlist against -123.15 on the capacitance-only core, with the estimator of that commit (failure log). The RC phase-noise run has not been repeated on the low-threshold pair. In the CI run of commit 461bbd3 one pnoise run on the capacitance-only core took 2551 s at tt and one macro run 555 s at ss_cold, on a machine shared with other runs.
+The RC margin at -40 C misses 2 and stands on the pending list. On the earlier pair of 5 um fingers (commit 017998a) the resistance from each port to the pair's gates was about 4.7 ohm, against 0.9 ohm to the drains and 1.2 ohm for the tail, nearly all of it along the gate bars in the pair rows. It lowered the small-signal resonance by about 3.5% and the start-up margin at ss_cold and -40 C from 2.072 to 1.829, and the phase noise at tt read -117.55 dBc/Hz on the RC netlist against -123.15 on the capacitance-only core, with the estimator of that commit (failure log). The RC phase-noise run has not been repeated on the present pair. In the CI run of commit 461bbd3 one pnoise run on the capacitance-only core took 2551 s at tt and one macro run 555 s at ss_cold, on a machine shared with other runs.
 
 Magic's full sky130 deck flags the well taps of every cap_var_lvt finger (licon.16), which the kit's own varactor also shows after a GDS round trip. The kit's KLayout deck reports no item on the same GDS (make drc-klayout, run in CI), and the item stands on the pending list with a 'tool:' reason.
 
@@ -234,9 +234,9 @@ Bench model (measure/model.tcl) takes every parameter from its own block runs at
 7. The model runs in Icarus at code 011 and VTUNE 0.8 V from EN.
 8. The whole VCO runs on transistors at code 011 and VTUNE 0.8 V (deck push), and model.freq_error_pct compares the two frequencies.
 
-No parameter is taken from the whole-VCO run. The phase walk's white and flicker densities at 1 MHz are the exception to running everything at the corner. They come from model/conhat_vco_noise.csv, typed out by model/noise_table.tcl from the pnoise reports of the whole signoff run of commit a2a182a, because the estimator takes about 30 minutes a corner. The model reads the walk back from CKOUT's edges (walk_pn_1mhz_dbc) beside the density it was given (pn_1mhz_dbc). tests/model/run.tcl checks the arithmetic, the network on a three-element case with an exact root, the walk read back within 1 dB and the noise table, with a garbled input of each kind.
+No parameter is taken from the whole-VCO run. The phase walk's white and flicker densities at 1 MHz are the exception to running everything at the corner. They come from model/conhat_vco_noise.csv, typed out by model/noise_table.tcl from the pnoise reports of the whole signoff run of commit 66f6872, because the estimator takes about 30 minutes a corner. The model reads the walk back from CKOUT's edges (walk_pn_1mhz_dbc) beside the density it was given (pn_1mhz_dbc). tests/model/run.tcl checks the arithmetic, the network on a three-element case with an exact root, the walk read back within 1 dB and the noise table, with a garbled input of each kind.
 
-Bench model at commit 2aa32e0, with the noise table above (``signoff sim`` at tt, run build/model_typical, and at ss_cold and ff_hot, run build/model_sf, extracted core):
+Bench model at commit 66f6872, with the noise table above (``signoff sim`` at tt, run build/model_typical, and at ss_cold and ff_hot, run build/model_sf, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -246,55 +246,55 @@ Bench model at commit 2aa32e0, with the noise table above (``signoff sim`` at tt
      - ss_cold
      - ff_hot
    * - Frequency, model (MHz)
-     - 1290.8
-     - 1284.3
-     - 1278.2
+     - 1277.7
+     - 1278.1
+     - 1259.0
    * - Frequency, transistors (MHz)
-     - 1283.9
-     - 1279.8
-     - 1279.4
+     - 1274.7
+     - 1272.4
+     - 1258.5
    * - Error (%)
-     - 0.54
-     - 0.35
-     - 0.10
+     - 0.23
+     - 0.45
+     - 0.04
    * - Amplitude, model and transistors (V)
-     - 0.945 and 0.881
-     - 1.014 and 0.993
-     - 0.846 and 0.798
+     - 0.984 and 0.931
+     - 1.060 and 1.009
+     - 0.889 and 0.854
    * - Third harmonic of p-n, model (ratio, phase)
-     - 0.173, 39 deg
-     - 0.154, 26 deg
-     - 0.108, 61 deg
+     - 0.109, 49 deg
+     - 0.109, 30 deg
+     - 0.053, 59 deg
    * - Pushing, model and transistors (MHz/V)
-     - 9.72 and 8.00
-     - 13.59 and 15.85
-     - 8.33 and 8.16
+     - 10.05 and 9.67
+     - 13.83 and 17.83
+     - 8.33 and 7.42
    * - K_I, model (MHz/mA)
-     - -9.7
-     - -15.1
-     - -25.4
+     - -19.7
+     - -18.3
+     - -33.6
    * - vvar gain, model (MHz/V)
-     - -92.6
-     - -79.7
-     - -92.0
+     - -81.0
+     - -74.7
+     - -80.6
    * - EN to 90% amplitude, model (ns)
-     - 101.2
-     - 107.2
-     - 91.7
+     - 101.7
+     - 101.7
+     - 92.2
    * - EN to tank within 0.1%, model (ns)
-     - 270.2
-     - 195.2
-     - 204.2
+     - 171.7
+     - 200.2
+     - 214.7
    * - EN to READY, model (ns)
      - 289.7
      - 289.7
      - 289.7
    * - Phase noise at 1 MHz, density given and walk read back (dBc/Hz)
-     - -118.00 and -119.02
-     - -121.14 and -122.34
-     - -115.71 and -117.03
+     - -121.19 and -122.57
+     - -125.31 and -126.69
+     - -117.27 and -117.83
 
-The frequency meets the specification's 1% at every corner and the 0.3% goal at ff_hot only. The model's amplitude is 2 to 7% high, and its K_I of -9.7 to -25.4 MHz/mA stands against +5.5 to +8.5 MHz/mA that bench pnoise steps on transistors near 1.25 GHz (code 100 or 101, whole signoff run of commit a2a182a, extracted core). K_I is a small difference of the pair's capacitance against amplitude and the third harmonic's reactive current, so a few percent of error in either shows as a large relative error, and the sign can differ. The model's amplitude at ss_cold reaches 90% in 107.2 ns against 114.5 ns on transistors (bench macro, run build/macro5). The model's READY is the RTL's and equals the transistor runs' within 0.6 ns. The walk's reading spreads by about 1.5 dB with its seed (-120.93 and -119.27 dBc/Hz at tt for seeds 1 and 7, by hand on the parameters of the CI run of commit d225cc5), because its flicker part holds long correlations that 400 us of edges sample only a few times. With white FM alone the unit test reads it back within 0.05 dB. A first cut with a pure sine drive read 0.96% at tt (failure log).
+The frequency meets the specification's 1% at every corner and the 0.3% goal at tt and ff_hot. The model's amplitude is 4 to 6% high, and its K_I of -19.7, -18.3 and -33.6 MHz/mA at code 011 and VTUNE 0.8 V stands against -10.3, -4.7 and -33.6 MHz/mA that bench pnoise steps on transistors near 1.25 GHz (codes 100, 100 and 011, whole signoff run of commit 66f6872, extracted core). K_I is a small difference of the pair's capacitance against amplitude and the third harmonic's reactive current, so a few percent of error in either shows as a large relative error, and the sign can differ. The model's amplitude at ss_cold reaches 90% in 101.7 ns against 116.7 ns on transistors (bench macro in the same whole run). The model's READY is the RTL's and equals the transistor runs' within 0.6 ns. The walk's reading spreads by about 1.5 dB with its seed (-120.93 and -119.27 dBc/Hz at tt for seeds 1 and 7, by hand on the parameters of the CI run of commit d225cc5), because its flicker part holds long correlations that 400 us of edges sample only a few times. With white FM alone the unit test reads it back within 0.05 dB. A first cut with a pure sine drive read 0.96% at tt (failure log).
 
 The coil fault (tests/faults/coil_quality.patch, Q of 4 on L1) moves the model's figures as follows at tt (signoff sim on a patched copy of commit 479794c, run build/model_tt2 of that copy): the amplitude from 0.993 to 0.719 V, the frequency from 1275.59 to 1288.17 MHz, the third harmonic's phase from 51 to -141 degrees and K_I from -19.8 to -4.8 MHz/mA. On transistors the amplitude falls from 0.945 to 0.788 V and the frequency rises by 2.0 MHz, so model.freq_error_pct reads 1.08% and would miss as well. In CI the fault fails startup_margin (1.273 at ss_cold and -40 C on the same copy).
 
@@ -308,4 +308,4 @@ The stock OpenROAD flow (flow/run.tcl, flow/config.mk, flow/conhat_seq.sdc) plac
 
 Benches without rows
 --------------------
-Benches peak, bypass and admittance print design data (the 3f0 peak, the filter's leakage shift, K_I and each block's capacitance against amplitude) that no row of the specification judges, so signoff does not run them in a whole run; `make peak`, `make bypass` and `make admittance` run them at tt. At tt on the extracted core bench peak puts the 3f0 peak at 1.022 times three times the small-signal f0, with 54.9 ohm at its top and K_I of -5.51 MHz/mA (signoff sim at commit e6c47af, run build/peak_final). Bench bypass read a shift of 0.13 ppm when the bypasses open (signoff sim at commit 7ede084, regular-threshold pair), and it has not been run on the low-threshold pair. Bench admittance instantiates the core's own blocks, which the extraction does not keep, so it runs only with --schematic. At tt on the schematic of the regular-threshold pair (signoff sim at commit 7ede084, run build/adm_tt, f0 1397 MHz, since the schematic tank lacks the wiring capacitance) it read the pair at -2.58 mS and 1.32 pF with 0.77 pF/V of capacitance against amplitude, and the varactors at 0.51, 0.38 and 0.16 pF (var_low, var_mid and var_high_c_pf) for VTUNE 0.2, 0.8 and 1.4 V.
+Benches peak, bypass and admittance print design data (the 3f0 peak, the filter's leakage shift, K_I and each block's capacitance against amplitude) that no row of the specification judges, so signoff does not run them in a whole run; `make peak`, `make bypass` and `make admittance` run them at tt. At tt on the extracted core bench peak puts the 3f0 peak at 1.011 times three times the small-signal f0, with 40.8 ohm at its top and K_I of -5.44 MHz/mA (signoff sim at commit 55057da, run build/peak_rvt). Bench bypass read a shift of 0.13 ppm when the bypasses open (signoff sim at commit 7ede084, pair of 5 um fingers), and it has not been run on the present pair. Bench admittance instantiates the core's own blocks, which the extraction does not keep, so it runs only with --schematic. At tt on the schematic of the pair of 5 um fingers (signoff sim at commit 7ede084, run build/adm_tt, f0 1397 MHz, since the schematic tank lacks the wiring capacitance) it read the pair at -2.58 mS and 1.32 pF with 0.77 pF/V of capacitance against amplitude, and the varactors at 0.51, 0.38 and 0.16 pF (var_low, var_mid and var_high_c_pf) for VTUNE 0.2, 0.8 and 1.4 V.

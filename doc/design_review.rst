@@ -15,13 +15,13 @@ Findings R1 to R12 come from a design review of the plan, made before design wor
    * - R1
      - At ss, 1.62 V, -40 C the pair starts in moderate inversion; on a 226 ohm tank the start-up margin is 1.5, and widening the pair to reach 2 leaves too little capacitance for the top of the band.
      - fatal
-     - L1 of 6.8 nH (port resistance near 320 ohm), pair of 500 um nfet and 1000 um pfet. Found in design: with the drawn core's wiring the margin fell to 2.07, and the nfet half is now 350 um of nfet_01v8_lvt.
-     - Bench startup at ss_cold, -40 and 100 C, every code at VTUNE 0.2 and 1.4 V (lowest ratio 2.804 at -40 C, code 111, VTUNE 0.2 V, whole signoff run at commit a2a182a, extracted core). Bench tune at every corner.
+     - L1 of 6.8 nH (port resistance near 320 ohm), pair of 500 um nfet and 1000 um pfet. Found in design: with the drawn core's wiring the margin fell to 2.07, and the pair now has fingers of 7 um (nfet) and 4.5 um (pfet), which carry more current near threshold.
+     - Bench startup at ss_cold, -40 and 100 C, every code at VTUNE 0.2 and 1.4 V (lowest ratio 2.098 at -40 C, code 111, VTUNE 0.2 V, whole signoff run at commit 66f6872, extracted core). Bench tune at every corner.
    * - R2
      - With the tail in triode at ss_cold, vdd moves the tank's common mode, and varactor gates on a and b turn that into 12 to 20 MHz/V of pushing.
      - fatal
      - Varactors AC-coupled through MIM, gates and bank off-state biased from vvar. Found in design: the tail current and vvar also followed vdd through the mirror's channel-length modulation (see the failure log), so the mirror is L = 4 um.
-     - Bench push at every corner, and at every crossing of make crossings (at most 23.40 MHz/V, commit e6c47af, extracted core).
+     - Bench push at every corner, and at every crossing of make crossings (at most 22.51 MHz/V, commit 66f6872, extracted core).
    * - R3
      - The tail's gate capacitance sets the filter's time constant, and a 20 uA diode slews it too slowly for the wake-up with slow passives.
      - serious
@@ -155,7 +155,7 @@ Findings S1 to S15 come from a second review, of the first cut against the plan.
    * - S10
      - A narrower pair raises K_I.
      - serious
-     - K_I is lowered through the 3f0 peak. The nfet half was later narrowed to 350 um of low-threshold devices, which keeps the start-up margin, and the 3f0 capacitors were resized to hold K_I near -6 MHz/mA at tt.
+     - K_I is lowered through the 3f0 peak, with 10.6 um 3f0 capacitors: bench peak reads -5.4 MHz/mA at tt and -24.2 MHz/mA at ff_hot, where the running third harmonic lies 2.8% above the peak (commit 55057da).
      - Benches admittance and peak (run by make at tt), bench pnoise's K_I at every corner, bench model's port admittances of the extracted core at every corner, bench startup at ss_cold at -40 and 100 C.
    * - S11
      - Withdrawn: read from a misquoted breakdown.
@@ -170,8 +170,8 @@ Findings S1 to S15 come from a second review, of the first cut against the plan.
    * - S13
      - Wide fingers hide the gate resistance, which the models leave out.
      - serious
-     - Pair fingers of 5 um, contacted at both ends, with a finger-merged extraction for simulation.
-     - Configuration conhat_core (DRC, LVS and start-up on the extraction), and ``make rc``, the RC extraction of p, n and tail, outside CI. On it the start-up margin at ss_cold and -40 C is 2.518 with the low-threshold pair (commit a2a182a), against 1.829 with the regular-threshold pair and three recorded layout attempts (design notes and failure log).
+     - Pair fingers of 7 um (nfet) and 4.5 um (pfet), contacted at both ends, with a finger-merged extraction for simulation.
+     - Configuration conhat_core (DRC, LVS and start-up on the extraction), and ``make rc``, the RC extraction of p, n and tail, outside CI. On it the start-up margin at ss_cold and -40 C is 1.799 (commit 66f6872), against 2.098 capacitance-only, and the miss stands on the pending list; on the earlier 5 um fingers three recorded layout attempts reached at most 1.908 (design notes and failure log).
    * - S14
      - The estimate's tail gain was 6% low.
      - minor
@@ -198,10 +198,15 @@ Later findings
    * - L1
      - The sign-off corners pair ff with 100 C only, and at -40 C the band's bottom sat at 1222 MHz.
      - minor
-     - Low-threshold pair nfets and a near-binary bank.
+     - Pair fingers of 7 and 4.5 um, which raise the start-up margin, and a larger bit 2.
      - Bench tune at every crossing in make crossings.
    * - L2
      - The port tables said READY rises once CKOUT is within 0.1%; at ss_cold the two coincide within the simulation's resolution.
      - minor
      - The tables and the datasheet now say so.
      - Bench macro's READY margin rows.
+   * - L3
+     - The pair's nfets were nfet_01v8_lvt, which the specification does not name.
+     - minor
+     - nfet_01v8 again; L1's fix keeps the band.
+     - make pair-devices, in make test, reads the schematic, the merged netlist and the extraction.

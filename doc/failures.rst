@@ -171,7 +171,7 @@ On the RC extraction of p, n and tail (``make rc``, commit 017998a) the start-up
 
 The bars add 40 to 90 fF between p and n, which costs band and capacitance-only margin as fast as the lower resistance gains start-up margin. None of the three reached 2, so the drawn core keeps its first wiring and the miss stands on the pending list. The splice also counts the gate's own resistance twice, because Magic already splits each finger's gate into two halves, which costs about 0.05 of margin (1.904 against 1.955 with the halves cut to a third and the splice's gate resistors left out). Recovering the rest needs a pair with shorter rows, fed from the middle, and the tank capacitance trimmed to pay for its wiring.
 
-The low-threshold pair of the band fix below raised the RC margin to 2.518 at -40 C and 2.983 at 100 C (``signoff sim rc/conhat_rc.toml startup`` at commit a2a182a, run build/rc_startup), so the miss is closed.
+The low-threshold pair of the band fix below raised the RC margin to 2.518 at -40 C and 2.983 at 100 C (``signoff sim rc/conhat_rc.toml startup`` at commit a2a182a, run build/rc_startup). That pair was withdrawn (entry Low-threshold pair outside the specification), and on the nfet_01v8 pair with 7 and 4.5 um fingers the RC margin reads 1.799 at -40 C and 2.900 at 100 C (the same command at commit 66f6872, run build/rc_startup), against 2.098 with capacitance only. The miss stands on the pending list again.
 
 Band above 1200 MHz at -40 C with fast transistors
 --------------------------------------------------
@@ -183,7 +183,21 @@ The sign-off corners pair ff transistors with 100 C only, and the crossing confi
 - nfet_01v8_lvt at 350 um: margin 3.21, with the whole band 3% higher;
 - the same with the bank 1.22 times larger on each side and m=16: margin 2.79, band 1176.1 to 1347.8 MHz at ff_hot, bottom 1193.0 MHz at ff, 1.62 V, -40 C, least overlap 12.8 MHz.
 
-The regular-threshold pair needed about 1.58 V at its balanced point at ss, 1.62 V and -40 C, which left the tail in triode. The fix is the 350 um low-threshold nfet half, whose margin pays for a near-binary bank (13.65, 20 and 28.5 um, with the switches scaled to each bit). The 011-to-100 step had overlapped by about 50 MHz, and bit 2 now spends that on the bottom of the band. The smaller pair moved the running third harmonic off the 3f0 peak, and bench peak at tt read K_I of -17.4 MHz/mA with 10.5 um 3f0 capacitors and -19.5 with 10.6 um. 10 um capacitors brought it to -6.1 (-1.6 at ff_hot) in a probe run on an edited netlist, and to -5.5 (-1.4 at ff_hot) on the drawn core (run build/peak_final). At commit a2a182a bench tune reads every crossing of 1.62 and 1.98 V with -40 and 100 C above 1300 MHz at the top and below 1200 MHz at the bottom, with 1188.5 MHz at ff, 1.62 V and -40 C, and the start-up margin at ss_cold and -40 C is 2.804 (figures in the design notes). The cost is in the phase-noise estimate, which went from -119.52 to -118.00 dBc/Hz at tt, at the stretch row's limit, and from -117.59 to -115.71 dBc/Hz at ff_hot, because the search near 1.25 GHz now lands where the varactors are steep.
+The regular-threshold pair needed about 1.58 V at its balanced point at ss, 1.62 V and -40 C, which left the tail in triode. The fix is the 350 um low-threshold nfet half, whose margin pays for a near-binary bank (13.65, 20 and 28.5 um, with the switches scaled to each bit). The 011-to-100 step had overlapped by about 50 MHz, and bit 2 now spends that on the bottom of the band. The smaller pair moved the running third harmonic off the 3f0 peak, and bench peak at tt read K_I of -17.4 MHz/mA with 10.5 um 3f0 capacitors and -19.5 with 10.6 um. 10 um capacitors brought it to -6.1 (-1.6 at ff_hot) in a probe run on an edited netlist, and to -5.5 (-1.4 at ff_hot) on the drawn core (run build/peak_final). At commit a2a182a bench tune reads every crossing of 1.62 and 1.98 V with -40 and 100 C above 1300 MHz at the top and below 1200 MHz at the bottom, with 1188.5 MHz at ff, 1.62 V and -40 C, and the start-up margin at ss_cold and -40 C is 2.804 (figures in the design notes). The cost is in the phase-noise estimate, which went from -119.52 to -118.00 dBc/Hz at tt, at the stretch row's limit, and from -117.59 to -115.71 dBc/Hz at ff_hot, because the search near 1.25 GHz now lands where the varactors are steep. That fix was withdrawn, because the specification names nfet_01v8 (next entry).
+
+Low-threshold pair outside the specification
+--------------------------------------------
+The band fix above made the pair's nfet half nfet_01v8_lvt, which the specification does not name: it asks for a complementary nfet_01v8/pfet_01v8 pair, and the core signed off in CI carried no nfet_01v8 in the pair. ``make pair-devices`` now reads the cross-coupled devices of the schematic, the finger-merged netlist and signoff's extraction without simulating them, and fails on any other flavour; on the schematic of commit 38d538a it failed on xmn1 and xmn2.
+
+Back on nfet_01v8 with the bank, 3f0 capacitors and layout of commit e8da7ad, the start-up margin at ss_cold was 2.072 at -40 C and bench tune read the bottom of the band at ff, 1.62 V, -40 C at 1222.4 MHz (runs build/b0_startup and build/b0_tune_ffc, extracted core). An operating point at ss, 1.62 V, -40 C showed the tail 35 mV below vdd carrying 0.71 mA of its 2.1 mA: the nfet's threshold (0.777 V) and the pfet's (0.919 V) add up to more than the supply leaves the pair, which therefore starts in weak inversion (gm/I about 25 /V on the nfet), and its gm follows the current that the supply lets through. Hand dc runs of single devices at that corner showed that the kit's models give 7 um nfet fingers about 33% more current per um near threshold than 5 um ones, and 4.5 um pfet fingers about 5% more (3 um fingers 36% more, 4 um 12%).
+
+With the two probes above (bit 2 at 23.5 um, varactors at m=16) as the first two attempts, the third keeps the structure and changes the finger widths and bit 2. Probe runs on edited copies of the extracted netlist (build/probe, not committed) read the start-up margin at ss_cold and -40 C:
+
+- 7 um nfet fingers alone: 2.239; with 4 um pfet fingers over 1000 um: 2.329; with 3 um pfet fingers: 2.461;
+- a tail twice as wide, with its diode, on top of 7 and 3 um fingers: 2.640 (2.207 on the 5 um fingers), which would also take the tail's filter capacitors and rows with it;
+- 7 and 4 um fingers with bit 2 at 23.5, 25 and 26.5 um: 2.252, 2.206 and 2.158, with the bottom at ff, 1.62 V, -40 C at 1209.5, 1200.3 and 1191.1 MHz.
+
+A pfet row of 4 um fingers over 1000 um runs over the tail spines at the ends of the rows, and LVS then shorted p and n to the tail; 220 fingers of 4 um (880 um) fit, but on a drawn core with the tail spines 2.5 um further out read a margin of 2.087 with the bottom at 1201.9 MHz, because the smaller pfet half lost more margin than its capacitance gained band. 220 fingers of 4.5 um (990 um) fit the rows. With them, 504 um of 7 um nfet fingers and bit 2 at 26.5 um, the drawn core read a margin of 2.098 at -40 C and the bottom at 1188.8 MHz at ff, 1.62 V, -40 C (commit 55057da, signoff sim in a copy of the tree). The 7 um drain straps on metal 2 then came out over 3 um wide with 0.26 um to the source strap, against the 0.28 um that wide metal 2 needs, and the strap gap was widened for such fingers (commit 66f6872). In the whole signoff run of commit 66f6872 (extracted core) the start-up margin at ss_cold is 2.098 at -40 C and 3.287 at 100 C, and the phase-noise estimate reads -121.19, -125.31 and -117.27 dBc/Hz at tt, ss_cold and ff_hot, against -118.00, -121.14 and -115.71 with the low-threshold pair, because the search near 1.25 GHz now lands above the steepest part of the varactor curve at tt and ss_cold. make crossings reads every crossing with paired passives within the band (design notes, section Crossings). On the RC extraction the margin misses again (entry Start-up margin lost to the pair's gate wiring).
 
 Final-state frequency read low at 10 ps steps
 ---------------------------------------------

@@ -1,6 +1,6 @@
 # Conhat
 
-Conhat is a 1.25 GHz LC VCO hard macro on SKY130 for the clock synthesizer of a gigabit network PHY. A complementary cross-coupled nfet_01v8_lvt/pfet_01v8 pair drives a class-F3 tank, in which a resonator at f0 sits in series with two resonators at 3f0. Fine tuning is by MOS varactors (VTUNE 0.2 to 1.4 V) and coarse tuning by a 3-bit bank of cap_mim_m3_1 capacitors. A PMOS tail with a filtered gate takes its current from a bias mirror fed by a 20 uA reference. A buffer gives CKOUT at f0, a divide-by-2 gives CKDIV, and a sequencer clocked at 50 MHz runs power-down and wake-up. The macro runs from 1.62 to 1.98 V over -40 to 100 C.
+Conhat is a 1.25 GHz LC VCO hard macro on SKY130 for the clock synthesizer of a gigabit network PHY. A complementary cross-coupled nfet_01v8/pfet_01v8 pair drives a class-F3 tank, in which a resonator at f0 sits in series with two resonators at 3f0. Fine tuning is by MOS varactors (VTUNE 0.2 to 1.4 V) and coarse tuning by a 3-bit bank of cap_mim_m3_1 capacitors. A PMOS tail with a filtered gate takes its current from a bias mirror fed by a 20 uA reference. A buffer gives CKOUT at f0, a divide-by-2 gives CKDIV, and a sequencer clocked at 50 MHz runs power-down and wake-up. The macro runs from 1.62 to 1.98 V over -40 to 100 C.
 
 This is the second revision. The core (pair, tail, varactors, bank and 3f0 capacitors) is drawn in Magic from the kit's device generators, and every bench of the macro simulates its extraction (capacitance only). The coils, bias, buffer, divider and sequencer are schematics. The phase-noise figure is an estimate from an ISF measurement and .noise densities, because ngspice has no periodic noise analysis. A real-number SystemVerilog model (model/conhat_vco.sv) takes its parameters from block runs on the extracted core and agrees with the transistors on frequency within 1% at every corner. The sequencer has a self-checking testbench around the model, a reset test on its kit-cell netlist, and goes through the stock OpenROAD flow on sky130_fd_sc_hd. The datasheet for the integrator is doc/datasheet.rst.
 
@@ -33,45 +33,45 @@ The pair, tail, varactors, bank and 3f0 capacitors form conhat_core, the drawn l
 
 ## Results
 
-The tables are specification tables that `signoff run` wrote in the whole run of the macro configuration at commit a2a182a (build/signoff/conhat/spec/table.md) and in the run of conhat_core at commit 2aa32e0, whose layout is the same (build/signoff/conhat_core/spec/table.md). That whole run missed three rows through two faults of the benches, not of the circuit (failure log). Bench push read from 0 ns once the tank reached its amplitude within its first window, and the final-state deck of bench macro read 0.09% low at 10 ps steps. The rows of benches push and macro below are therefore from the same benches after their fixes: pushing from bench push at commit e6c47af (`signoff sim` at the three corners, run build/pm_final), and the wake-up, power, mid-tune and READY rows from bench macro at commit b2e90c8 (`signoff sim` at the three corners and the five mismatch samples at tt, run build/macro5). These runs were made in a work tree, not a clean clone. Every bench simulates the extracted core (capacitance only, finger-merged) with the coils, bias, buffer, divider and sequencer as schematics, at the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low), with five mismatch samples for the wake-up rows and three for phase noise. signoff words a row "on the schematic" whenever any block of the bench is a schematic; the core in these rows is the extraction. The model row compares the real-number model, with parameters from block runs on the extracted core at the same corner, against the whole VCO on transistors. The sequencer rows come from logic simulation in Icarus and from the stock OpenROAD flow. Open items are listed, with their reasons, in signoff/pending.
+The tables are the specification tables that `signoff run` wrote in the whole run of the macro configuration at commit 66f6872 (build/signoff/conhat/spec/table.md) and in the run of conhat_core at the same commit (build/signoff/conhat_core/spec/table.md). These runs were made in a work tree, not a clean clone. Every bench simulates the extracted core (capacitance only, finger-merged) with the coils, bias, buffer, divider and sequencer as schematics, at the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low), with five mismatch samples for the wake-up rows and three for phase noise. signoff words a row "on the schematic" whenever any block of the bench is a schematic; the core in these rows is the extraction. The model row compares the real-number model, with parameters from block runs on the extracted core at the same corner, against the whole VCO on transistors. The sequencer rows come from logic simulation in Icarus and from the stock OpenROAD flow. Open items are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase noise at 1 MHz offset from 1.25 GHz, ISF estimate, extracted core | at most -112 | -115.71 | dBc/Hz | ff_hot | -121.14 | -115.71 | met on the schematic |
-| Phase noise at 1 MHz offset under mismatch, typical | at most -112 | -118 | dBc/Hz | tt sample 2 | -123.86 | -118 | met on the schematic |
-| Stretch: phase noise at 1 MHz offset at typical, extracted core | at most -118 | -118 | dBc/Hz | tt | -118 | -118 | met on the schematic (stretch) |
-| Lowest frequency reached over codes and VTUNE, read at CKDIV | at most 1200 | 1172.1 | MHz | ff_hot | 1148.6 | 1172.1 | met on the schematic |
-| Highest frequency reached over codes and VTUNE, read at CKDIV | at least 1300 | 1351.4 | MHz | ff_hot | 1351.4 | 1413.1 | met on the schematic |
-| Least overlap of the fine-tuning ranges of adjacent bank codes | at least 0 | 13.083 | MHz | ff_hot | 13.083 | 22.131 | met on the schematic |
-| Supply pushing at mid-tune, magnitude | at most 25 | 15.851 | MHz/V | ss_cold | 7.9984 | 15.851 | met on the schematic |
-| Enable to 90% of final tank amplitude | at most 300 | 114.53 | ns | ss_cold | 94.519 | 114.53 | met on the schematic |
-| Enable to CKOUT frequency within 0.1% of final | at most 300 | 287.55 | ns | ss_cold | 283.44 | 287.55 | met on the schematic |
-| Enable to CKOUT frequency within 0.1% of final, under mismatch | at most 300 | 285.15 | ns | tt sample 3 | 284.2 | 285.15 | met on the schematic |
-| Total power from VDD while running, bench reference excluded | at most 13 | 8.7608 | mW | tt | 8.7608 | 8.7608 | met on the schematic |
-| Whole circuit runs in band at mid-tune and the middle code, read at CKDIV | at least 1200, at most 1300 | 1282.9 | MHz | tt | 1282.9 | 1282.9 | met on the schematic |
-| Whole circuit wakes and READY rises only once the output is settled | at least 0 | 2.73 | ns | ss_cold | 2.73 | 6.7316 | met on the schematic |
-| READY rises only once the output is settled, under mismatch | at least 0 | 5.0365 | ns | tt sample 3 | 5.0365 | 5.9901 | met on the schematic |
-| Supply current in power-down with CLK50 running, bench reference excluded | at most 2 | 0.021324 | uA | ff_hot | 0.021324 | 0.021324 | met on the schematic |
-| Pair negative conductance over tank loss at f0, extracted core | at least 2 | 2.804 |  | ss_cold temp=-40 | 2.804 | 3.2476 | met on the schematic |
-| Model against transistors, frequency at mid-tune, magnitude | at most 1 | 0.5405 | % | tt | 0.0974 | 0.5405 | met on the schematic |
+| Phase noise at 1 MHz offset from 1.25 GHz, ISF estimate, extracted core | at most -112 | -117.27 | dBc/Hz | ff_hot | -125.31 | -117.27 | met on the schematic |
+| Phase noise at 1 MHz offset under mismatch, typical | at most -112 | -121.13 | dBc/Hz | tt sample 2 | -121.53 | -121.13 | met on the schematic |
+| Stretch: phase noise at 1 MHz offset at typical, extracted core | at most -118 | -121.19 | dBc/Hz | tt | -121.19 | -121.19 | met on the schematic (stretch) |
+| Lowest frequency reached over codes and VTUNE, read at CKDIV | at most 1200 | 1170.1 | MHz | ff_hot | 1144 | 1170.1 | met on the schematic |
+| Highest frequency reached over codes and VTUNE, read at CKDIV | at least 1300 | 1314.1 | MHz | ff_hot | 1314.1 | 1370.3 | met on the schematic |
+| Least overlap of the fine-tuning ranges of adjacent bank codes | at least 0 | 5.7497 | MHz | ss_cold | 5.7497 | 12.667 | met on the schematic |
+| Supply pushing at mid-tune, magnitude | at most 25 | 17.825 | MHz/V | ss_cold | 7.4172 | 17.825 | met on the schematic |
+| Enable to 90% of final tank amplitude | at most 300 | 116.67 | ns | ss_cold | 94.345 | 116.67 | met on the schematic |
+| Enable to CKOUT frequency within 0.1% of final | at most 300 | 287.58 | ns | ss_cold | 283.57 | 287.58 | met on the schematic |
+| Enable to CKOUT frequency within 0.1% of final, under mismatch | at most 300 | 285.66 | ns | tt sample 4 | 284.97 | 285.66 | met on the schematic |
+| Total power from VDD while running, bench reference excluded | at most 13 | 8.7492 | mW | tt | 8.7492 | 8.7492 | met on the schematic |
+| Whole circuit runs in band at mid-tune and the middle code, read at CKDIV | at least 1200, at most 1300 | 1272.8 | MHz | tt | 1272.8 | 1272.8 | met on the schematic |
+| Whole circuit wakes and READY rises only once the output is settled | at least 0 | 2.6994 | ns | ss_cold | 2.6994 | 6.599 | met on the schematic |
+| READY rises only once the output is settled, under mismatch | at least 0 | 4.5403 | ns | tt sample 4 | 4.5403 | 5.2215 | met on the schematic |
+| Supply current in power-down with CLK50 running, bench reference excluded | at most 2 | 0.021308 | uA | ff_hot | 0.021308 | 0.021308 | met on the schematic |
+| Pair negative conductance over tank loss at f0, extracted core | at least 2 | 2.0982 |  | ss_cold temp=-40 | 2.0982 | 3.2872 | met on the schematic |
+| Model against transistors, frequency at mid-tune, magnitude | at most 1 | 0.4492 | % | ss_cold | 0.0447 | 0.4492 | met on the schematic |
 | Self-checking sequencer bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at slow and fast, 5% derate | at least 0 | 8.1129 | ns | tt | 8.1129 | 8.1129 | met |
 | Worst hold slack at slow and fast, 5% derate | at least 0 | 0.1659 | ns | tt | 0.1659 | 0.1659 | met |
 | Routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Drawn core area, reported only | no limit | 86718 | um2 | the bounding box of conhat_core | 86718 | 86718 | measured (stretch) |
+| Drawn core area, reported only | no limit | 82199 | um2 | the bounding box of conhat_core | 82199 | 82199 | measured (stretch) |
 
 The drawn core alone (configuration conhat_core, extracted core in the startup bench):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Pair negative conductance over tank loss at f0, drawn and extracted core | at least 2 | 2.804 |  | ss_cold temp=-40 | 2.804 | 3.2476 | met |
+| Pair negative conductance over tank loss at f0, drawn and extracted core | at least 2 | 2.0982 |  | ss_cold temp=-40 | 2.0982 | 3.2872 | met |
 
-Figures outside the sign-off corners (`make crossings`), on an RC extraction of the pair (`make rc`) and from the plain LC comparison (`make plain-lc`) are in doc/design.rst. The band covers 1.20 to 1.30 GHz at every crossing of 1.62 and 1.98 V with -40 and 100 C for tt, ss and ff transistors, with the passives paired as in the sign-off corners. One crossing misses the specification and stands on the pending list: with ss transistors and low resistors and capacitors at 1.62 V and -40 C the lowest frequency is 1204.5 MHz, so the bottom of the band is not reached there.
+Figures outside the sign-off corners (`make crossings`), on an RC extraction of the pair (`make rc`) and from the plain LC comparison (`make plain-lc`) are in doc/design.rst. The band covers 1.20 to 1.30 GHz at every crossing of 1.62 and 1.98 V with -40 and 100 C for tt, ss and ff transistors, with the passives paired as in the sign-off corners. Two figures miss the specification and stand on the pending list: with ss transistors and low resistors and capacitors at 1.62 V and -40 C the lowest frequency is 1201.5 MHz, so the bottom of the band is not reached there, and on the RC extraction of p, n and tail the start-up margin at ss_cold and -40 C is 1.799.
 
 ## Use
 
-`make` runs every bench once at the typical corner through `signoff sim`. `make layout` draws the core in Magic, extracts it through signoff and writes the finger-merged netlist that the benches simulate. `make test` runs the unit tests (the phase-noise measurement, the model's arithmetic, network and phase walk, the flow script's report reading, and the sequencer's netlist check), the kit's KLayout DRC deck on the core, then `signoff run` on every configuration in signoff/ (conhat for the macro, conhat_core for the drawn core alone), then prints the pending list (signoff/pending). CI runs `.ci/run`, which checks the tools and calls `make test`.
+`make` runs every bench once at the typical corner through `signoff sim`. `make layout` draws the core in Magic, extracts it through signoff and writes the finger-merged netlist that the benches simulate. `make test` runs the unit tests (the phase-noise measurement, the model's arithmetic, network and phase walk, the flow script's report reading, the pair-device check's cases and the sequencer's netlist check), the pair-device check (`make pair-devices`: the cross-coupled devices of the schematic, the finger-merged netlist and signoff's extraction must be nfet_01v8 and pfet_01v8, read without simulation), the kit's KLayout DRC deck on the core, then `signoff run` on every configuration in signoff/ (conhat for the macro, conhat_core for the drawn core alone), then prints the pending list (signoff/pending). CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 `make model`, `make seq` and `make flow` run the model bench at tt, the sequencer's testbench and reset test, and the sequencer through OpenROAD-flow-scripts (in $FLOW_HOME, /opt/orfs/flow by default). `make model/typical/conhat_vco_params.svh` refreshes the typical model parameters that the sequencer's testbench uses. `make crossings`, `make rc`, `make plain-lc` and `make plots` run the crossing corners, the RC extraction of the pair, the plain LC comparison and the datasheet's plots, outside CI.
 
@@ -79,4 +79,4 @@ The sign-off tool `signoff` is required. It runs the benches at the corners, hol
 
 Other tools used: ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts, Magic, Netgen, KLayout with its Python module, tclsh with tcllib, gnuplot (plots only, Debian package gnuplot-nox), and the sky130A PDK under $PDK_ROOT.
 
-The whole signoff run of commit a2a182a took 3692 s (62 min) in a work tree on an 8-core machine that ran the crossing benches beside it, and its planted faults were all caught. The phase-noise runs take about 40 minutes side by side, and the model runs (about 20 minutes a corner) and the planted faults (about 14 minutes) follow them. Since then bench macro steps at 5 ps, which about doubles each of its runs. The CI run of commit b01e620 (this circuit and these benches, on a clean clone with an empty HOME) ended in SIGNOFF PASS for conhat and SIGNOFF OPEN for conhat_core (its licon.16 'tool:' item) in 3720 s, and its table equals the one above row for row. The CI run of commit 8546ccf, which changed documents only, ended the same way with exit status 0 in 3606 s, and its table again equals the one above. The CI run of commit e8da7ad, on the regular-threshold pair with bench macro at 10 ps, took 4434 s. CI is therefore well over the 30 minutes that it aims at, and the model and fault runs are the part that could move to a make target if the time matters more than having them gate every landing. A clean clone's copy of the limits has no ../shared/lock beside it, so signoff's lock check reads N/A there.
+In the whole signoff run of commit 66f6872 the spec check took 5816 s (97 min) in a work tree on an 8-core machine that ran the crossing, plot and model benches beside it. Shared in that way, its phase-noise runs took about 65 minutes side by side, and the model runs (about 30 minutes) and the planted faults followed them; bench macro steps at 5 ps. The CI run of commit 38d538a, on the earlier low-threshold pair, took 3781 s on a clean clone with an empty HOME. CI is therefore well over the 30 minutes that it aims at, and the model and fault runs are the part that could move to a make target if the time matters more than having them gate every landing. A clean clone's copy of the limits has no ../shared/lock beside it, so signoff's lock check reads N/A there.
