@@ -52,7 +52,7 @@ pending:
 
 # typical model parameters for the sequencer testbench, from bench model at tt
 model/typical/conhat_vco_params.svh: measure/model.tcl model/conhat_vco.sv benches/model_port.sp benches/model_settle.sp \
-		model/conhat_vco_noise.csv build/layout/conhat_core_merged.spice
+		model/conhat_vco_noise.csv build/layout/conhat_core_merged.spice $(wildcard circuits/*.spice)
 	signoff sim signoff/conhat.toml model --corner tt --samples 0 --out build/model_typical
 	{ echo "// copied by make from bench model at tt, run build/model_typical"; \
 		cat build/model_typical/spec/model/tt/model/conhat_vco_params.svh; } > $@
@@ -153,7 +153,7 @@ plots: doc/conhat_tune.png doc/conhat_pnoise.png doc/conhat_wakeup.png
 gnuplot-check:
 	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is missing (Debian package gnuplot-nox)"; exit 1; }
 
-$(TUNE_LOGS): plots/tune_curve.sp plots/conhat_plots.toml build/layout/conhat_core_merged.spice | gnuplot-check
+$(TUNE_LOGS): plots/tune_curve.sp plots/conhat_plots.toml build/layout/conhat_core_merged.spice $(wildcard circuits/*.spice) | gnuplot-check
 	signoff sim plots/conhat_plots.toml tune_curve --corner $(patsubst tune_%,%,$(word 3,$(subst /, ,$@))) \
 		--samples 0 --out build/plots/$(word 3,$(subst /, ,$@))
 
@@ -167,7 +167,8 @@ doc/conhat_pnoise.png: $(PLOT_RUN)/pnoise/tt/pnoise.txt plots/pnoise_plot.tcl pl
 	tclsh plots/pnoise_plot.tcl $@ $(PLOT_RUN)
 
 $(WAKE_RUN)/wake_envelope.txt: plots/wake_wave.tcl plots/conhat_plots.toml measure/macro.tcl benches/macro.sp \
-		benches/macro_final.sp benches/tank_noise.sp build/seq/conhat_seq.vvp build/layout/conhat_core_merged.spice | gnuplot-check
+		benches/macro_final.sp benches/tank_noise.sp build/seq/conhat_seq.vvp build/layout/conhat_core_merged.spice \
+		$(wildcard circuits/*.spice) | gnuplot-check
 	signoff sim plots/conhat_plots.toml wake_wave --corner tt --samples 0 --out build/plots/wake_tt
 
 doc/conhat_wakeup.png: $(WAKE_RUN)/wake_envelope.txt plots/wake_plot.tcl plots/gnuplot.tcl | gnuplot-check

@@ -51,37 +51,31 @@ if vdd_nominal > 1.85
 end
 
 * tank frequency at each supply
-* Each run is read over 100 cycles that start once the amplitude, taken in
-* 5 ns windows from 10 ns on, stays within 1% of its value over the last
-* 40 ns. The read never starts before 10 ns, because the tank can reach its
-* amplitude within the first window, and the cycles before it run at the
-* small-signal frequency.
+* Each run lasts 400 ns, and its frequency is read over the 100 cycles from
+* 300 ns. vvar, and the varactor gates with it, keep rising for about 200 ns
+* after the tank starts, and faster at the higher supply, so cycles read as
+* soon as the amplitude settles give too low a pushing. The same 100 cycles
+* from 200 ns give the drift that shows the read is settled.
 let f_run = vector(2)
 let amp_run = vector(2)
-let settle_run = vector(2)
+let drift_run = vector(2)
 let run = 0
 while run < 2
   setplot const
   let vdd_now = vdd_nominal + run * vdd_step
   alter vdd dc = $&vdd_now
-  tran 10p 320n 0 10p
+  tran 10p 400n 0 10p
   let port = v(xvco.p) - v(xvco.n)
-  meas tran swing_final pp port from=280n to=320n
-  let t_settled = 10n
-  let t_window = 10n
-  while t_window < 280n
-    let t_end = t_window + 5n
-    meas tran swing_window pp port from=$&t_window to=$&t_end
-    if abs(swing_window - swing_final) > 0.01 * swing_final
-      let t_settled = t_end
-    end
-    let t_window = t_end
-  end
-  meas tran t_first when port=0 rise=1 td=$&t_settled
-  meas tran t_last when port=0 rise=101 td=$&t_settled
-  let const.f_run[const.run] = 100 / (t_last - t_first)
+  meas tran swing_final pp port from=300n to=400n
+  meas tran t_early_first when port=0 rise=1 td=200n
+  meas tran t_early_last when port=0 rise=101 td=200n
+  meas tran t_first when port=0 rise=1 td=300n
+  meas tran t_last when port=0 rise=101 td=300n
+  let f_early = 100 / (t_early_last - t_early_first)
+  let f_late = 100 / (t_last - t_first)
+  let const.f_run[const.run] = f_late
   let const.amp_run[const.run] = swing_final / 2
-  let const.settle_run[const.run] = t_settled
+  let const.drift_run[const.run] = (f_late - f_early) / f_late * 1e6
   setplot const
   let run = run + 1
 end
@@ -89,9 +83,9 @@ end
 setplot const
 let f_mid_mhz = f_run[0] / 1e6
 let amp_v = amp_run[0]
-let settled_ns = settle_run[0] * 1e9
-let settled_moved_ns = settle_run[1] * 1e9
+let drift_ppm = drift_run[0]
+let drift_moved_ppm = drift_run[1]
 let push_mhz_per_v = abs(f_run[1] - f_run[0]) / abs(vdd_step) / 1e6
-print f_mid_mhz amp_v settled_ns settled_moved_ns push_mhz_per_v
+print f_mid_mhz amp_v drift_ppm drift_moved_ppm push_mhz_per_v
 .endc
 .end

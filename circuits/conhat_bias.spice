@@ -3,24 +3,33 @@
 .subckt conhat_bias iref vbpr vvar pd vdd vss
 
 * reference diode
-* L = 4 um on both mirror halves, because the copy's channel-length
+* L = 3 um on both mirror halves, because the copy's channel-length
 * modulation moves the tail current, and so the frequency, with vdd. The
 * mirror takes its gate from the diode directly. A filter there would keep
 * for microseconds the charge that the copy's channel returns to its gate
 * when its drain is released at wake-up, and the tail gate and the varactor
 * gates filter the reference's noise at 1 MHz anyway.
-xmr iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmr iref iref vss vss sky130_fd_pr__nfet_01v8 w=15 l=3 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * twenty-six times up into the pfet diode
 * 520 uA slews the tail's 30 pF gate filter through its bypass in about
 * 70 ns at wake-up, and its noise is filtered at the tail gate.
-xmm mir iref vss vss sky130_fd_pr__nfet_01v8 w=130 l=4 nf=26 ad=18.85 as=20.3 pd=137.54 ps=148.12
+* The copy's drain sits at vdd less the pfet diode's 1.29 V at ss, 1.62 V
+* and -40 C, 0.32 V. W/L = 130 keeps its saturation voltage well under
+* that, so that its current, and vvar and the tail with it, moves about
+* 11%/V with vdd there. A longer copy of the same W/L settles more slowly
+* after the charge kick at wake-up, because its gate grows faster than the
+* reference diode's gm.
+xmm mir iref vss vss sky130_fd_pr__nfet_01v8 w=390 l=3 nf=78 ad=56.55 as=58 pd=412.62 ps=423.2
 xmon vbpr pdb mir vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmd vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=1 nf=84 ad=60.9 as=62.35 pd=444.36 ps=454.94
 
 * vvar from a copied current into a resistor, not from vdd or the tank
 * about 1.6 mA into 725 ohm gives 1.17 V, centring the varactor's swing at
-* mid-tune. The varactor gates and the bank's off-state nodes recharge
+* mid-tune. At ss, 1.62 V and 100 C the copy has 0.32 V across it, about
+* 0.1 V over its saturation voltage, so vvar still moves about 0.2 V/V
+* with vdd there, and the varactors turn that into most of the pushing.
+* The varactor gates and the bank's off-state nodes recharge
 * from vvar at every wake-up, and 2.9 kohm left the frequency 0.2% high
 * for several hundred ns after READY, so the source resistance is a
 * quarter of that.
