@@ -73,7 +73,7 @@ Pins
      - coil connections of the drawn core
      - see Coils
 
-The loads and sources in the last column are those of the benches, and the figures in this datasheet hold for them. The IREF pin voltage is 0.893 to 0.919 V over the corners (operating point of bench tune, whole signoff run of commit 66f6872).
+The loads and sources in the last column are those of the benches, and the figures in this datasheet hold for them. The IREF pin voltage is 0.680 to 0.765 V over the corners (operating point of bench tune, whole signoff run of commit 5a1a23d).
 
 Operating conditions
 --------------------
@@ -123,7 +123,7 @@ The sequencer gates CLK50 with the raw EN, synchronises EN in two flops and then
 
 The latest capture of EN is when EN rises just after a falling edge of CLK50, because the first gated rising edge comes half a period later. Every wake-up bench uses that phase (EN 0.3 ns after a falling edge), so READY rises 14.5 CLK50 periods after EN. EN captured at once brings every event forward by up to half a period, together with the tank's start.
 
-.. list-table:: Wake-up at the latest EN phase, extracted core, whole signoff run of commit 66f6872 (bench macro)
+.. list-table:: Wake-up at the latest EN phase, extracted core, whole signoff run of commit 5a1a23d (bench macro)
    :header-rows: 1
 
    * - Event, time from EN
@@ -132,14 +132,14 @@ The latest capture of EN is when EN rises just after a falling edge of CLK50, be
      - ff_hot
      - Unit
    * - Tank at 90% of its final amplitude
-     - 103.7
-     - 116.7
-     - 94.3
+     - 95.4
+     - 108.5
+     - 86.6
      - ns
    * - Tank frequency (p-n) within 0.1% of final
-     - 164.2
-     - 222.4
-     - 208.9
+     - 189.2
+     - 189.4
+     - 223.6
      - ns
    * - buf_en rises
      - 270.2
@@ -147,9 +147,9 @@ The latest capture of EN is when EN rises just after a falling edge of CLK50, be
      - 270.2
      - ns
    * - CKOUT frequency within 0.1% of final
-     - 285.0
-     - 287.6
-     - 283.6
+     - 285.7
+     - 287.5
+     - 284.0
      - ns
    * - READY rises
      - 290.2
@@ -162,18 +162,18 @@ The latest capture of EN is when EN rises just after a falling edge of CLK50, be
      - 490.8
      - ns
 
-CKOUT is read from its first edge after buf_en, so its settling includes the buffer's start. At tt the tank runs about 0.09% above its final frequency until buf_en rises, and the buffer's load then pulls it down to its final frequency. Opening the filter bypasses at filter_on moves it by a further -0.03%. At tt and ff_hot READY follows the settled CKOUT by 5.21 and 6.60 ns. At ss_cold the bench reads CKOUT within 0.1% 2.70 ns before READY, and its last 4-cycle window before READY reads 0.05% below final (read from the CKOUT edges that the same run logs). An error of 0.05% in the simulated frequency moves that crossing past READY, and the final-state deck of the same bench read 0.09% low at 10 ps steps against 5 ps (failure log). At ss_cold READY and the 0.1% settling of CKOUT therefore coincide within the resolution of the simulation. "Final" is the frequency of a run of its own with the bypasses held closed. It lies 0.03 and 0.02% above the frequency at the end of the wake-up run, after filter_on, at tt and ss_cold, and 0.01% below it at ff_hot. The sequencer in these runs is the RTL in Icarus (through d_cosim) with kit output buffers.
+CKOUT is read from its first edge after buf_en, so its settling includes the buffer's start. At tt the tank runs about 0.07% above its final frequency until buf_en rises, and the buffer's load then pulls it down to its final frequency. Opening the filter bypasses at filter_on moves it by a further -0.03%. At tt and ff_hot READY follows the settled CKOUT by 4.51 and 6.17 ns. At ss_cold the bench reads CKOUT within 0.1% 2.74 ns before READY, and its last 4-cycle window before READY reads 0.07% below final (read from the CKOUT edges that the same run logs). An error of 0.03% in the simulated frequency moves that crossing past READY, and the final-state deck of the same bench read 0.09% low at 10 ps steps against 5 ps (failure log). At ss_cold READY and the 0.1% settling of CKOUT therefore coincide within the resolution of the simulation. "Final" is the frequency of a run of its own with the bypasses held closed. It lies 0.03 and 0.02% above the frequency at the end of the wake-up run, after filter_on, at tt and ss_cold, and 0.01% below it at ff_hot. The sequencer in these runs is the RTL in Icarus (through d_cosim) with kit output buffers.
 
 .. figure:: conhat_wakeup.png
 
-   Wake-up at tt from EN, extracted core (``signoff sim plots/conhat_plots.toml wake_wave`` at commit 66f6872, as ``make plots`` runs it, run build/plots/wake_tt, whose wake-up figures equal those of bench macro at tt in the whole signoff run of the same commit). The amplitude is half the p-n peak-to-peak in 1 ns bins, and the frequency error is that of each cycle of p-n, between rising zero crossings, against the final-state run. The dashed lines mark 90% of the final amplitude, plus and minus 0.1%, and the bench's own times to 90% amplitude and to CKOUT settling.
+   Wake-up at tt from EN, extracted core (``signoff sim plots/conhat_plots.toml wake_wave`` at commit 5a1a23d, as ``make plots`` runs it, run build/plots/wake_tt, whose wake-up figures equal those of bench macro at tt in the whole signoff run of the same commit). The amplitude is half the p-n peak-to-peak in 1 ns bins, and the frequency error is that of each cycle of p-n, between rising zero crossings, against the final-state run. The dashed lines mark 90% of the final amplitude, plus and minus 0.1%, and the bench's own times to 90% amplitude and to CKOUT settling.
 
 Electrical characteristics
 --------------------------
 
-The figures in the table below come from the whole signoff run of the macro configuration at commit 66f6872 (table spec/table.md and the bench logs beside it). In every bench the core is the extraction of the drawn layout (capacitance only, fingers merged), and the coils, bias, buffer and divider are schematics. The sign-off table calls such a row "met on the schematic", because some block of the bench is a schematic. Ranges under mismatch are over the fixed-seed samples at tt.
+The figures in the table below come from the whole signoff run of the macro configuration at commit 5a1a23d (table spec/table.md and the bench logs beside it). In every bench the core is the extraction of the drawn layout (capacitance only, fingers merged), and the coils, bias, buffer and divider are schematics. The sign-off table calls such a row "met on the schematic", because some block of the bench is a schematic. Ranges under mismatch are over the fixed-seed samples at tt.
 
-.. list-table:: Electrical characteristics, whole signoff run of commit 66f6872
+.. list-table:: Electrical characteristics, whole signoff run of commit 5a1a23d
    :header-rows: 1
 
    * - Parameter
@@ -186,15 +186,15 @@ The figures in the table below come from the whole signoff run of the macro conf
      - Netlist
    * - Phase noise at 1 MHz offset
      - near 1.25 GHz, ISF estimate
-     - -121.19
-     - -125.31
-     - -117.27
+     - -120.22
+     - -124.35
+     - -115.72
      - at most -112
      - dBc/Hz
      - extracted core
    * - Phase noise at 1 MHz offset under mismatch
      - three samples
-     - -121.53 to -121.13
+     - -120.62 to -120.12
      -
      -
      - at most -112
@@ -202,7 +202,7 @@ The figures in the table below come from the whole signoff run of the macro conf
      - extracted core
    * - Lowest frequency reached
      - code 111, VTUNE 0.2 V, at CKDIV
-     - 1159.2
+     - 1159.1
      - 1144.0
      - 1170.1
      - at most 1200
@@ -210,63 +210,63 @@ The figures in the table below come from the whole signoff run of the macro conf
      - extracted core
    * - Highest frequency reached
      - code 000, VTUNE 1.4 V, at CKDIV
-     - 1342.9
+     - 1342.5
      - 1370.3
-     - 1314.1
+     - 1312.4
      - at least 1300
      - MHz
      - extracted core
    * - Least overlap of adjacent codes
      - VTUNE 0.2 and 1.4 V
-     - 11.5
-     - 5.7
-     - 12.7
+     - 11.4
+     - 6.1
+     - 12.3
      - at least 0
      - MHz
      - extracted core
    * - Frequency at mid-tune
      - code 011, VTUNE 0.8 V, at CKDIV
-     - 1272.8
-     - 1272.5
-     - 1256.7
+     - 1272.4
+     - 1272.4
+     - 1255.2
      - 1200 to 1300 at tt
      - MHz
      - extracted core
    * - Supply pushing, magnitude
-     - code 011, VTUNE 0.8 V, 50 mV step
-     - 9.67
-     - 17.82
-     - 7.42
+     - code 011, VTUNE 0.8 V, 50 mV step, read once settled
+     - 10.46
+     - 16.52
+     - 9.82
      - at most 25
      - MHz/V
      - extracted core
    * - Tank amplitude, half the p-n peak-to-peak
      - code 011, VTUNE 0.8 V
-     - 0.942
+     - 0.943
      - 1.013
-     - 0.856
+     - 0.859
      -
      - V
      - extracted core
    * - EN to 90% of final amplitude
      -
-     - 103.7
-     - 116.7
-     - 94.3
+     - 95.4
+     - 108.5
+     - 86.6
      - at most 300
      - ns
      - extracted core, RTL sequencer
    * - EN to CKOUT within 0.1% of final
      -
-     - 285.0
-     - 287.6
-     - 283.6
+     - 285.7
+     - 287.5
+     - 284.0
      - at most 300
      - ns
      - extracted core, RTL sequencer
    * - EN to CKOUT within 0.1% of final under mismatch
      - five samples
-     - 285.0 to 285.7
+     - 285.8 to 286.8
      -
      -
      - at most 300
@@ -274,15 +274,15 @@ The figures in the table below come from the whole signoff run of the macro conf
      - extracted core, RTL sequencer
    * - READY after CKOUT has settled
      -
-     - 5.21
-     - 2.70
-     - 6.60
+     - 4.51
+     - 2.74
+     - 6.17
      - at least 0
      - ns
      - extracted core, RTL sequencer
    * - READY after CKOUT has settled under mismatch
      - five samples
-     - 4.54 to 5.22
+     - 3.41 to 4.42
      -
      -
      - at least 0
@@ -290,9 +290,9 @@ The figures in the table below come from the whole signoff run of the macro conf
      - extracted core, RTL sequencer
    * - Power from VDD while running
      - IREF excluded
-     - 8.75
+     - 8.77
      - 7.35
-     - 10.63
+     - 10.70
      - at most 13 at tt
      - mW
      - extracted core, RTL sequencer
@@ -307,7 +307,7 @@ The figures in the table below come from the whole signoff run of the macro conf
    * - Start-up margin, pair conductance over tank loss
      - -40 C and 100 C
      -
-     - 2.098 and 3.287
+     - 2.099 and 3.309
      -
      - at least 2
      -
@@ -322,9 +322,9 @@ The figures in the table below come from the whole signoff run of the macro conf
      - drawn layout
    * - Model against transistors, frequency at mid-tune
      - code 011, VTUNE 0.8 V
-     - 0.23
-     - 0.45
-     - 0.04
+     - 0.38
+     - 0.49
+     - 0.09
      - at most 1
      - %
      - model against extracted core
@@ -368,15 +368,15 @@ Tuning
 
 .. figure:: conhat_tune.png
 
-   Frequency against VTUNE for every bank code at tt, ss_cold and ff_hot, read at CKDIV and doubled, in steps of 0.2 V, extracted core (``signoff sim plots/conhat_plots.toml tune_curve`` at commit 66f6872, as ``make plots`` runs it, runs build/plots/tune_tt, tune_ss_cold and tune_ff_hot). The dashed lines mark the band edges of 1.20 and 1.30 GHz.
+   Frequency against VTUNE for every bank code at tt, ss_cold and ff_hot, read at CKDIV and doubled, in steps of 0.2 V, extracted core (``signoff sim plots/conhat_plots.toml tune_curve`` at commit 5a1a23d, as ``make plots`` runs it, runs build/plots/tune_tt, tune_ss_cold and tune_ff_hot). The dashed lines mark the band edges of 1.20 and 1.30 GHz.
 
-Each code spans 36.6 to 52.2 MHz over VTUNE at tt, 42.8 to 56.5 MHz at ss_cold and 32.3 to 44.0 MHz at ff_hot. The varactor curve is flat below about 0.6 V (-1 to 10 MHz/V between 0.2 and 0.4 V) and steepest between 0.6 and 1.0 V (38 to 98 MHz/V over 0.2 V steps). Code 100 runs 22 to 49 MHz below code 011, so the codes step down in order. The band edges of this sweep equal the sign-off rows within 0.3 MHz.
+Each code spans 36.0 to 52.7 MHz over VTUNE at tt, 42.8 to 56.4 MHz at ss_cold and 31.4 to 43.9 MHz at ff_hot. The varactor curve is flat below about 0.6 V (0 to 10 MHz/V between 0.2 and 0.4 V) and steepest between 0.6 and 1.0 V (40 to 98 MHz/V over 0.2 V steps). Code 100 runs 22 to 49 MHz below code 011, so the codes step down in order. The band edges of this sweep equal the sign-off rows of the same commit within 0.2 MHz.
 
-The band covers 1.20 to 1.30 GHz with adjacent codes overlapping at every crossing of 1.62 and 1.98 V with -40 and 100 C for tt, ss and ff transistors, with the passives paired as in the sign-off corners (design notes, section Crossings). The bottom of the band sits highest with ff transistors at -40 C (1188.8 MHz at 1.62 V) and the top lowest with ff transistors at 100 C (1314.1 MHz at ff_hot). With ss transistors and low resistors and capacitors at -40 C the lowest frequency is 1201.5 MHz, so at that crossing of the passives the bottom of the band is not reached.
+The band covers 1.20 to 1.30 GHz with adjacent codes overlapping at every crossing of 1.62 and 1.98 V with -40 and 100 C for tt, ss and ff transistors, with the passives paired as in the sign-off corners (design notes, section Crossings). The bottom of the band sits highest with ff transistors at -40 C (1189.2 MHz at 1.62 V) and the top lowest with ff transistors at 100 C (1312.4 MHz at ff_hot). With ss transistors and low resistors and capacitors at -40 C the lowest frequency is 1201.5 MHz, so at that crossing of the passives the bottom of the band is not reached.
 
 The gain at the operating point that the phase-noise estimate chooses near 1.25 GHz is given below.
 
-.. list-table:: Operating point of the phase-noise estimate, extracted core, whole signoff run of commit 66f6872
+.. list-table:: Operating point of the phase-noise estimate, extracted core, whole signoff run of commit 5a1a23d
    :header-rows: 1
 
    * - Corner
@@ -388,21 +388,21 @@ The gain at the operating point that the phase-noise estimate chooses near 1.25 
    * - tt
      - 1250.0
      - 100
-     - 1.022
-     - 54.2
-     - -10.33
+     - 1.027
+     - 53.7
+     - -10.37
    * - ss_cold
-     - 1248.3
+     - 1248.2
      - 100
-     - 1.146
+     - 1.147
      - 39.3
-     - -4.65
+     - -4.81
    * - ff_hot
-     - 1254.9
+     - 1255.9
      - 011
-     - 0.781
-     - 82.2
-     - -33.64
+     - 0.810
+     - 80.7
+     - -35.13
 
 K_I is the frequency change with the tail current, from a step of the tail current.
 
@@ -411,7 +411,7 @@ Phase noise
 
 The phase noise is an estimate, because ngspice has no periodic noise analysis. The impulse sensitivity function (ISF) of each tank node (p, n, a and b at 16 phases, the tail at 32) is measured from small charge injections in transient runs, and the tuning gain of every net that modulates a capacitance is measured from voltage steps. Each noise source's density comes from .noise at the operating point, at 1 MHz and at f0 to 5 f0. A thermal source adds Gamma_eff,rms squared times its density, and a flicker source adds Gamma_dc squared times its density. Sources on the tuning nets add as frequency noise, L = S_f / (2 f_m^2). The estimate runs at the code and VTUNE nearest 1.25 GHz at each corner. The method is described in the design notes (section Phase noise).
 
-.. list-table:: Phase noise at 1 MHz offset by group, tt, extracted core, whole signoff run of commit 66f6872
+.. list-table:: Phase noise at 1 MHz offset by group, tt, extracted core, whole signoff run of commit 5a1a23d
    :header-rows: 1
 
    * - Group
@@ -419,37 +419,37 @@ The phase noise is an estimate, because ngspice has no periodic noise analysis. 
      - dBc/Hz
    * - bias
      - reference diode, mirrors and filter resistors of the bias
-     - -126.06
+     - -123.55
    * - pair
      - cross-coupled pair
-     - -126.64
+     - -126.65
    * - tail
      - tail devices
-     - -130.54
+     - -130.59
    * - coil
      - coil series resistance
-     - -131.50
+     - -131.49
    * - varbias
      - vvar copy and varactor gate resistors
-     - -132.24
+     - -132.32
    * - harness
      - bench resistors on VTUNE, CODE, the supply and the control pins
-     - -132.27
+     - -132.35
    * - bank
      - bank switches and bias resistors
-     - -137.68
+     - -137.73
    * - buffer
      - buffer input stages
-     - -153.98
+     - -153.48
    * - total
      -
-     - -121.19
+     - -120.22
 
-The largest single sources at tt are the bias reference nfet diode (-128.68 dBc/Hz white and -130.36 dBc/Hz flicker, both through vvar and the varactor gates), each nfet of the pair (-132.77 and -132.87 dBc/Hz), the resistance of the 4.6 nH coil (-132.78 dBc/Hz), each tail pfet (-133.91 dBc/Hz) and the 1 kohm VTUNE source resistance of the bench (-134.51 dBc/Hz). By path, the tail current carries -130.30 dBc/Hz, vvar with the varactor gates -125.10 dBc/Hz and the rest -124.46 dBc/Hz. The estimate runs on code 100 near VTUNE 1.02 V at tt, above the steepest part of the varactor curve.
+The largest single sources at tt are the bias reference nfet diode (-125.19 dBc/Hz white and -129.53 dBc/Hz flicker, both through vvar and the varactor gates), each nfet of the pair (-132.83 and -132.90 dBc/Hz), the resistance of the 4.6 nH coil (-132.84 dBc/Hz), each tail pfet (-133.96 dBc/Hz) and the 1 kohm VTUNE source resistance of the bench (-134.60 dBc/Hz). By path, the tail current carries -130.37 dBc/Hz, vvar with the varactor gates -123.00 dBc/Hz and the rest -124.47 dBc/Hz. The estimate runs on code 100 near VTUNE 1.03 V at tt, above the steepest part of the varactor curve. The reference diode's share follows the gm of the nfet bias mirror, which is sized to keep the pushing within its limit at ss and 1.62 V (design notes, section Bias and filters).
 
 .. figure:: conhat_pnoise.png
 
-   Phase noise at tt from 10 kHz to 10 MHz by group, from the estimate at 1 MHz (pnoise report of the whole signoff run of commit 66f6872, extracted core). Each source's contribution at 1 MHz is extrapolated as 1/f^2 for a thermal source and 1/f^3 for a flicker source (a source with flicker density and no white density). The red point marks the limit of -112 dBc/Hz at 1 MHz.
+   Phase noise at tt from 10 kHz to 10 MHz by group, from the estimate at 1 MHz (pnoise report of the whole signoff run of commit 5a1a23d, extracted core). Each source's contribution at 1 MHz is extrapolated as 1/f^2 for a thermal source and 1/f^3 for a flicker source (a source with flicker density and no white density). The red point marks the limit of -112 dBc/Hz at 1 MHz.
 
 Note that the extrapolation ignores the shape of the bias filters. Noise that reaches the varactor gates through their filters (about 414 kohm against 4.7 pF, a corner near 80 kHz) falls faster than 1/f^2 above that corner, so below 1 MHz its true level is higher than drawn, by roughly 18 dB at 100 kHz. This is most of the bias group, led by the reference diode. The curves therefore hold only at 1 MHz.
 
@@ -460,7 +460,7 @@ model/conhat_vco.sv is a real-number SystemVerilog model of the macro for system
 
 The model solves the tank network from the port admittances of the extracted core, measured with the running waveform (fundamental and third harmonic), and the coils' series resistance. Frequency follows CODE, VTUNE and VDD, and the wake-up follows the sequencer's count, the measured settling of the tail current and vvar, and the tank's envelope equation. Phase noise at 1 MHz is an input to the walk, taken from the estimate's white and flicker parts at each corner.
 
-.. list-table:: Model against the extracted core at code 011 and VTUNE 0.8 V, bench model at commit 66f6872 (runs build/model_typical and build/model_sf)
+.. list-table:: Model against the extracted core at code 011 and VTUNE 0.8 V, bench model in the whole signoff run of commit 5a1a23d
    :header-rows: 1
 
    * - Figure
@@ -469,24 +469,24 @@ The model solves the tank network from the port admittances of the extracted cor
      - ff_hot
      - Unit
    * - Frequency, model
-     - 1277.7
-     - 1278.1
-     - 1259.0
+     - 1277.3
+     - 1277.9
+     - 1257.6
      - MHz
    * - Frequency, transistors
-     - 1274.7
-     - 1272.4
-     - 1258.5
+     - 1272.5
+     - 1271.7
+     - 1256.4
      - MHz
    * - Pushing, model and transistors
-     - 10.0 and 9.7
-     - 13.8 and 17.8
-     - 8.3 and 7.4
+     - 11.6 and 10.5
+     - 5.5 and 16.5
+     - 10.3 and 9.8
      - MHz/V
    * - Amplitude, model and transistors
-     - 0.98 and 0.93
+     - 0.99 and 0.93
      - 1.06 and 1.01
-     - 0.89 and 0.85
+     - 0.89 and 0.86
      - V
    * - EN to READY, model
      - 289.7
@@ -494,12 +494,12 @@ The model solves the tank network from the port admittances of the extracted cor
      - 289.7
      - ns
 
-In the same runs the model's amplitude is 4 to 6% high, and its K_I (-18.3 to -33.6 MHz/mA at code 011 and VTUNE 0.8 V) differs from the transistors' (-4.7 to -33.6 MHz/mA in the phase-noise estimate near 1.25 GHz, whole signoff run of commit 66f6872, extracted core), so the model is meant for frequency, tuning, wake-up logic and READY timing, not for amplitude-dependent figures.
+In the same runs the model's amplitude is 4 to 6% high, and its K_I (-18.3 to -33.5 MHz/mA at code 011 and VTUNE 0.8 V) differs from the transistors' (-4.8 to -35.1 MHz/mA in the phase-noise estimate near 1.25 GHz, whole signoff run of commit 5a1a23d, extracted core), so the model is meant for frequency, tuning, wake-up logic and READY timing, not for amplitude-dependent figures. The model's pushing is 3 times low at ss_cold. It comes from block drives of about 25 ns at each supply, while bench push reads the frequency after 300 ns and so also takes in what settles over the first 200 ns or so of running, such as the rise of vvar and the varactor gates while the tank swings; that part is not in the model and is most of the pushing at ss_cold. Bench push's figures are the ones to use for the supply.
 
 Sequencer
 ---------
 
-The sequencer (rtl/conhat_seq.sv) is synthesised to 23 sky130_fd_sc_hd cells with 11 flops. In the whole signoff run of commit 66f6872 (bench flow, routed sequencer) it routes in the stock OpenROAD flow in an 80 x 80 um area with 8.11 ns of setup slack and 0.17 ns of hold slack over the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty with a 5% derate, and no routing or antenna violation. EN is asynchronous and reaches every flop's reset within 10 ns. A reset test with the kit's Verilog models shows every output known once EN has been low while VDD rose and for one CLK50 cycle after. With EN high while VDD rises the flops hold unknown states, and the outputs stay unknown until EN falls.
+The sequencer (rtl/conhat_seq.sv) is synthesised to 23 sky130_fd_sc_hd cells with 11 flops. In the whole signoff run of commit 5a1a23d (bench flow, routed sequencer) it routes in the stock OpenROAD flow in an 80 x 80 um area with 8.11 ns of setup slack and 0.17 ns of hold slack over the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty with a 5% derate, and no routing or antenna violation. EN is asynchronous and reaches every flop's reset within 10 ns. A reset test with the kit's Verilog models shows every output known once EN has been low while VDD rose and for one CLK50 cycle after. With EN high while VDD rises the flops hold unknown states, and the outputs stay unknown until EN falls.
 
 Coils
 -----
@@ -543,8 +543,8 @@ The integrator must supply:
 
 - the three coils above, with at least the Q given at 1.25 GHz and at 3.75 GHz,
 - IREF of 20 uA sunk into the macro, settled before EN rises,
-- VTUNE from a source of 1 kohm or less, whose thermal noise (4.1 nV/rtHz) adds -134.51 dBc/Hz at tt, while any other noise on VTUNE at 1 MHz adds through the VTUNE gain above,
-- CODE[2:0] held static in operation, from clean levels, because the bank switches turn noise on CODE into frequency noise (the 1 kohm source of CODE2 alone adds -137.20 dBc/Hz at tt),
+- VTUNE from a source of 1 kohm or less, whose thermal noise (4.1 nV/rtHz) adds -134.60 dBc/Hz at tt, while any other noise on VTUNE at 1 MHz adds through the VTUNE gain above,
+- CODE[2:0] held static in operation, from clean levels, because the bank switches turn noise on CODE into frequency noise (the 1 kohm source of CODE2 alone adds -137.28 dBc/Hz at tt),
 - CLK50 at 50 MHz whenever EN is high, with EN low while VDD rises and for one CLK50 cycle after,
 - loads on CKOUT and CKDIV no larger than one sky130_fd_sc_hd__clkbuf_8 input and 20 fF.
 
@@ -559,7 +559,7 @@ The rail is shared with switching logic, and its noise at 1 MHz adds to the phas
 
 The budget is the difference, as powers, between the limit of -112 dBc/Hz and the estimate without rail noise. The estimate's own supply is an ideal source through 0.1 ohm.
 
-.. list-table:: Allowed rail noise density at 1 MHz, whole signoff run of commit 66f6872 (estimate and bench push)
+.. list-table:: Allowed rail noise density at 1 MHz, whole signoff run of commit 5a1a23d (estimate and bench push) and make crossings at the same commit (run build/crossings/push), extracted core
    :header-rows: 1
 
    * - Case
@@ -568,24 +568,29 @@ The budget is the difference, as powers, between the limit of -112 dBc/Hz and th
      - K_push (MHz/V)
      - Rail density (nV/rtHz)
    * - tt
-     - -121.19
-     - -112.56
-     - 9.67
-     - 344
+     - -120.22
+     - -112.71
+     - 10.46
+     - 313
    * - ss_cold
-     - -125.31
-     - -112.21
-     - 17.82
-     - 195
+     - -124.35
+     - -112.26
+     - 16.52
+     - 209
    * - ff_hot
-     - -117.27
-     - -113.53
-     - 7.42
-     - 402
-   * - worst estimate with worst pushing
-     - -117.27
-     - -113.53
-     - 17.82
-     - 167
+     - -115.72
+     - -114.40
+     - 9.82
+     - 274
+   * - worst estimate with the worst pushing of the sign-off corners
+     - -115.72
+     - -114.40
+     - 16.52
+     - 163
+   * - worst estimate with the worst pushing of the crossings
+     - -115.72
+     - -114.40
+     - 22.25
+     - 121
 
-The rail noise at 1 MHz offset must therefore stay below 167 nV/rtHz to hold -112 dBc/Hz at every corner. The pushing is the static figure of bench push (a 50 mV step at code 011 and VTUNE 0.8 V, bias filter bypasses closed), taken to hold at 1 MHz. The rail noise is taken to be uncorrelated with the circuit's own noise.
+The rail noise at 1 MHz offset must therefore stay below 121 nV/rtHz to hold -112 dBc/Hz at every corner and crossing. The last row takes the pushing with ss transistors at 1.62 V and 100 C, the worst of make crossings, with the worst estimate of the sign-off corners, because the estimate has not been run at the crossings. The pushing is the static figure of bench push (a 50 mV step at code 011 and VTUNE 0.8 V, bias filter bypasses closed, the frequency read from 300 to about 380 ns of each run, once vvar has settled), taken to hold at 1 MHz. The rail noise is taken to be uncorrelated with the circuit's own noise.

@@ -11,7 +11,7 @@ The third harmonic at the running frequency then sees a nearly real impedance. A
 
 Pair and tail
 -------------
-The pair is 504 um of nfet_01v8 in fingers of 7 um and 990 um of pfet_01v8 in fingers of 4.5 um, both at L = 0.15 um and contacted at both ends, with the pfet wells on the tail. At ss, 1.62 V and -40 C the two thresholds (0.777 V for the nfet and 0.919 V for the pfet in an operating point of the earlier 5 um fingers) add up to more than the supply leaves the pair, so the pair starts in weak inversion, its current is set by the voltage it gets, and its gm follows that current: the tail then sits 35 mV below vdd carrying 0.71 mA of its 2.1 mA. In the kit's models, at that corner and the same gate voltage, 7 um nfet fingers carry about a third more current per um than 5 um ones and 4.5 um pfet fingers about 5% more, so the finger widths raise the start-up margin at no cost in capacitance, though the longer nfet fingers add gate resistance (section Layout), and the margin pays for the larger bit 2 that the band needs at -40 C with fast transistors (failure log). 4 um pfet fingers carry more still, but over 1000 um their row is wider than the tail rows, whose spines run beside it. The start-up margin at ss_cold is 2.098 at -40 C and 3.287 at 100 C (the whole signoff run of commit 66f6872). Tying the wells to vdd raised K_I to -91.8 MHz/mA (failure log). The tail is two 850 um pfets at L = 1 um carrying 2.1 mA.
+The pair is 504 um of nfet_01v8 in fingers of 7 um and 990 um of pfet_01v8 in fingers of 4.5 um, both at L = 0.15 um and contacted at both ends, with the pfet wells on the tail. At ss, 1.62 V and -40 C the two thresholds (0.777 V for the nfet and 0.919 V for the pfet in an operating point of the earlier 5 um fingers) add up to more than the supply leaves the pair, so the pair starts in weak inversion, its current is set by the voltage it gets, and its gm follows that current: the tail then sits 35 mV below vdd carrying 0.71 mA of its 2.1 mA. In the kit's models, at that corner and the same gate voltage, 7 um nfet fingers carry about a third more current per um than 5 um ones and 4.5 um pfet fingers about 5% more, so the finger widths raise the start-up margin at no cost in capacitance, though the longer nfet fingers add gate resistance (section Layout), and the margin pays for the larger bit 2 that the band needs at -40 C with fast transistors (failure log). 4 um pfet fingers carry more still, but over 1000 um their row is wider than the tail rows, whose spines run beside it. The start-up margin at ss_cold is 2.099 at -40 C and 3.309 at 100 C (the whole signoff run of commit 5a1a23d). Tying the wells to vdd raised K_I to -91.8 MHz/mA (failure log). The tail is two 850 um pfets at L = 1 um carrying 2.1 mA.
 
 Tuning
 ------
@@ -19,19 +19,19 @@ Each varactor side is six kit varactors of ``w=5 l=0.5`` with ``m=13``, with the
 
 Bias and filters
 ----------------
-IREF feeds an nfet diode at L = 4 um, copied 26 times into a 520 uA pfet diode (vbpr). vvar is a copy of 1.6 mA into 725 ohm. The low source resistance is needed at wake-up, because vvar falls to 0 V in power-down and must recharge the varactor gates and the bank's off-state nodes before READY (failure log).
+IREF feeds an nfet diode at L = 3 um, copied 26 times into a 520 uA pfet diode (vbpr). The copy is 390 um wide (W/L = 130), so that at ss, 1.62 V and -40 C, where the pfet diode leaves it 0.32 V, it stays 0.19 V above its saturation voltage and its current moves about 11%/V with vdd. vvar is a copy of 1.6 mA into 725 ohm. With ss transistors at 1.62 V and 100 C that pfet copy has 0.32 V across it, about 0.1 V above its saturation voltage, so vvar moves about 0.2 V/V with vdd there, which is most of the pushing at that corner. The low source resistance is needed at wake-up, because vvar falls to 0 V in power-down and must recharge the varactor gates and the bank's off-state nodes before READY (failure log).
 
 The tail gate is filtered by 2.8 Mohm of res_high_po and 30 pF (nine 30 um MIMs and the tail's own gate), a 2 kHz corner with R C^2 near 2.5e-15 ohm F^2, which puts the resistor's own noise on the gate 20 dB below the first cut's 1 kohm. Each varactor gate is filtered by 400 kohm against its 4 pF. A transmission gate bypasses each filter from power-down until the sequencer's filter_on output rises ten CLK50 cycles after READY, so the diode slews the 30 pF directly and vvar charges the gates through 2 kohm. The varactor gates' switches drive a 16 um MIM that feeds the gate through 2 kohm, because a switch on the gate itself would see its swing of about 1 V and rectify it. Their pfets sit in wells on vvar, since vvar falls to 0.93 V at ss with low resistors, where a well on vdd left the switch at 37 kohm (failure log). Nothing leaks into the tail gate but switch junctions. Bench bypass reads the operating points with the bypasses open and closed and turns the shift of the supply current into frequency with its own K_I: 13.6 ppm at ff_hot (schematic, before the band was recentred), against the plan's 200 ppm.
 
 Wake-up
 -------
-The sequencer counts 14 gated CLK50 edges from EN to buf_en and raises READY one cycle later, then filter_on ten cycles after READY. Bench macro raises EN 0.3 ns after a CLK50 falling edge, which puts buf_en at 270.2 ns and READY at 290.2 to 290.3 ns (extracted core, bench macro in the whole signoff run of commit 66f6872). The and2 that gates CLK50 with the raw EN passes the next rising edge, and the synchroniser's first flop takes that edge as its first count, so EN just after a falling edge waits half a period for its first edge. EN just after a rising edge was captured at once in a kit-cell run at tt (the first flop's output 0.46 ns after EN), because the and2's output then rises with EN while CLK50 is high. The latest capture is therefore EN just after a falling edge (finding S12). "Final" is read from a run of its own with the bypasses held closed (deck macro_final), and the frequency at the end of the wake-up run is read at least 300 ns after filter_on. Both decks step at 5 ps at most, because at 10 ps the final-state run read 0.09% low at tt (failure log). The final-state deck places every kit cell of the wake-up deck in the same order, because mismatch is drawn instance by instance in netlist order, and a deck without the clock, enable and sequencer drivers simulated another macro (failure log). The figures at every corner and sample are in the README.
+The sequencer counts 14 gated CLK50 edges from EN to buf_en and raises READY one cycle later, then filter_on ten cycles after READY. Bench macro raises EN 0.3 ns after a CLK50 falling edge, which puts buf_en at 270.2 ns and READY at 290.2 to 290.3 ns (extracted core, bench macro in the whole signoff run of commit 5a1a23d). The and2 that gates CLK50 with the raw EN passes the next rising edge, and the synchroniser's first flop takes that edge as its first count, so EN just after a falling edge waits half a period for its first edge. EN just after a rising edge was captured at once in a kit-cell run at tt (the first flop's output 0.46 ns after EN), because the and2's output then rises with EN while CLK50 is high. The latest capture is therefore EN just after a falling edge (finding S12). "Final" is read from a run of its own with the bypasses held closed (deck macro_final), and the frequency at the end of the wake-up run is read at least 300 ns after filter_on. Both decks step at 5 ps at most, because at 10 ps the final-state run read 0.09% low at tt (failure log). The final-state deck places every kit cell of the wake-up deck in the same order, because mismatch is drawn instance by instance in netlist order, and a deck without the clock, enable and sequencer drivers simulated another macro (failure log). The figures at every corner and sample are in the README.
 
 Phase noise
 -----------
 Bench pnoise searches the code and VTUNE nearest 1.25 GHz at each corner and sample, measures the ISF at p, n, a, b (16 phases) and the tail (32 phases) from charge injections run one after another, and takes each tuning net's gain from a step up and then down on that net alone, read between the two levels. The vvar path is then stepped as a whole in a run of its own and must agree with the sum of its parts within 10%. Every transient starts with the filter bypasses closed and opens them at 60 ns, so the varactor gates start at vvar, as they are in the running macro. The breakdown is printed by path: the tail current, vvar with the varactor gates, and the rest.
 
-In the whole signoff run of the macro at commit 66f6872 (extracted core) the estimate read:
+In the whole signoff run of the macro at commit 5a1a23d (extracted core) the estimate read:
 
 .. list-table::
    :header-rows: 1
@@ -47,66 +47,66 @@ In the whole signoff run of the macro at commit 66f6872 (extracted core) the est
      - K_I, Gamma_dc (MHz/mA)
    * - tt
      - 1250.0
-     - 4, 1.022
-     - -121.19
-     - -130.30
-     - -125.10
-     - -124.46
-     - -10.33
-     - -10.63
+     - 4, 1.026
+     - -120.22
+     - -130.37
+     - -123.00
+     - -124.47
+     - -10.37
+     - -10.13
    * - ss_cold
-     - 1248.3
-     - 4, 1.146
-     - -125.31
-     - -135.50
-     - -129.36
-     - -128.23
-     - -4.65
-     - -4.46
+     - 1248.2
+     - 4, 1.147
+     - -124.35
+     - -135.48
+     - -127.29
+     - -128.16
+     - -4.81
+     - -4.80
    * - ff_hot
-     - 1254.9
-     - 3, 0.781
-     - -117.27
-     - -123.41
-     - -122.52
-     - -120.65
-     - -33.64
-     - -33.60
+     - 1255.9
+     - 3, 0.810
+     - -115.72
+     - -122.42
+     - -120.17
+     - -119.40
+     - -35.13
+     - -34.32
    * - tt, sample 1
      - 1250.0
-     - 4, 1.006
-     - -121.19
-     - -130.46
-     - -125.06
-     - -124.46
-     - -10.21
-     - -10.19
+     - 4, 1.009
+     - -120.19
+     - -130.47
+     - -122.95
+     - -124.43
+     - -10.22
+     - -10.31
    * - tt, sample 2
      - 1250.0
-     - 4, 1.019
-     - -121.13
-     - -130.35
-     - -124.94
-     - -124.46
-     - -10.29
-     - -10.46
+     - 4, 1.024
+     - -120.12
+     - -130.34
+     - -122.85
+     - -124.43
+     - -10.36
+     - -10.59
    * - tt, sample 3
      - 1250.0
-     - 4, 1.028
-     - -121.54
-     - -130.27
-     - -125.72
-     - -124.68
-     - -11.50
-     - -11.49
+     - 4, 1.034
+     - -120.62
+     - -130.30
+     - -123.63
+     - -124.69
+     - -11.54
+     - -11.34
 
-The path columns are in dBc/Hz. The vvar path check read 0.9996 to 1.0060. The worst corner, ff_hot, is 5.3 dB inside the limit, and tt meets the stretch row at -121.19 dBc/Hz, 3.2 dB inside. At tt the search lands on code 100 near VTUNE 1.02 V, above the varactors' steepest part, and the rest (mostly the pair, the coils and the tail devices' own noise at the tank) and the vvar path carry about equal noise. At ff_hot it lands on code 011 at 0.78 V and at 1254.9 MHz, 0.4% above 1.25 GHz, and every path is larger: there the running third harmonic lies 2.8% above the 3f0 peak (bench peak in section Tank), so K_I is -33.6 MHz/mA and the tail current path reaches -123.41 dBc/Hz. The two K_I figures agree within 3% except at ss_cold (4.1%), which the estimator prints as a warning (finding S14).
+The path columns are in dBc/Hz. The vvar path check read 0.9964 to 1.0069. The worst corner, ff_hot, is 3.7 dB inside the limit, and tt meets the stretch row at -120.22 dBc/Hz, 2.2 dB inside. At tt the search lands on code 100 near VTUNE 1.03 V, above the varactors' steepest part, and the vvar path (-123.00 dBc/Hz, led by the bias reference) carries a little more noise than the rest (mostly the pair, the coils and the tail devices' own noise at the tank). The bias mirror of W/L = 130 that holds the pushing (failure log) has twice the gm of the earlier 130 um at L = 4 um, and the bias group is 2.5 dB higher at tt than at commit 66f6872, which costs 0.97 dB of the total at tt and 1.55 dB at ff_hot. At ff_hot the search lands on code 011 at 0.81 V and at 1255.9 MHz, 0.5% above 1.25 GHz, and every path is larger: there the running third harmonic lies 2.8% above the 3f0 peak (bench peak in section Tank), so K_I is -35.1 MHz/mA and the tail current path reaches -122.42 dBc/Hz. The two K_I figures agree within 3% at every corner and sample (finding S14).
 
 The plain LC variant (``make plain-lc``, the 3f0 coils shorted, L1 at 5.08 nH to keep the small-signal resonance, extracted core, commit 461bbd3) read -120.23 dBc/Hz at tt at 1247.5 MHz, with Gamma_rms 0.189 at p, K_I of -25.4 MHz/mA and paths of -127.6 (tail current), -122.4 (vvar) and -127.0 dBc/Hz (the rest). The class-F3 tank's run at tt in the CI run of the same commit, with the pair of 5 um fingers, read Gamma_rms 0.183 at p and K_I of -6.3 MHz/mA. The 3f0 network thus cuts K_I by a factor of four and Gamma_rms by 3%, but the rest is 3.1 dB worse, because the two 3f0 coils add their loss to the tank and the plain tank swings 17% more charge at p. On the whole the class-F3 tank was 0.7 dB worse than the plain LC tank at tt in this estimate. The comparison has not been run on the present pair.
 
 Crossings
 ---------
-``make crossings`` runs benches startup, tune, push and macro on the extracted core at corners that the sign-off corners leave out (configuration crossings/conhat_crossings.toml, outside signoff/, so CI does not run it). These are every crossing of 1.62 and 1.98 V with -40 and 100 C for tt, ss and ff transistors, with the passives paired as the sign-off corners pair them (ss with resistors and capacitors high, ff with low), and two corners with the passives crossed. ss, 1.62 V, -40 C and ff, 1.98 V, 100 C are the sign-off corners ss_cold and ff_hot, whose figures are in the README. The table gives benches startup and tune from ``make crossings`` at commit 55057da (runs build/crossings/startup and build/crossings/tune) and bench push from the same at commit 66f6872 (run build/crossings/push), extracted core; the two cores differ only by the metal 2 strap gap in the nfet row, which takes 0.3 and 0.4 fF off p and n. Bench macro was stopped at its start and has not been run at the crossings on this pair.
+``make crossings`` runs benches startup, tune, push and macro on the extracted core at corners that the sign-off corners leave out (configuration crossings/conhat_crossings.toml, outside signoff/, so CI does not run it). These are every crossing of 1.62 and 1.98 V with -40 and 100 C for tt, ss and ff transistors, with the passives paired as the sign-off corners pair them (ss with resistors and capacitors high, ff with low), and two corners with the passives crossed. ss, 1.62 V, -40 C and ff, 1.98 V, 100 C are the sign-off corners ss_cold and ff_hot, whose figures are in the README. The table gives benches startup, tune and push from ``make crossings`` at commit 5a1a23d (runs build/crossings/startup, build/crossings/tune and build/crossings/push), extracted core. Bench macro has not been run at the crossings on this pair.
 
 .. list-table::
    :header-rows: 1
@@ -118,85 +118,85 @@ Crossings
      - Start-up margin (at least 2)
      - Pushing (MHz/V, at most 25)
    * - tt, 1.62 V, -40 C
-     - 1167.5
-     - 1366.0
-     - 11.0
-     - 3.406
-     - 13.05
-   * - tt, 1.98 V, -40 C
-     - 1166.5
-     - 1361.2
-     - 10.9
-     - 4.703
-     - 2.89
-   * - tt, 1.62 V, 100 C
-     - 1149.5
-     - 1319.5
-     - 11.6
+     - 1167.4
+     - 1365.8
+     - 11.1
      - 3.408
-     - 12.72
-   * - tt, 1.98 V, 100 C
+     - 11.84
+   * - tt, 1.98 V, -40 C
+     - 1166.1
+     - 1361.4
+     - 11.1
+     - 4.717
+     - 8.45
+   * - tt, 1.62 V, 100 C
      - 1149.6
-     - 1315.6
-     - 11.6
-     - 3.524
-     - 6.79
+     - 1318.4
+     - 11.5
+     - 3.431
+     - 15.75
+   * - tt, 1.98 V, 100 C
+     - 1149.7
+     - 1314.5
+     - 11.3
+     - 3.549
+     - 10.42
    * - ss, 1.98 V, -40 C
-     - 1143.3
+     - 1143.4
      - 1366.9
      - 5.5
-     - 4.600
-     - 6.91
+     - 4.604
+     - 10.86
    * - ss, 1.62 V, 100 C
      - 1128.3
-     - 1330.0
-     - 6.7
-     - 3.287
-     - 19.46
+     - 1329.2
+     - 6.6
+     - 3.309
+     - 22.25
    * - ss, 1.98 V, 100 C
-     - 1127.8
-     - 1325.9
-     - 5.4
-     - 3.432
-     - 16.06
+     - 1128.1
+     - 1325.2
+     - 4.8
+     - 3.452
+     - 10.87
    * - ff, 1.62 V, -40 C
-     - 1188.8
-     - 1368.3
-     - 16.3
-     - 4.621
-     - 22.51
+     - 1189.2
+     - 1367.7
+     - 16.8
+     - 4.629
+     - 18.49
    * - ff, 1.98 V, -40 C
-     - 1187.6
-     - 1363.1
+     - 1187.4
+     - 1362.2
      - 16.0
-     - 5.011
-     - 8.63
+     - 5.037
+     - 12.47
    * - ff, 1.62 V, 100 C
      - 1170.1
-     - 1318.0
-     - 12.9
-     - 3.383
-     - 16.51
+     - 1316.8
+     - 12.8
+     - 3.408
+     - 13.98
    * - ss, res and cap low, 1.62 V, -40 C
      - 1201.5
      - 1382.9
-     - 9.2
-     - 2.339
-     - 22.45
+     - 9.1
+     - 2.340
+     - 17.21
    * - ff, res and cap high, 1.62 V, 100 C
-     - 1118.0
-     - 1308.0
-     - 6.0
-     - 2.980
-     - 12.18
+     - 1118.2
+     - 1307.1
+     - 5.7
+     - 3.002
+     - 10.07
 
-Every crossing with paired passives covers 1200 to 1300 MHz with adjacent codes overlapping. The bottom of the band sits highest with ff transistors at -40 C, 11.2 MHz inside the limit at 1.62 V, and the top lowest with tt transistors at 1.98 V and 100 C, 15.6 MHz inside. Bench tune steps at 10 ps, which reads about 0.09% low against 5 ps (the final-state deck at tt, failure log), about 1.1 MHz at the bottom of the band. The band misses 1200 MHz only with ss transistors and low resistors and capacitors at -40 C (1201.5 MHz), where the MIM corner raises the whole band, and that miss stands on the pending list. The least overlap, 5.4 MHz, is between codes 011 and 100 with ss transistors at 100 C. Pushing meets its limit at every crossing as bench push reads it, with the least margin with ff transistors at 1.62 V and -40 C (22.51 MHz/V).
+Every crossing with paired passives covers 1200 to 1300 MHz with adjacent codes overlapping. The bottom of the band sits highest with ff transistors at -40 C, 10.8 MHz inside the limit at 1.62 V, and the top lowest with tt transistors at 1.98 V and 100 C, 14.5 MHz inside. Bench tune steps at 10 ps, which reads about 0.09% low against 5 ps (the final-state deck at tt, failure log), about 1.1 MHz at the bottom of the band. The band misses 1200 MHz only with ss transistors and low resistors and capacitors at -40 C (1201.5 MHz), where the MIM corner raises the whole band, and that miss stands on the pending list. The least overlap, 4.8 MHz, is between codes 011 and 100 with ss transistors at 1.98 V and 100 C. Bench push reads the frequency over 100 cycles from 300 ns of a 400 ns run, once vvar has settled, and pushing meets its limit at every crossing, with the least margin with ss transistors at 1.62 V and 100 C (22.25 MHz/V).
 
 Layout
 ------
 layout/conhat_core.tcl draws conhat_core in Magic from the kit's device generators, with every size in one table at its top. The pair is interdigitated in a common centroid with dummies, in fingers of 7 um (nfet) and 4.5 um (pfet) contacted at both ends. The tail sits in its own guard ring, the varactors and the bank are mirrored about the tank's centre line, and the wiring that carries the tank current is wide. Every port is labelled on metal in the top cell, and the inner nets that the benches probe carry their schematic names. signoff extracts the capacitance, and layout/merge_fingers.tcl merges each transistor's fingers into one kit device with nf and groups the varactor fingers 13 at a time, as the schematic writes them, which keeps the benches' run time near the schematic's.
 
-The models carry no gate resistance and signoff extracts capacitance only, so ``make rc`` builds an RC netlist of the pair (finding S13). Magic's resistance extraction of the whole core stops with a crash, so rc/extract.tcl extracts resistance on p, n and tail alone from the same GDS, and rc/splice.py puts those nets, with the devices on them, into the capacitance-only netlist, adds the poly under each finger (contacted at both ends) and joins like fingers within 25 um of one row so that it simulates in time. Removing every resistor from the spliced netlist gives the capacitance-only start-up figure exactly. Start-up at ss_cold reads (capacitance only from the whole signoff run of commit 66f6872, RC from ``signoff sim rc/conhat_rc.toml startup`` at commit 66f6872, run build/rc_startup):
+The models carry no gate resistance and signoff extracts capacitance only, so ``make rc`` builds an RC netlist of the pair (finding S13). Magic's resistance extraction of the whole core stops with a crash, so rc/extract.tcl extracts resistance on p, n and tail alone from the same GDS, and rc/splice.py puts those nets, with the devices on them, into the capacitance-only netlist, adds the poly under each finger (contacted at both ends) and joins like fingers within 25 um of one row so that it simulates in time. Removing every resistor from the spliced netlist gives the capacitance-only start-up figure exactly. Start-up at ss_cold reads (capacitance only from the whole signoff run of commit 5a1a23d, RC from ``signoff sim rc/conhat_rc.toml startup`` at commit 5a1a23d, run build/rc_startup):
 
 .. list-table::
    :header-rows: 1
@@ -205,11 +205,11 @@ The models carry no gate resistance and signoff extracts capacitance only, so ``
      - Capacitance only
      - RC on p, n and tail
    * - Start-up margin, ss_cold, -40 C
-     - 2.098
+     - 2.099
      - 1.799
    * - Start-up margin, ss_cold, 100 C
-     - 3.287
-     - 2.900
+     - 3.309
+     - 2.919
 
 The RC margin at -40 C misses 2 and stands on the pending list. On the earlier pair of 5 um fingers (commit 017998a) the resistance from each port to the pair's gates was about 4.7 ohm, against 0.9 ohm to the drains and 1.2 ohm for the tail, nearly all of it along the gate bars in the pair rows. It lowered the small-signal resonance by about 3.5% and the start-up margin at ss_cold and -40 C from 2.072 to 1.829, and the phase noise at tt read -117.55 dBc/Hz on the RC netlist against -123.15 on the capacitance-only core, with the estimator of that commit (failure log). The RC phase-noise run has not been repeated on the present pair. In the CI run of commit 461bbd3 one pnoise run on the capacitance-only core took 2551 s at tt and one macro run 555 s at ss_cold, on a machine shared with other runs.
 
@@ -234,9 +234,9 @@ Bench model (measure/model.tcl) takes every parameter from its own block runs at
 7. The model runs in Icarus at code 011 and VTUNE 0.8 V from EN.
 8. The whole VCO runs on transistors at code 011 and VTUNE 0.8 V (deck push), and model.freq_error_pct compares the two frequencies.
 
-No parameter is taken from the whole-VCO run. The phase walk's white and flicker densities at 1 MHz are the exception to running everything at the corner. They come from model/conhat_vco_noise.csv, typed out by model/noise_table.tcl from the pnoise reports of the whole signoff run of commit 66f6872, because the estimator takes about 30 minutes a corner. The model reads the walk back from CKOUT's edges (walk_pn_1mhz_dbc) beside the density it was given (pn_1mhz_dbc). tests/model/run.tcl checks the arithmetic, the network on a three-element case with an exact root, the walk read back within 1 dB and the noise table, with a garbled input of each kind.
+No parameter is taken from the whole-VCO run. The phase walk's white and flicker densities at 1 MHz are the exception to running everything at the corner. They come from model/conhat_vco_noise.csv, typed out by model/noise_table.tcl from the pnoise reports of the whole signoff run of commit 5a1a23d, because the estimator takes about 30 minutes a corner. The model reads the walk back from CKOUT's edges (walk_pn_1mhz_dbc) beside the density it was given (pn_1mhz_dbc). tests/model/run.tcl checks the arithmetic, the network on a three-element case with an exact root, the walk read back within 1 dB and the noise table, with a garbled input of each kind.
 
-Bench model at commit 66f6872, with the noise table above (``signoff sim`` at tt, run build/model_typical, and at ss_cold and ff_hot, run build/model_sf, extracted core):
+Bench model in the whole signoff run of commit 5a1a23d, extracted core. That run took its noise table from the pnoise reports of commit 66f6872, so its phase-noise row gives the older densities; the table above, from the same run's own pnoise reports, is 0.97 to 1.55 dB higher. With that table the typical parameters (make model/typical/conhat_vco_params.svh, run build/model_typical, same commit) read -120.22 dBc/Hz given and -121.60 read back at tt:
 
 .. list-table::
    :header-rows: 1
@@ -246,55 +246,55 @@ Bench model at commit 66f6872, with the noise table above (``signoff sim`` at tt
      - ss_cold
      - ff_hot
    * - Frequency, model (MHz)
-     - 1277.7
-     - 1278.1
-     - 1259.0
+     - 1277.3
+     - 1277.9
+     - 1257.6
    * - Frequency, transistors (MHz)
-     - 1274.7
-     - 1272.4
-     - 1258.5
+     - 1272.5
+     - 1271.7
+     - 1256.4
    * - Error (%)
-     - 0.23
-     - 0.45
-     - 0.04
+     - 0.38
+     - 0.49
+     - 0.09
    * - Amplitude, model and transistors (V)
-     - 0.984 and 0.931
+     - 0.985 and 0.932
      - 1.060 and 1.009
-     - 0.889 and 0.854
+     - 0.893 and 0.857
    * - Third harmonic of p-n, model (ratio, phase)
-     - 0.109, 49 deg
+     - 0.110, 49 deg
      - 0.109, 30 deg
-     - 0.053, 59 deg
+     - 0.053, 58 deg
    * - Pushing, model and transistors (MHz/V)
-     - 10.05 and 9.67
-     - 13.83 and 17.83
-     - 8.33 and 7.42
+     - 11.64 and 10.46
+     - 5.46 and 16.52
+     - 10.31 and 9.82
    * - K_I, model (MHz/mA)
      - -19.7
      - -18.3
-     - -33.6
+     - -33.5
    * - vvar gain, model (MHz/V)
-     - -81.0
+     - -81.1
      - -74.7
-     - -80.6
+     - -81.0
    * - EN to 90% amplitude, model (ns)
-     - 101.7
-     - 101.7
      - 92.2
+     - 61.2
+     - 82.7
    * - EN to tank within 0.1%, model (ns)
-     - 171.7
-     - 200.2
-     - 214.7
+     - 189.7
+     - 162.7
+     - 231.2
    * - EN to READY, model (ns)
      - 289.7
      - 289.7
      - 289.7
    * - Phase noise at 1 MHz, density given and walk read back (dBc/Hz)
      - -121.19 and -122.57
-     - -125.31 and -126.69
-     - -117.27 and -117.83
+     - -125.31 and -126.70
+     - -117.27 and -117.72
 
-The frequency meets the specification's 1% at every corner and the 0.3% goal at tt and ff_hot. The model's amplitude is 4 to 6% high, and its K_I of -19.7, -18.3 and -33.6 MHz/mA at code 011 and VTUNE 0.8 V stands against -10.3, -4.7 and -33.6 MHz/mA that bench pnoise steps on transistors near 1.25 GHz (codes 100, 100 and 011, whole signoff run of commit 66f6872, extracted core). K_I is a small difference of the pair's capacitance against amplitude and the third harmonic's reactive current, so a few percent of error in either shows as a large relative error, and the sign can differ. The model's amplitude at ss_cold reaches 90% in 101.7 ns against 116.7 ns on transistors (bench macro in the same whole run). The model's READY is the RTL's and equals the transistor runs' within 0.6 ns. The walk's reading spreads by about 1.5 dB with its seed (-120.93 and -119.27 dBc/Hz at tt for seeds 1 and 7, by hand on the parameters of the CI run of commit d225cc5), because its flicker part holds long correlations that 400 us of edges sample only a few times. With white FM alone the unit test reads it back within 0.05 dB. A first cut with a pure sine drive read 0.96% at tt (failure log).
+The frequency meets the specification's 1% at every corner, and the 0.3% goal at ff_hot only; the transistor frequency is now read after 300 ns, once vvar has settled, and at tt it reads 2.2 MHz below the early read of commit 66f6872, so the error there went from 0.23 to 0.38%. The model's amplitude is 4 to 6% high, and its K_I of -19.7, -18.3 and -33.5 MHz/mA at code 011 and VTUNE 0.8 V stands against -10.4, -4.8 and -35.1 MHz/mA that bench pnoise steps on transistors near 1.25 GHz (codes 100, 100 and 011, whole signoff run of commit 5a1a23d, extracted core). K_I is a small difference of the pair's capacitance against amplitude and the third harmonic's reactive current, so a few percent of error in either shows as a large relative error, and the sign can differ. The model's pushing is 3 times low at ss_cold, because its block drives last about 25 ns at each supply and leave out what settles over the first 200 ns of running, which bench push takes in (datasheet, section Model). The model's amplitude at ss_cold reaches 90% in 61.2 ns against 108.5 ns on transistors (bench macro in the same whole run), so its amplitude wake-up is early there. The model's READY is the RTL's and equals the transistor runs' within 0.6 ns. The walk's reading spreads by about 1.5 dB with its seed (-120.93 and -119.27 dBc/Hz at tt for seeds 1 and 7, by hand on the parameters of the CI run of commit d225cc5), because its flicker part holds long correlations that 400 us of edges sample only a few times. With white FM alone the unit test reads it back within 0.05 dB. A first cut with a pure sine drive read 0.96% at tt (failure log).
 
 The coil fault (tests/faults/coil_quality.patch, Q of 4 on L1) moves the model's figures as follows at tt (signoff sim on a patched copy of commit 479794c, run build/model_tt2 of that copy): the amplitude from 0.993 to 0.719 V, the frequency from 1275.59 to 1288.17 MHz, the third harmonic's phase from 51 to -141 degrees and K_I from -19.8 to -4.8 MHz/mA. On transistors the amplitude falls from 0.945 to 0.788 V and the frequency rises by 2.0 MHz, so model.freq_error_pct reads 1.08% and would miss as well. In CI the fault fails startup_margin (1.273 at ss_cold and -40 C on the same copy).
 

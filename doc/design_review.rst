@@ -16,12 +16,12 @@ Findings R1 to R12 come from a design review of the plan, made before design wor
      - At ss, 1.62 V, -40 C the pair starts in moderate inversion; on a 226 ohm tank the start-up margin is 1.5, and widening the pair to reach 2 leaves too little capacitance for the top of the band.
      - fatal
      - L1 of 6.8 nH (port resistance near 320 ohm), pair of 500 um nfet and 1000 um pfet. Found in design: with the drawn core's wiring the margin fell to 2.07, and the pair now has fingers of 7 um (nfet) and 4.5 um (pfet), which carry more current near threshold.
-     - Bench startup at ss_cold, -40 and 100 C, every code at VTUNE 0.2 and 1.4 V (lowest ratio 2.098 at -40 C, code 111, VTUNE 0.2 V, whole signoff run at commit 66f6872, extracted core). Bench tune at every corner.
+     - Bench startup at ss_cold, -40 and 100 C, every code at VTUNE 0.2 and 1.4 V (lowest ratio 2.099 at -40 C, code 111, VTUNE 0.2 V, whole signoff run at commit 5a1a23d, extracted core). Bench tune at every corner.
    * - R2
      - With the tail in triode at ss_cold, vdd moves the tank's common mode, and varactor gates on a and b turn that into 12 to 20 MHz/V of pushing.
      - fatal
-     - Varactors AC-coupled through MIM, gates and bank off-state biased from vvar. Found in design: the tail current and vvar also followed vdd through the mirror's channel-length modulation (see the failure log), so the mirror is L = 4 um.
-     - Bench push at every corner, and at every crossing of make crossings (at most 22.51 MHz/V, commit 66f6872, extracted core).
+     - Varactors AC-coupled through MIM, gates and bank off-state biased from vvar. Found in design: the tail current and vvar also followed vdd through the nfet mirror's channel-length modulation and, at ss and 1.62 V, its closeness to triode (see the failure log), so the mirror is L = 3 um at W/L = 130.
+     - Bench push at every corner, and at every crossing of make crossings (at most 22.25 MHz/V, commit 5a1a23d, extracted core).
    * - R3
      - The tail's gate capacitance sets the filter's time constant, and a 20 uA diode slews it too slowly for the wake-up with slow passives.
      - serious
@@ -125,8 +125,8 @@ Findings S1 to S15 come from a second review, of the first cut against the plan.
    * - S4
      - Pushing was read while the amplitude still settled.
      - serious
-     - Bench push reads its frequencies once the amplitude is within 1% of its final value.
-     - Bench push at every corner, printing the settled amplitude.
+     - Bench push reads its frequencies over 100 cycles from 300 ns of a 400 ns run (L4).
+     - Bench push at every corner, printing the amplitude and the frequency's drift over the last 100 ns.
    * - S5
      - The estimator ran injections in parallel, interpolated the ISF linearly and stopped on an unnamed error.
      - serious
@@ -171,7 +171,7 @@ Findings S1 to S15 come from a second review, of the first cut against the plan.
      - Wide fingers hide the gate resistance, which the models leave out.
      - serious
      - Pair fingers of 7 um (nfet) and 4.5 um (pfet), contacted at both ends, with a finger-merged extraction for simulation.
-     - Configuration conhat_core (DRC, LVS and start-up on the extraction), and ``make rc``, the RC extraction of p, n and tail, outside CI. On it the start-up margin at ss_cold and -40 C is 1.799 (commit 66f6872), against 2.098 capacitance-only, and the miss stands on the pending list; on the earlier 5 um fingers three recorded layout attempts reached at most 1.908 (design notes and failure log).
+     - Configuration conhat_core (DRC, LVS and start-up on the extraction), and ``make rc``, the RC extraction of p, n and tail, outside CI. On it the start-up margin at ss_cold and -40 C is 1.799 (commit 5a1a23d), against 2.099 capacitance-only, and the miss stands on the pending list; on the earlier 5 um fingers three recorded layout attempts reached at most 1.908 (design notes and failure log).
    * - S14
      - The estimate's tail gain was 6% low.
      - minor
@@ -210,3 +210,8 @@ Later findings
      - minor
      - nfet_01v8 again; L1's fix keeps the band.
      - make pair-devices, in make test, reads the schematic, the merged netlist and the extraction.
+   * - L4
+     - Bench push read before vvar settled; settled, it read 25.81 MHz/V at ss, 1.62 V, 100 C.
+     - minor
+     - Read from 300 ns of 400 ns; the nfet bias mirror at W/L = 130, clear of triode.
+     - Bench push at every corner and crossing.

@@ -199,6 +199,21 @@ With the two probes above (bit 2 at 23.5 um, varactors at m=16) as the first two
 
 A pfet row of 4 um fingers over 1000 um runs over the tail spines at the ends of the rows, and LVS then shorted p and n to the tail; 220 fingers of 4 um (880 um) fit, but on a drawn core with the tail spines 2.5 um further out read a margin of 2.087 with the bottom at 1201.9 MHz, because the smaller pfet half lost more margin than its capacitance gained band. 220 fingers of 4.5 um (990 um) fit the rows. With them, 504 um of 7 um nfet fingers and bit 2 at 26.5 um, the drawn core read a margin of 2.098 at -40 C and the bottom at 1188.8 MHz at ff, 1.62 V, -40 C (commit 55057da, signoff sim in a copy of the tree). The 7 um drain straps on metal 2 then came out over 3 um wide with 0.26 um to the source strap, against the 0.28 um that wide metal 2 needs, and the strap gap was widened for such fingers (commit 66f6872). In the whole signoff run of commit 66f6872 (extracted core) the start-up margin at ss_cold is 2.098 at -40 C and 3.287 at 100 C, and the phase-noise estimate reads -121.19, -125.31 and -117.27 dBc/Hz at tt, ss_cold and ff_hot, against -118.00, -121.14 and -115.71 with the low-threshold pair, because the search near 1.25 GHz now lands above the steepest part of the varactor curve at tt and ss_cold. make crossings reads every crossing with paired passives within the band (design notes, section Crossings). On the RC extraction the margin misses again (entry Start-up margin lost to the pair's gate wiring).
 
+Supply pushing read before the frequency settled
+------------------------------------------------
+Bench push read its 100 cycles as soon as the amplitude stayed within 1% of its final value, about 10 to 90 ns into each run. vvar, and the varactor gates with it, keep rising for about 200 ns after the tank starts, faster at the higher supply, so the read came out low: 17.82 MHz/V at ss_cold in the whole signoff run of commit 66f6872. The bench now runs 400 ns, reads the 100 cycles from 300 ns and prints their drift against the 100 cycles from 200 ns. On the circuit of commit 45deab8 it then read 25.81 MHz/V with ss transistors and high passives at 1.62 V and 100 C, over the limit, and 23.27 MHz/V at ss_cold (probe run build/probe/base/pushall over the sign-off corners and the crossings, extracted core).
+
+A dc sweep of the bias block alone with ss transistors at 1.62 V showed vvar moving 0.30 V/V with vdd at -40 C and 0.26 V/V at 100 C. The 130 um nfet mirror under the pfet diode had 0.32 V across it at -40 C, vdd less the diode's 1.29 V, against a saturation voltage of 0.25 V, so its current, and vvar and the tail with it, moved 26%/V with vdd. The pfet copy that feeds vvar has 0.31 V across it at 100 C against 0.20 V. The frequency follows vvar at about 64 MHz/V near VTUNE 0.8 V, so vvar carried about two thirds of the pushing at 100 C.
+
+The attempts, on copies of the circuits with the extracted core (build/probe, not committed):
+
+1. The mirror at 520 um and L = 4 um, with a 20 um reference: at most 21.17 MHz/V over the sign-off corners and crossings. Its gate, four times larger, recovers slowly from the charge that the mirror's channel returns to it when its drain is released at wake-up, and bench macro read the wake-up frequency at 340.8, 302.5 and 363.7 ns at tt, ss_cold and ff_hot.
+2. The same at 540 um, which holds the mirror's current at ss_cold: 26.31 MHz/V at ss, 1.62 V and 100 C, because the 3% more current there raised vvar by 31 mV and took the pfet copy nearer its saturation voltage.
+3. W/L = 130 at L = 2 um: 24.16 MHz/V at ss, 1.62 V and 100 C, wake-up 284.5, 288.0 and 282.9 ns.
+4. W/L = 130 at L = 3 um (390 um, reference 15 um): 22.28 and 16.52 MHz/V at ss, 1.62 V, 100 C and at ss_cold, wake-up 285.7, 287.5 and 284.0 ns. This is the fix (commit 5a1a23d).
+
+In the whole signoff run of commit 5a1a23d (extracted core) bench push reads 10.46, 16.52 and 9.82 MHz/V at tt, ss_cold and ff_hot, and make crossings at the same commit reads at most 22.25 MHz/V, with ss transistors at 1.62 V and 100 C (run build/crossings/push). The pfet copy's own headroom at 1.62 V and 100 C is what remains: vvar still moves about 0.2 V/V with vdd there. The fix has a cost in the phase-noise estimate: the mirror's gm doubles, the bias group rises by 2.5 dB at tt, and the total reads -120.22, -124.35 and -115.72 dBc/Hz at tt, ss_cold and ff_hot against -121.19, -125.31 and -117.27 before. The listed misses hold: the RC start-up margin at ss_cold and -40 C reads 1.799 as before (2.919 at 100 C against 2.900), and the bottom of the band with ss transistors and low passives at -40 C 1201.5 MHz as before (runs build/rc_startup and build/crossings/tune).
+
 Final-state frequency read low at 10 ps steps
 ---------------------------------------------
 In the whole signoff run of commit a2a182a, two of the five mismatch samples at tt missed wakeup_mismatch (318.8 and 490.0 ns) and main_mismatch. From buf_en to filter_on their CKOUT ran about 0.073% above the final-state frequency, and so did the nominal runs at tt and ss_cold, which left only about 0.03% of the 0.1% window for the spread of the 4-cycle windows. The final-state deck of that run read 1282.24 MHz at tt with 10 ps steps, 1283.37 MHz with 5 ps and 1283.43 MHz with 2.5 ps (hand runs of the run's own deck), so the reference was 0.09% low from the time step alone. The wake-up deck was less so, because its clock edges force shorter steps. Both decks now step at 5 ps at most.
@@ -216,6 +231,7 @@ Slips found in the benches and the layout
 - With the low-threshold pair the tank reached its amplitude at ss_cold within bench push's first 5 ns window, so no window lay outside 1% and the read started at 0 ns, over the start-up cycles. The whole run of commit a2a182a read 1004.6 MHz/V there. The read now starts at 10 ns at the earliest, and the same corner reads 15.85 MHz/V (run build/push_fix). The model bench takes its transistor frequency from the same deck.
 - The rule for model/typical/conhat_vco_params.svh did not name the noise table or the extracted core, so make called it up to date after both had changed and had to be forced. Both are now prerequisites.
 - The tune plot's frequency axis stopped at 1150 and 1400 MHz and cut off the wider band's top and bottom codes. It now spans 1100 to 1450 MHz.
+- The rules for the model parameters and the plot runs named the extracted core but not circuits/, so a change to the bias block alone would have left them up to date. They now name every schematic block.
 
 Model
 -----

@@ -33,27 +33,27 @@ The pair, tail, varactors, bank and 3f0 capacitors form conhat_core, the drawn l
 
 ## Results
 
-The tables are the specification tables that `signoff run` wrote in the whole run of the macro configuration at commit 66f6872 (build/signoff/conhat/spec/table.md) and in the run of conhat_core at the same commit (build/signoff/conhat_core/spec/table.md). These runs were made in a work tree, not a clean clone. Every bench simulates the extracted core (capacitance only, finger-merged) with the coils, bias, buffer, divider and sequencer as schematics, at the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low), with five mismatch samples for the wake-up rows and three for phase noise. signoff words a row "on the schematic" whenever any block of the bench is a schematic; the core in these rows is the extraction. The model row compares the real-number model, with parameters from block runs on the extracted core at the same corner, against the whole VCO on transistors. The sequencer rows come from logic simulation in Icarus and from the stock OpenROAD flow. Open items are listed, with their reasons, in signoff/pending.
+The tables are the specification tables that `signoff run` wrote in the whole run of the macro configuration at commit 5a1a23d (build/signoff/conhat/spec/table.md) and in the run of conhat_core at the same commit (build/signoff/conhat_core/spec/table.md). These runs were made in a work tree, not a clean clone. Every bench simulates the extracted core (capacitance only, finger-merged) with the coils, bias, buffer, divider and sequencer as schematics, at the corners tt, ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 100 C, res and cap low), with five mismatch samples for the wake-up rows and three for phase noise. signoff words a row "on the schematic" whenever any block of the bench is a schematic; the core in these rows is the extraction. The model row compares the real-number model, with parameters from block runs on the extracted core at the same corner, against the whole VCO on transistors. The sequencer rows come from logic simulation in Icarus and from the stock OpenROAD flow. Open items are listed, with their reasons, in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase noise at 1 MHz offset from 1.25 GHz, ISF estimate, extracted core | at most -112 | -117.27 | dBc/Hz | ff_hot | -125.31 | -117.27 | met on the schematic |
-| Phase noise at 1 MHz offset under mismatch, typical | at most -112 | -121.13 | dBc/Hz | tt sample 2 | -121.53 | -121.13 | met on the schematic |
-| Stretch: phase noise at 1 MHz offset at typical, extracted core | at most -118 | -121.19 | dBc/Hz | tt | -121.19 | -121.19 | met on the schematic (stretch) |
+| Phase noise at 1 MHz offset from 1.25 GHz, ISF estimate, extracted core | at most -112 | -115.72 | dBc/Hz | ff_hot | -124.35 | -115.72 | met on the schematic |
+| Phase noise at 1 MHz offset under mismatch, typical | at most -112 | -120.12 | dBc/Hz | tt sample 2 | -120.62 | -120.12 | met on the schematic |
+| Stretch: phase noise at 1 MHz offset at typical, extracted core | at most -118 | -120.22 | dBc/Hz | tt | -120.22 | -120.22 | met on the schematic (stretch) |
 | Lowest frequency reached over codes and VTUNE, read at CKDIV | at most 1200 | 1170.1 | MHz | ff_hot | 1144 | 1170.1 | met on the schematic |
-| Highest frequency reached over codes and VTUNE, read at CKDIV | at least 1300 | 1314.1 | MHz | ff_hot | 1314.1 | 1370.3 | met on the schematic |
-| Least overlap of the fine-tuning ranges of adjacent bank codes | at least 0 | 5.7497 | MHz | ss_cold | 5.7497 | 12.667 | met on the schematic |
-| Supply pushing at mid-tune, magnitude | at most 25 | 17.825 | MHz/V | ss_cold | 7.4172 | 17.825 | met on the schematic |
-| Enable to 90% of final tank amplitude | at most 300 | 116.67 | ns | ss_cold | 94.345 | 116.67 | met on the schematic |
-| Enable to CKOUT frequency within 0.1% of final | at most 300 | 287.58 | ns | ss_cold | 283.57 | 287.58 | met on the schematic |
-| Enable to CKOUT frequency within 0.1% of final, under mismatch | at most 300 | 285.66 | ns | tt sample 4 | 284.97 | 285.66 | met on the schematic |
-| Total power from VDD while running, bench reference excluded | at most 13 | 8.7492 | mW | tt | 8.7492 | 8.7492 | met on the schematic |
-| Whole circuit runs in band at mid-tune and the middle code, read at CKDIV | at least 1200, at most 1300 | 1272.8 | MHz | tt | 1272.8 | 1272.8 | met on the schematic |
-| Whole circuit wakes and READY rises only once the output is settled | at least 0 | 2.6994 | ns | ss_cold | 2.6994 | 6.599 | met on the schematic |
-| READY rises only once the output is settled, under mismatch | at least 0 | 4.5403 | ns | tt sample 4 | 4.5403 | 5.2215 | met on the schematic |
+| Highest frequency reached over codes and VTUNE, read at CKDIV | at least 1300 | 1312.4 | MHz | ff_hot | 1312.4 | 1370.3 | met on the schematic |
+| Least overlap of the fine-tuning ranges of adjacent bank codes | at least 0 | 6.1272 | MHz | ss_cold | 6.1272 | 12.344 | met on the schematic |
+| Supply pushing at mid-tune, magnitude | at most 25 | 16.517 | MHz/V | ss_cold | 9.8223 | 16.517 | met on the schematic |
+| Enable to 90% of final tank amplitude | at most 300 | 108.53 | ns | ss_cold | 86.59 | 108.53 | met on the schematic |
+| Enable to CKOUT frequency within 0.1% of final | at most 300 | 287.54 | ns | ss_cold | 284 | 287.54 | met on the schematic |
+| Enable to CKOUT frequency within 0.1% of final, under mismatch | at most 300 | 286.8 | ns | tt sample 1 | 285.78 | 286.8 | met on the schematic |
+| Total power from VDD while running, bench reference excluded | at most 13 | 8.7728 | mW | tt | 8.7728 | 8.7728 | met on the schematic |
+| Whole circuit runs in band at mid-tune and the middle code, read at CKDIV | at least 1200, at most 1300 | 1272.4 | MHz | tt | 1272.4 | 1272.4 | met on the schematic |
+| Whole circuit wakes and READY rises only once the output is settled | at least 0 | 2.7383 | ns | ss_cold | 2.7383 | 6.1657 | met on the schematic |
+| READY rises only once the output is settled, under mismatch | at least 0 | 3.4111 | ns | tt sample 1 | 3.4111 | 4.4157 | met on the schematic |
 | Supply current in power-down with CLK50 running, bench reference excluded | at most 2 | 0.021308 | uA | ff_hot | 0.021308 | 0.021308 | met on the schematic |
-| Pair negative conductance over tank loss at f0, extracted core | at least 2 | 2.0982 |  | ss_cold temp=-40 | 2.0982 | 3.2872 | met on the schematic |
-| Model against transistors, frequency at mid-tune, magnitude | at most 1 | 0.4492 | % | ss_cold | 0.0447 | 0.4492 | met on the schematic |
+| Pair negative conductance over tank loss at f0, extracted core | at least 2 | 2.0987 |  | ss_cold temp=-40 | 2.0987 | 3.3087 | met on the schematic |
+| Model against transistors, frequency at mid-tune, magnitude | at most 1 | 0.4922 | % | ss_cold | 0.0945 | 0.4922 | met on the schematic |
 | Self-checking sequencer bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at slow and fast, 5% derate | at least 0 | 8.1129 | ns | tt | 8.1129 | 8.1129 | met |
@@ -65,7 +65,7 @@ The drawn core alone (configuration conhat_core, extracted core in the startup b
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Pair negative conductance over tank loss at f0, drawn and extracted core | at least 2 | 2.0982 |  | ss_cold temp=-40 | 2.0982 | 3.2872 | met |
+| Pair negative conductance over tank loss at f0, drawn and extracted core | at least 2 | 2.0987 |  | ss_cold temp=-40 | 2.0987 | 3.3087 | met |
 
 Figures outside the sign-off corners (`make crossings`), on an RC extraction of the pair (`make rc`) and from the plain LC comparison (`make plain-lc`) are in doc/design.rst. The band covers 1.20 to 1.30 GHz at every crossing of 1.62 and 1.98 V with -40 and 100 C for tt, ss and ff transistors, with the passives paired as in the sign-off corners. Two figures miss the specification and stand on the pending list: with ss transistors and low resistors and capacitors at 1.62 V and -40 C the lowest frequency is 1201.5 MHz, so the bottom of the band is not reached there, and on the RC extraction of p, n and tail the start-up margin at ss_cold and -40 C is 1.799.
 
@@ -79,4 +79,4 @@ The sign-off tool `signoff` is required. It runs the benches at the corners, hol
 
 Other tools used: ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts, Magic, Netgen, KLayout with its Python module, tclsh with tcllib, gnuplot (plots only, Debian package gnuplot-nox), and the sky130A PDK under $PDK_ROOT.
 
-In the whole signoff run of commit 66f6872 the spec check took 5816 s (97 min) in a work tree on an 8-core machine that ran the crossing, plot and model benches beside it. Shared in that way, its phase-noise runs took about 65 minutes side by side, and the model runs (about 30 minutes) and the planted faults followed them; bench macro steps at 5 ps. The CI run of commit 38d538a, on the earlier low-threshold pair, took 3781 s on a clean clone with an empty HOME. CI is therefore well over the 30 minutes that it aims at, and the model and fault runs are the part that could move to a make target if the time matters more than having them gate every landing. A clean clone's copy of the limits has no ../shared/lock beside it, so signoff's lock check reads N/A there.
+In the whole signoff run of commit 5a1a23d the spec check took 5546 s (92 min) in a work tree on an 8-core machine that ran the crossing, plot and model benches beside it. Shared in that way, its phase-noise runs took about an hour side by side, and the model runs and the planted faults followed them; bench macro steps at 5 ps, and bench push runs 400 ns at each supply. The CI run of commit 45deab8, with the shorter read of bench push, took 5311 s on a clean clone with an empty HOME. CI is therefore well over the 30 minutes that it aims at, and the model and fault runs are the part that could move to a make target if the time matters more than having them gate every landing. A clean clone's copy of the limits has no ../shared/lock beside it, so signoff's lock check reads N/A there.
